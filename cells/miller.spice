@@ -1,0 +1,71 @@
+* miller: regenerative divide-by-2, Gilbert cell with its output fed back crossed through followers
+.subckt miller vcc gnd rf_p rf_n out_p out_n vbn vqb vlb
+
+* input coupling, lower-pair bases held at vlb
+xcip rf_p lb_p cap_cmim w=11.5u l=11.5u       ; 200 fF, 0.4 GHz corner with 2 kohm
+xcin rf_n lb_n cap_cmim w=11.5u l=11.5u
+xrbp vlb lb_p gnd rppd w=1u l=7.5u            ; 2 kohm
+xrbn vlb lb_n gnd rppd w=1u l=7.5u
+
+* degenerated lower pair, two separate fingers a side
+xq1a em_n lb_p de1a gnd npn13G2 Nx=1          ; 0.5 mA a finger balanced
+xq1b em_n lb_p de1b gnd npn13G2 Nx=1
+xq2a em_p lb_n de2a gnd npn13G2 Nx=1
+xq2b em_p lb_n de2b gnd npn13G2 Nx=1
+xre1a de1a tail gnd rppd w=4u l=1.27u         ; 100 ohm a finger, 50 ohm a side for a low offset loop gain
+xre1b de1b tail gnd rppd w=4u l=1.27u
+xre2a de2a tail gnd rppd w=4u l=1.27u
+xre2b de2b tail gnd rppd w=4u l=1.27u
+xmt tail vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=40 ad=35p as=35p pd=116u ps=116u   ; 20 I_u = 2 mA
+
+* switching quad, two fingers a position
+xq3a out_n lo_p em_n gnd npn13G2 Nx=1         ; 1 mA a finger when switched
+xq3b out_n lo_p em_n gnd npn13G2 Nx=1
+xq4a out_p lo_n em_n gnd npn13G2 Nx=1
+xq4b out_p lo_n em_n gnd npn13G2 Nx=1
+xq5a out_n lo_n em_p gnd npn13G2 Nx=1
+xq5b out_n lo_n em_p gnd npn13G2 Nx=1
+xq6a out_p lo_p em_p gnd npn13G2 Nx=1
+xq6b out_p lo_p em_p gnd npn13G2 Nx=1
+xrlp vcc out_p gnd rppd w=6u l=5.56u          ; 250 ohm, 0.5 V swing at 27 C for loop gain
+xrln vcc out_n gnd rppd w=6u l=5.56u
+
+* first followers
+xqfp vcc out_p fb_p gnd npn13G2 Nx=1          ; 1 mA
+xqfn vcc out_n fb_n gnd npn13G2 Nx=1
+xmfp fb_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
+xmfn fb_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
+
+* loop delay
+* The loop needs about 10 ps more lag at fin/2 than the quad and one follower give, or
+* the fin + fin/2 product cancels the divided wave and the loop never starts above 12 GHz.
+xrdp fb_p dl_p gnd rppd w=4u l=0.65u          ; 60 ohm
+xrdn fb_n dl_n gnd rppd w=4u l=0.65u
+xcdp dl_p gnd cap_cmim w=6.3u l=6.3u          ; 60 fF, 4 ps with the follower
+xcdn dl_n gnd cap_cmim w=6.3u l=6.3u
+
+* second followers
+xqgp vcc dl_p fd_p gnd npn13G2 Nx=1           ; 1 mA
+xqgn vcc dl_n fd_n gnd npn13G2 Nx=1
+xmgp fd_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
+xmgn fd_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
+
+* crossed feedback into the quad, bases held at vqb
+xcfp fd_n lo_p cap_cmim w=14u l=14u           ; 300 fF against about 55 fF of quad input
+xcfn fd_p lo_n cap_cmim w=14u l=14u
+xrqp vqb lo_p gnd rppd w=1u l=19.2u           ; 5 kohm
+xrqn vqb lo_n gnd rppd w=1u l=19.2u
+
+* wire estimates
+cwep em_p gnd 6f
+cwen em_n gnd 6f
+cwlp lo_p gnd 8f
+cwln lo_n gnd 8f
+cwfp fb_p gnd 5f
+cwfn fb_n gnd 5f
+cwgp fd_p gnd 8f
+cwgn fd_n gnd 8f
+cwop out_p gnd 10f
+cwon out_n gnd 10f
+cwt tail gnd 5f
+.ends miller

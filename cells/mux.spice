@@ -1,0 +1,78 @@
+* CML 2:1 multiplexer, Miller output or tester clock
+.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn
+
+* data pair a, Miller output
+xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 $ two fingers halve the emitter resistance
+xpair_a_n col_p a_n emit_a gnd npn13G2 Nx=2 $ same as xpair_a_p
+xsink_a emit_a gate_a gnd gnd sg13_hv_nmos w=140u l=0.5u ng=28
++ ad=35p as=37.5p pd=14u ps=25u $ 14 units, sets the swing with the loads
+
+* data pair b, tester clock
+xpair_b_p col_n b_p emit_b gnd npn13G2 Nx=2 $ gain sets the test path edge, so as pair a
+xpair_b_n col_p b_n emit_b gnd npn13G2 Nx=2 $ same as xpair_b_p
+xsink_b emit_b gate_b gnd gnd sg13_hv_nmos w=110u l=0.5u ng=22
++ ad=27.5p as=30p pd=11u ps=22u $ 11 units, with the feedback pair as much as sink a
+
+* feedback pair, test mode only
+* The tester clock has slow edges, and a static divider can count twice on a
+* slow clock crossing. A small cross-coupled pair gives the test path a little
+* hysteresis, so the output flips regeneratively once the input crosses.
+xcross_p col_n col_p emit_x gnd npn13G2 Nx=1 $ 0.3 mA, loop gain just above one
+xcross_n col_p col_n emit_x gnd npn13G2 Nx=1 $ same as xcross_p
+xsink_x emit_x gate_b gnd gnd sg13_hv_nmos w=30u l=0.5u ng=6
++ ad=7.5p as=10p pd=3u ps=14u $ 3 units, hysteresis of about 10 mV at the input
+
+* shared loads
+xload_p vcc col_p gnd rppd w=2.8u l=1.85u $ 195 ohm, 0.3 V swing at 27 C
+xload_n vcc col_n gnd rppd w=2.8u l=1.85u $ same as xload_p
+
+* output followers
+xfollow_p vcc col_p out_p gnd npn13G2 Nx=1 $ 1 mA into the first divider clock
+xfollow_n vcc col_n out_n gnd npn13G2 Nx=1 $ same as xfollow_p
+xsink_out_p out_p vbn gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16
++ ad=20p as=22.5p pd=8u ps=19u $ 8 units, slews the 12 GHz clock load
+xsink_out_n out_n vbn gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16
++ ad=20p as=22.5p pd=8u ps=19u $ same as xsink_out_p
+
+* tester clock copy for the converter
+xcopy_p vcc b_p tb_p gnd npn13G2 Nx=1 $ smallest device, 200 MHz only
+xcopy_n vcc b_n tb_n gnd npn13G2 Nx=1 $ same as xcopy_p
+xsink_tb_p tb_p gate_b gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2
++ ad=2.5p as=5p pd=1u ps=12u $ one unit, enough for one converter input at 200 MHz
+xsink_tb_n tb_n gate_b gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2
++ ad=2.5p as=5p pd=1u ps=12u $ same as xsink_tb_p
+
+* select
+* The sinks are switched at their gates because test_en is a VDDL signal. Every
+* switch terminal stays between ground and VDDL, which keeps the thin-oxide
+* devices inside their 1.32 V rating.
+xinv_p test_n test_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum length, static control
+xinv_n test_n test_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum length, static control
+
+xpass_a_n gate_a test_n vbn gnd sg13_lv_nmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only charges the sink gate
+xpass_a_p gate_a test_en vbn vddl sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries VBN, where the NMOS is weak
+xoff_a gate_a test_en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the idle sink off
+
+xpass_b_n gate_b test_en vbn gnd sg13_lv_nmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xpass_a_n
+xpass_b_p gate_b test_n vbn vddl sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xpass_a_p
+xoff_b gate_b test_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xoff_a
+
+* wire estimates
+cwire_col_p col_p gnd 4f $ wire estimate
+cwire_col_n col_n gnd 4f $ wire estimate
+cwire_emit_a emit_a gnd 2f $ wire estimate
+cwire_emit_b emit_b gnd 2f $ wire estimate
+cwire_emit_x emit_x gnd 1f $ wire estimate
+cwire_gate_a gate_a gnd 5f $ wire estimate
+cwire_gate_b gate_b gnd 8f $ wire estimate
+cwire_test_n test_n gnd 3f $ wire estimate
+
+.ends mux

@@ -1,0 +1,261 @@
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from lawdiv import edges
+from lawdiv.edges import EdgeError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "edges"
+
+spec = importlib.util.spec_from_file_location("make_edges", CASES / "make_edges.py")
+make_edges = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_edges)
+
+F_IN = make_edges.F_IN
+PERIOD = 1 / F_IN
+
+
+@pytest.fixture(scope="module")
+def cases():
+    return make_edges.write_all(CASES)
+
+
+def end_of(path):
+    return float(path.read_text().rsplit("\n", 2)[-2].split()[0])
+
+
+def judge(path, input_columns, output_columns, **options):
+    options.setdefault("single_scale", path.name in ("ratios.txt", "slips.txt"))
+    start = options.pop("start", 0.0)
+    stop = options.pop("stop", end_of(path))
+    return edges.measure_file(path, input_columns, output_columns, start, stop, **options)
+
+
+# known ratios
+
+def test_divide_by_16_differential_input_cmos_output(cases):
+    result = judge(cases["ratio16.txt"], [1, 2], [3])
+    assert result.ratio == 16
+    assert result.periods == 6
+    assert result.counts == (16,) * 6
+    assert result.ratio_mean == pytest.approx(16, abs=1e-6)
+    assert result.f_out_ghz == pytest.approx(F_IN / 16 / 1e9, rel=1e-6)
+    assert result.duty == pytest.approx(0.5, abs=1e-3)
+
+
+def test_divide_by_16_cml_output(cases):
+    result = judge(cases["ratio16.txt"], [1, 2], [5, 6])
+    assert result.ratio == 16
+    assert result.duty == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("column, ratio", [(2, 2), (3, 8), (4, 16), (5, 32)])
+def test_known_ratios(cases, column, ratio):
+    result = judge(cases["ratios.txt"], [1], [column], nominal=ratio)
+    assert result.ratio == ratio
+    assert result.ratio_mean == pytest.approx(ratio, abs=1e-6)
+    assert result.f_out_ghz == pytest.approx(F_IN / ratio / 1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("column, ratio", [(3, 8), (5, 32)])
+def test_factor_of_two_is_seen(cases, column, ratio):
+    assert judge(cases["ratios.txt"], [1], [column], nominal=16).ratio == ratio
+
+
+# polarity and swapped columns
+
+@pytest.mark.parametrize("input_columns, output_columns", [
+    ([1, 2], [4]),
+    ([1, 2], [6, 5]),
+    ([2, 1], [3]),
+    ([2, 1], [6, 5]),
+])
+def test_swapped_polarity_still_reads_16(cases, input_columns, output_columns):
+    result = judge(cases["ratio16.txt"], input_columns, output_columns)
+    assert result.ratio == 16
+    assert result.ratio_mean == pytest.approx(16, abs=1e-6)
+
+
+def test_inverted_output_duty(cases):
+    # high and low halves are equal here, so an inverted output keeps 0.5
+    assert judge(cases["ratio16.txt"], [1, 2], [4]).duty == pytest.approx(0.5, abs=1e-3)
+
+
+def test_swapped_input_and_output_columns(cases):
+    path = cases["ratio16.txt"]
+    with pytest.raises(EdgeError, match="do not span"):
+        judge(path, [3], [1, 2])
+    result = judge(path, [3], [1, 2], start=1.5e-9, stop=3.5e-9)
+    assert result.ratio == 0
+    assert result.ratio_mean == pytest.approx(1 / 16, rel=0.05)
+
+
+# odd periods
+
+def test_one_slip_in_40_reads_17(cases):
+    result = judge(cases["slips.txt"], [1], [2])
+    assert result.ratio == 17
+    assert result.periods >= 38
+    # the mean alone would round back to 16
+    assert round(result.ratio_mean) == 16
+    assert result.worst_start == pytest.approx(
+        (make_edges.LEAD + make_edges.DELAY + 16 * make_edges.SLIP_AT) * PERIOD, abs=PERIOD / 20)
+
+
+def test_one_short_period_reads_15(cases):
+    result = judge(cases["slips.txt"], [1], [3])
+    assert result.ratio == 15
+    assert round(result.ratio_mean) == 16
+
+
+@pytest.mark.parametrize("column", [4, 5])
+def test_15_and_17_in_either_order(cases, column):
+    # equally far from 16, so the larger count is reported
+    result = judge(cases["slips.txt"], [1], [column])
+    assert result.ratio == 17
+    assert sorted(set(result.counts)) == [15, 16, 17]
+
+
+@pytest.mark.parametrize("column", [6, 7])
+def test_worst_found_in_either_order(cases, column):
+    result = judge(cases["slips.txt"], [1], [column])
+    assert result.ratio == 14
+    assert sorted(set(result.counts)) == [14, 16, 17]
+
+
+def test_nominal_sets_the_worst(cases):
+    # against a nominal of 14 the 17 is the worst
+    assert judge(cases["slips.txt"], [1], [6], nominal=14).ratio == 17
+
+
+# edges and hysteresis
+
+def test_output_edges_on_input_edges():
+    time = make_edges.grid(120)
+    wave = make_edges.sine(time)
+    output = make_edges.square(time, [16] * 6, delay=0.0)
+    result = edges.count_division(time, wave, output, 0.0, time[-1])
+    assert result.ratio == 16
+    assert result.counts == (16,) * 6
+
+
+def test_hysteresis_rejects_a_glitch():
+    time = make_edges.grid(120)
+    wave = make_edges.sine(time)
+    output = make_edges.square(time, [16] * 6)
+
+    # dip to 0.5 V, below the 0.6 V threshold but inside the band, mid-way through a high phase
+    middle = (make_edges.LEAD + make_edges.DELAY + 16 * 2 + 4) * PERIOD
+    glitch = 0.7 * np.clip(1 - np.abs(time - middle) / (0.5 * PERIOD), 0, None)
+    output = output - glitch
+
+    result = edges.count_division(time, wave, output, 0.0, time[-1])
+    assert result.ratio == 16
+    assert result.periods == 6
+    bare = edges.count_division(time, wave, output, 0.0, time[-1], output_hysteresis=0.0)
+    assert bare.ratio != 16
+    assert bare.periods == 7
+
+
+def test_crossing_time_is_interpolated():
+    time = np.linspace(0.0, 4.0, 9)
+    values = np.array([-1.0, -1.0, 0.5, 1.0, 1.0, -0.5, -1.0, -1.0, 1.0])
+    rising, falling = edges.crossings(time, values, 0.0, 0.2)
+    assert rising == pytest.approx([0.5 + 0.5 * 2 / 3, 3.5 + 0.5 * 0.5])
+    assert falling == pytest.approx([2.0 + 0.5 * 2 / 3])
+
+
+# failures
+
+@pytest.mark.parametrize("name, message", [
+    ("truncated.txt", "cut off"),
+    ("short_row.txt", "fields"),
+    ("garbled.txt", "non-numeric"),
+    ("empty.txt", "empty"),
+    ("backwards.txt", "does not increase"),
+    ("stuck.txt", "swings"),
+    ("missing.txt", "no such file"),
+])
+def test_bad_file_fails(cases, name, message):
+    path = CASES / name
+    with pytest.raises(EdgeError, match=message):
+        edges.measure_file(path, [1, 2], [3], 0.0, 3e-9)
+    assert edges.main([str(path), "--input-cols", "1", "2", "--output-cols", "3",
+                       "--from", "0", "--to", "3n"]) == 1
+
+
+def test_window_with_too_few_periods_fails(cases):
+    path = cases["good.txt"]
+    assert edges.measure_file(path, [1, 2], [3], 0.0, end_of(path)).periods == 5
+    with pytest.raises(EdgeError, match="2 output periods"):
+        edges.measure_file(path, [1, 2], [3], 0.0, 2e-9)
+    with pytest.raises(EdgeError, match="at least 8"):
+        edges.measure_file(path, [1, 2], [3], 0.0, end_of(path), min_periods=8)
+
+
+def test_window_outside_the_record_fails(cases):
+    path = cases["good.txt"]
+    with pytest.raises(EdgeError, match="outside the record"):
+        edges.measure_file(path, [1, 2], [3], 0.0, 1e-6)
+    with pytest.raises(EdgeError, match="empty"):
+        edges.measure_file(path, [1, 2], [3], 2e-9, 1e-9)
+
+
+def test_output_that_never_crosses_fails(cases):
+    with pytest.raises(EdgeError, match="output never crosses"):
+        edges.measure_file(cases["good.txt"], [1, 2], [3], 0.0, 3e-9, output_threshold=1.5)
+
+
+def test_wrong_layout_or_column_fails(cases):
+    with pytest.raises(EdgeError, match="not the same time"):
+        judge(cases["ratios.txt"], [1], [2], single_scale=False)
+    with pytest.raises(EdgeError, match="not a single-scale"):
+        judge(cases["ratio16.txt"], [1, 2], [3], single_scale=True)
+    with pytest.raises(EdgeError, match="column 9"):
+        judge(cases["ratio16.txt"], [1, 2], [9])
+
+
+def test_values_out_of_range_fail(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text(" 0.0e+00  1.0e+00 \n 1.0e-12  nan \n")
+    with pytest.raises(EdgeError, match="non-numeric"):
+        edges.read_wrdata(path)
+
+
+# command line
+
+def run(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", "lawdiv.edges", *arguments],
+                          capture_output=True, text=True, env=environment, timeout=60)
+
+
+def test_command_line_prints_the_figures(cases):
+    path = cases["slips.txt"]
+    done = run(str(path), "--single-scale", "--input-cols", "1", "--output-cols", "2",
+               "--from", "0", "--to", f"{end_of(path)!r}", "--nominal", "16")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert list(figures) == ["ratio", "periods", "ratio_mean", "f_out_ghz", "duty"]
+    assert float(figures["ratio"]) == 17
+    assert float(figures["duty"]) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_command_line_fails_on_a_truncated_file(cases):
+    done = run(str(CASES / "truncated.txt"), "--input-cols", "1", "2", "--output-cols", "3",
+               "--from", "0", "--to", "3n")
+    assert done.returncode != 0
+    assert "cut off" in done.stderr
+    assert "ratio" not in done.stdout
+
+
+def test_command_line_rejects_a_bad_time(cases):
+    done = run(str(cases["good.txt"]), "--input-cols", "1", "--output-cols", "3",
+               "--from", "zero", "--to", "3n")
+    assert done.returncode != 0
