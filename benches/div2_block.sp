@@ -126,6 +126,7 @@ foreach stage 1 2 3
     meas tran peak_clock_p max clock_p from=0.2n
     meas tran peak_clock_n max clock_n from=0.2n
     let vce_clock = max(vce_clock, max(peak_clock_p, peak_clock_n))
+    unlet peak_clock_p peak_clock_n
   end
   let collector_p = v(xdiv{$stage}.master_p)
   let collector_n = v(xdiv{$stage}.master_n)
@@ -154,6 +155,9 @@ foreach stage 1 2 3
   meas tran peak_follower_p max follower_p from=0.2n
   meas tran peak_follower_n max follower_n from=0.2n
   let vce_follower = max(vce_follower, max(peak_follower_p, peak_follower_n))
+  unlet peak_track_p peak_track_n peak_hold_p peak_hold_n
+  unlet peak_track_slave_p peak_track_slave_n peak_hold_slave_p peak_hold_slave_n
+  unlet peak_follower_p peak_follower_n
 end
 
 echo "ratio1 = $&ratio1"

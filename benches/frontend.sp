@@ -9,7 +9,7 @@
 .include ../cells/latch.spice
 .include ../cells/div2.spice
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e8
 
 * supplies
 vcc vcc 0 {vdd}
@@ -37,15 +37,15 @@ xdiv vcc 0 c_p c_n d_p d_n vbn div2
 set num_threads=1
 save v(m_p) v(m_n) v(d_p) v(d_n) i(vcc)
 tran 0.5p 5n 0 1p
-meas tran t_first when v(m_p)=v(m_n) rise=60
-meas tran t_last when v(m_p)=v(m_n) rise=80
-let miller_ratio = (t_last - t_first) / 20 * fin
+meas tran t_first when v(m_p)=v(m_n) rise=30
+meas tran t_last when v(m_p)=v(m_n) rise=50
+
 meas tran d_first when v(d_p)=v(d_n) rise=15
 meas tran d_last when v(d_p)=v(d_n) rise=25
-let div_ratio = (d_last - d_first) / 10 * fin
+
 meas tran miller_pp pp v(m_p) from=4n to=5n
 meas tran supply avg i(vcc) from=4n to=5n
 let supply_ma = -supply * 1000
-print miller_ratio div_ratio miller_pp supply_ma
+print miller_pp supply_ma
 .endc
 .end

@@ -60,11 +60,13 @@ xload_diode_n load_c_n load_c_n vcc vcc sg13_hv_pmos w=80u l=0.5u ng=16 ad=20p a
 
 * The idle pair's emitter floats with its sink off, and the operating point
 * only converges with a shunt from every node to ground.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e8
 
 .save a_p a_n b_p b_n out_p out_n tb_p tb_n div_p div_n vcc
 .save i(vsense) i(vsense_vddl)
-.save xmux.col_p xmux.col_n xmux.emit_a xmux.emit_b
+.save xmux.col_p xmux.col_n xmux.emit_a xmux.emit_b xmux.pre_p xmux.pre_n xmux.emit_pre
+.save xdiv.xmaster.track xdiv.xmaster.hold xdiv.xmaster.tail_node
+.save xdiv.xslave.track xdiv.xslave.hold xdiv.xslave.tail_node
 
 .control
 set num_threads=1
@@ -75,6 +77,8 @@ let vce_pair_a = 0
 let vce_pair_b = 0
 let vce_follower = 0
 let vce_copy = 0
+let vce_preamp = 0
+let vce_divider_clock = 0
 foreach mode 0 1
   alterparam mode=$mode
   reset
@@ -147,6 +151,18 @@ foreach mode 0 1
   meas tran peak_follower_n max follower_n from=0.2n
   meas tran peak_copy_p max copy_p from=0.2n
   meas tran peak_copy_n max copy_n from=0.2n
+  let preamp_p = v(xmux.pre_n) - v(xmux.emit_pre)
+  let preamp_n = v(xmux.pre_p) - v(xmux.emit_pre)
+  meas tran peak_preamp_p max preamp_p from=0.2n
+  meas tran peak_preamp_n max preamp_n from=0.2n
+  let vce_preamp = max(vce_preamp, max(peak_preamp_p, peak_preamp_n))
+  foreach half xmaster xslave
+    let clock_p = v(xdiv.{$half}.track) - v(xdiv.{$half}.tail_node)
+    let clock_n = v(xdiv.{$half}.hold) - v(xdiv.{$half}.tail_node)
+    meas tran peak_clock_p max clock_p from=0.2n
+    meas tran peak_clock_n max clock_n from=0.2n
+    let vce_divider_clock = max(vce_divider_clock, max(peak_clock_p, peak_clock_n))
+  end
   let vce_pair_a = max(vce_pair_a, max(peak_a_p, peak_a_n))
   let vce_pair_b = max(vce_pair_b, max(peak_b_p, peak_b_n))
   let vce_follower = max(vce_follower, max(peak_follower_p, peak_follower_n))
@@ -178,6 +194,8 @@ echo "vce_pair_a = $&vce_pair_a"
 echo "vce_pair_b = $&vce_pair_b"
 echo "vce_follower = $&vce_follower"
 echo "vce_copy = $&vce_copy"
+echo "vce_preamp = $&vce_preamp"
+echo "vce_divider_clock = $&vce_divider_clock"
 .endc
 
 .end

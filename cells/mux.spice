@@ -4,35 +4,37 @@
 * data pair a, Miller output
 xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 $ two fingers halve the emitter resistance
 xpair_a_n col_p a_n emit_a gnd npn13G2 Nx=2 $ same as xpair_a_p
-xsink_a emit_a gate_a gnd gnd sg13_hv_nmos w=140u l=0.5u ng=28
-+ ad=35p as=37.5p pd=14u ps=25u $ 14 units, sets the swing with the loads
+xsink_a emit_a gate_a gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
++ ad=32.5p as=35p pd=13u ps=24u $ 13 units, sets the swing with the loads
+
+* tester clock preamplifier
+* A static divider can count twice on a slow clock crossing, and one pair
+* cannot turn the tester's 150 ps edges into 50 ps. The preamplifier gives
+* pair b an edge about four times steeper than the tester's.
+xpre_p pre_n b_p emit_pre gnd npn13G2 Nx=1 $ 0.45 mA tail
+xpre_n pre_p b_n emit_pre gnd npn13G2 Nx=1 $ same as xpre_p
+xsink_pre emit_pre gate_b gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8
++ ad=10p as=12.5p pd=4u ps=15u $ 4 units, on in test mode only
+xpre_load_p vcc pre_p gnd rppd w=0.8u l=1.85u $ 684 ohm, 0.3 V swing at 27 C
+xpre_load_n vcc pre_n gnd rppd w=0.8u l=1.85u $ same as xpre_load_p
 
 * data pair b, tester clock
-xpair_b_p col_n b_p emit_b gnd npn13G2 Nx=2 $ gain sets the test path edge, so as pair a
-xpair_b_n col_p b_n emit_b gnd npn13G2 Nx=2 $ same as xpair_b_p
-xsink_b emit_b gate_b gnd gnd sg13_hv_nmos w=110u l=0.5u ng=22
-+ ad=27.5p as=30p pd=11u ps=22u $ 11 units, with the feedback pair as much as sink a
-
-* feedback pair, test mode only
-* The tester clock has slow edges, and a static divider can count twice on a
-* slow clock crossing. A small cross-coupled pair gives the test path a little
-* hysteresis, so the output flips regeneratively once the input crosses.
-xcross_p col_n col_p emit_x gnd npn13G2 Nx=1 $ 0.3 mA, loop gain just above one
-xcross_n col_p col_n emit_x gnd npn13G2 Nx=1 $ same as xcross_p
-xsink_x emit_x gate_b gnd gnd sg13_hv_nmos w=30u l=0.5u ng=6
-+ ad=7.5p as=10p pd=3u ps=14u $ 3 units, hysteresis of about 10 mV at the input
+xpair_b_p col_n pre_p emit_b gnd npn13G2 Nx=2 $ matches pair a on the shared loads
+xpair_b_n col_p pre_n emit_b gnd npn13G2 Nx=2 $ same as xpair_b_p
+xsink_b emit_b gate_b gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
++ ad=32.5p as=35p pd=13u ps=24u $ same as xsink_a, so both modes give one swing
 
 * shared loads
-xload_p vcc col_p gnd rppd w=2.8u l=1.85u $ 195 ohm, 0.3 V swing at 27 C
-xload_n vcc col_n gnd rppd w=2.8u l=1.85u $ same as xload_p
+xload_p vcc col_p gnd rppd w=2.6u l=1.85u $ 210 ohm, 0.3 V swing at 27 C
+xload_n vcc col_n gnd rppd w=2.6u l=1.85u $ same as xload_p
 
 * output followers
-xfollow_p vcc col_p out_p gnd npn13G2 Nx=1 $ 1 mA into the first divider clock
+xfollow_p vcc col_p out_p gnd npn13G2 Nx=1 $ 0.7 mA into the first divider clock
 xfollow_n vcc col_n out_n gnd npn13G2 Nx=1 $ same as xfollow_p
-xsink_out_p out_p vbn gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16
-+ ad=20p as=22.5p pd=8u ps=19u $ 8 units, slews the 12 GHz clock load
-xsink_out_n out_n vbn gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16
-+ ad=20p as=22.5p pd=8u ps=19u $ same as xsink_out_p
+xsink_out_p out_p vbn gnd gnd sg13_hv_nmos w=60u l=0.5u ng=12
++ ad=15p as=17.5p pd=6u ps=17u $ 6 units, slews the 12 GHz clock load
+xsink_out_n out_n vbn gnd gnd sg13_hv_nmos w=60u l=0.5u ng=12
++ ad=15p as=17.5p pd=6u ps=17u $ same as xsink_out_p
 
 * tester clock copy for the converter
 xcopy_p vcc b_p tb_p gnd npn13G2 Nx=1 $ smallest device, 200 MHz only
@@ -45,7 +47,8 @@ xsink_tb_n tb_n gate_b gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2
 * select
 * The sinks are switched at their gates because test_en is a VDDL signal. Every
 * switch terminal stays between ground and VDDL, which keeps the thin-oxide
-* devices inside their 1.32 V rating.
+* devices inside their 1.32 V rating. Note that the idle pairs' emitters float,
+* so a deck needs a node shunt (rshunt) for its operating point to converge.
 xinv_p test_n test_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum length, static control
 xinv_n test_n test_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -70,7 +73,9 @@ cwire_col_p col_p gnd 4f $ wire estimate
 cwire_col_n col_n gnd 4f $ wire estimate
 cwire_emit_a emit_a gnd 2f $ wire estimate
 cwire_emit_b emit_b gnd 2f $ wire estimate
-cwire_emit_x emit_x gnd 1f $ wire estimate
+cwire_emit_pre emit_pre gnd 1f $ wire estimate
+cwire_pre_p pre_p gnd 3f $ wire estimate
+cwire_pre_n pre_n gnd 3f $ wire estimate
 cwire_gate_a gate_a gnd 5f $ wire estimate
 cwire_gate_b gate_b gnd 8f $ wire estimate
 cwire_test_n test_n gnd 3f $ wire estimate

@@ -1,0 +1,60 @@
+* div16: whole chain dividing a 24.125 GHz input by 16
+.param vdd=3.3 vddl=1.2 pin_dbm=2 fin=24.125e9
+.param vpeak='sqrt(0.8*pow(10, pin_dbm/10))'
+
+.include ../cells/bias.spice
+.include ../cells/inbuf.spice
+.include ../cells/miller.spice
+.include ../cells/mux.spice
+.include ../cells/latch.spice
+.include ../cells/div2.spice
+.include ../cells/c2mos.spice
+.include ../cells/lawdiv.spice
+
+* rshunt keeps the operating point with the start kick from failing
+.options method=gear reltol=1e-4 rshunt=1e8
+
+* supplies and mode
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+vten test_en 0 0
+
+* 100 ohm differential source with bench-side DC blocks
+vsp src_p 0 dc 0 sin(0 {vpeak/2} {fin} 0)
+vsn src_n 0 dc 0 sin(0 {-vpeak/2} {fin} 0)
+rsp src_p blk_p 50
+rsn src_n blk_n 50
+cbp blk_p rf_p 100p
+cbn blk_n rf_n 100p
+
+* idle tester port
+rtp tsrc_p tclk_p 50
+rtn tsrc_n tclk_n 50
+vtp tsrc_p 0 {vdd-0.15}
+vtn tsrc_n 0 {vdd-0.15}
+
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+
+* counter clock pins and wire
+xload1 q1 qn1 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
+xload2 q2 qn2 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
+xload3 q3 qn3 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
+xload4 q4 qn4 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
+cwire div_out 0 20f
+
+* same start kick as every normal-mode run
+.ic v(xchip.xmil.lo_p)={vdd-0.19} v(xchip.xmil.lo_n)={vdd-0.21}
+
+.control
+set num_threads=1
+save v(rf_p) v(rf_n) v(div_out) v(xchip.mil_p) v(xchip.mil_n) i(vcc) i(vddl)
+tran 0.5p 10n 0 1p
+meas tran icc avg i(vcc) from=3n to=10n
+meas tran iddl avg i(vddl) from=3n to=10n
+meas tran swing pp v(xchip.mil_p) from=3n to=10n
+let power_mw = -(icc * v(vcc)[0] + iddl * v(vddl)[0]) * 1000
+let swing_mv = swing * 1000
+print power_mw swing_mv
+wrdata div16.txt v(rf_p) v(rf_n) v(div_out)
+.endc
+.end

@@ -1,0 +1,39 @@
+* lawdiv: divide-by-16 prescaler top level
+.subckt lawdiv vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out
+
+xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t bias
+
+* 24 GHz path
+xin vcc gnd rf_p rf_n buf_p buf_n vbn vcm_in inbuf
+xmil vcc gnd buf_p buf_n mil_p mil_n vbn vqb vlb miller
+
+* tester clock termination at vcm_t
+xrtp tclk_p vcm_t gnd rppd w=4u l=0.49u         ; 50 ohm
+xrtn tclk_n vcm_t gnd rppd w=4u l=0.49u
+xctm vcm_t gnd cap_cmim w=20u l=20u             ; 0.6 pF holds the common mode at 200 MHz edges
+
+xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn mux
+
+* static chain, tails scaled down the chain
+xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8
+xdiv2 vcc gnd clk2_p clk2_n clk3_p clk3_n vbn div2 tail=14 follower=5
+xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div2 tail=9 follower=3
+
+* CMOS outputs
+xcdiv vcc vddl gnd out_p out_n div_out vbn c2mos
+xctst vcc vddl gnd tb_p tb_n tclk_out vbn c2mos
+
+* wire estimates
+cwb1 buf_p gnd 10f
+cwb2 buf_n gnd 10f
+cwm1 mil_p gnd 15f
+cwm2 mil_n gnd 15f
+cwc1 clk1_p gnd 10f
+cwc2 clk1_n gnd 10f
+cwc3 clk2_p gnd 8f
+cwc4 clk2_n gnd 8f
+cwc5 clk3_p gnd 8f
+cwc6 clk3_n gnd 8f
+cwo1 out_p gnd 8f
+cwo2 out_n gnd 8f
+.ends lawdiv

@@ -1,0 +1,63 @@
+"""Peak collector-emitter voltage of every npn13G2 in the chain, in normal mode at 2 dBm and in test mode."""
+
+import sys
+
+import numpy as np
+
+from . import chain, netlist
+
+NORMAL_STOP = 5e-9
+TEST_STOP = 60e-9
+
+
+def hbts(setup):
+    cells = netlist.read([setup["netlist"], chain.ROOT / "cells" / "lawdiv.spice"])
+    top = cells["lawdiv"].ports
+    mapping = dict(zip(top, ["vcc", "vddl", "0", "rf_p", "rf_n", "tclk_p", "tclk_n", "test_en", "div_out", "tclk_out"]))
+    found = netlist.devices(cells, "lawdiv", "xchip", "npn13g2", mapping)
+    if not found:
+        raise chain.SimulationError("no npn13G2 found in the netlist")
+    return [(path, nodes[0], nodes[2]) for path, nodes in found]
+
+
+def peak(wave, devices, nodes, skip):
+    data = np.loadtxt(wave)
+    if data.ndim != 2 or data.shape[1] != 2 * len(nodes):
+        raise chain.SimulationError(f"{wave}: {data.shape} is not the {len(nodes)} saved nodes")
+    time = data[:, 0]
+    column = {node: data[:, 2 * k + 1] for k, node in enumerate(nodes)}
+    keep = time >= skip
+    worst = ("", -np.inf)
+    for path, collector, emitter in devices:
+        high = column.get(collector, 0.0 * time) if collector != "0" else 0.0 * time
+        low = column.get(emitter, 0.0 * time) if emitter != "0" else 0.0 * time
+        value = float(np.max((high - low)[keep]))
+        if value > worst[1]:
+            worst = (path, value)
+    return worst
+
+
+def main():
+    setup = chain.environment()
+    devices = hbts(setup)
+    nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter) if node != "0"})
+    saves = [f"v({node})" for node in nodes]
+
+    chain.run(chain.normal_deck(setup, 24.125e9, 2, NORMAL_STOP, saves, "vce_normal.txt"), "vce_normal")
+    normal = peak(setup["folder"] / "vce_normal.txt", devices, nodes, 1e-9)
+    chain.run(chain.test_deck(setup, TEST_STOP, saves, "vce_test.txt"), "vce_test")
+    test = peak(setup["folder"] / "vce_test.txt", devices, nodes, 5e-9)
+
+    print(f"hbt_count = {len(devices)}")
+    print(f"vce_normal_v = {normal[1]:.4f}")
+    print(f"vce_test_v = {test[1]:.4f}")
+    print(f"vce_max_v = {max(normal[1], test[1]):.4f}")
+    print(f"worst device in normal mode: {normal[0]}; in test mode: {test[0]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (chain.SimulationError, netlist.NetlistError, OSError, ValueError) as error:
+        print(f"vce: {error}", file=sys.stderr)
+        sys.exit(1)
