@@ -1,6 +1,6 @@
 * div16: whole chain dividing a 24.125 GHz input by 16
 .param vdd=3.3 vddl=1.2 pin_dbm=2 fin=24.125e9
-.param vpeak='sqrt(0.8*pow(10, pin_dbm/10))'
+.param vpeak='sqrt(0.8*pow(10,pin_dbm/10))'
 
 .include ../cells/bias.spice
 .include ../cells/inbuf.spice
@@ -11,7 +11,6 @@
 .include ../cells/c2mos.spice
 .include ../cells/lawdiv.spice
 
-* rshunt keeps the operating point with the start kick from failing
 .options method=gear reltol=1e-4 rshunt=1e8
 
 * supplies and mode
@@ -42,12 +41,13 @@ xload3 q3 qn3 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
 xload4 q4 qn4 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
 cwire div_out 0 20f
 
-* same start kick as every normal-mode run
-.ic v(xchip.xmil.lo_p)={vdd-0.19} v(xchip.xmil.lo_n)={vdd-0.21}
+* start kick, about 20 mV differential on the quad bases
+ikickp 0 xchip.xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
+ikickn xchip.xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
 
 .control
 set num_threads=1
-save v(rf_p) v(rf_n) v(div_out) v(xchip.mil_p) v(xchip.mil_n) i(vcc) i(vddl)
+save v(rf_p) v(rf_n) v(div_out) v(xchip.mil_p) v(xchip.mil_n) v(vcc) v(vddl) i(vcc) i(vddl)
 tran 0.5p 10n 0 1p
 meas tran icc avg i(vcc) from=3n to=10n
 meas tran iddl avg i(vddl) from=3n to=10n

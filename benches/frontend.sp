@@ -1,6 +1,6 @@
 * frontend: input buffer, Miller divider, mux and first divide-by-2 at one input level and frequency
 .param vdd=3.3 vddl=1.2 pin_dbm=2 fin=24.125e9
-.param vpeak='sqrt(0.8*pow(10, pin_dbm/10))'
+.param vpeak='sqrt(0.8*pow(10,pin_dbm/10))'
 
 .include ../cells/bias.spice
 .include ../cells/inbuf.spice
@@ -30,8 +30,9 @@ xmil vcc 0 b_p b_n m_p m_n vbn vqb vlb miller
 xmux vcc vddl 0 m_p m_n vcm_t vcm_t test_en c_p c_n tb_p tb_n vbn mux
 xdiv vcc 0 c_p c_n d_p d_n vbn div2
 
-* same start kick as every normal-mode run
-.ic v(xmil.lo_p)={vdd-0.19} v(xmil.lo_n)={vdd-0.21}
+* start kick, about 20 mV differential on the quad bases
+ikickp 0 xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
+ikickn xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * quiet: Miller divider after its input is removed
 .param vdd=3.3 vddl=1.2 pin_dbm=2 fin=24.125e9
-.param vpeak='sqrt(0.8*pow(10, pin_dbm/10))'
+.param vpeak='sqrt(0.8*pow(10,pin_dbm/10))'
 
 .include ../cells/bias.spice
 .include ../cells/inbuf.spice
@@ -34,7 +34,9 @@ xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8
 cwm1 mil_p 0 15f
 cwm2 mil_n 0 15f
 
-.ic v(xmil.lo_p)={vdd-0.19} v(xmil.lo_n)={vdd-0.21}
+* start kick, about 20 mV differential on the quad bases
+ikickp 0 xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
+ikickn xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
 
 .control
 set num_threads=1

@@ -259,3 +259,23 @@ def test_command_line_rejects_a_bad_time(cases):
     done = run(str(cases["good.txt"]), "--input-cols", "1", "--output-cols", "3",
                "--from", "zero", "--to", "3n")
     assert done.returncode != 0
+
+
+# a stalled divider is a figure, a broken file is not
+
+def test_stalled_output_prints_nan_when_asked(cases):
+    path = cases["good.txt"]
+    window = ["--input-cols", "1", "2", "--output-cols", "3", "--from", "0", "--to", "3n",
+              "--output-threshold", "1.5"]
+    assert edges.main([str(path), *window]) == 1
+    done = run(str(path), *window, "--stall-is-figure")
+    assert done.returncode == 0
+    assert "ratio = nan" in done.stdout.split("\n")
+
+
+def test_broken_file_still_fails_with_stall_option(cases):
+    path = CASES / "truncated.txt"
+    done = run(str(path), "--input-cols", "1", "2", "--output-cols", "3", "--from", "0", "--to", "3n",
+               "--stall-is-figure")
+    assert done.returncode == 1
+    assert "ratio" not in done.stdout

@@ -65,7 +65,8 @@ vtp tsrc_p 0 {setup['vdd'] - 0.15}
 vtn tsrc_n 0 {setup['vdd'] - 0.15}
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
 {_loads()}
-.ic v(xchip.xmil.lo_p)={setup['vdd'] - 0.19} v(xchip.xmil.lo_n)={setup['vdd'] - 0.21}
+ikickp 0 xchip.xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
+ikickn xchip.xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
 
 .control
 set num_threads=1

@@ -24,6 +24,10 @@ class EdgeError(ValueError):
     """A waveform or window that cannot give a division figure."""
 
 
+class NoDivision(EdgeError):
+    """A sound record whose output does not toggle enough to be counted."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Division:
     ratio: float
@@ -158,10 +162,10 @@ def crossings(time, values, threshold, hysteresis):
     return times(up, rising), times(down, falling)
 
 
-def band(values, threshold, hysteresis, min_swing, name):
+def band(values, threshold, hysteresis, min_swing, name, failure=EdgeError):
     swing = float(np.ptp(values))
     if swing < min_swing:
-        raise EdgeError(f"{name} swings {swing:.3g} V in the window, less than {min_swing:g} V")
+        raise failure(f"{name} swings {swing:.3g} V in the window, less than {min_swing:g} V")
     if threshold is None:
         threshold = 0.5 * (float(np.max(values)) + float(np.min(values)))
     if hysteresis is None:
@@ -205,7 +209,7 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
     input_threshold, input_hysteresis = band(
         input_signal[inside], input_threshold, input_hysteresis, min_swing, "input")
     output_threshold, output_hysteresis = band(
-        output_signal[inside], output_threshold, output_hysteresis, min_swing, "output")
+        output_signal[inside], output_threshold, output_hysteresis, min_swing, "output", NoDivision)
 
     input_rising, _ = crossings(time, input_signal, input_threshold, input_hysteresis)
     output_rising, output_falling = crossings(
@@ -213,12 +217,12 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
     if input_rising.size < 2:
         raise EdgeError("input never crosses its threshold")
     if output_rising.size == 0:
-        raise EdgeError("output never crosses its threshold")
+        raise NoDivision("output never crosses its threshold")
 
     edges = output_rising[(output_rising >= start) & (output_rising <= stop)]
     periods = edges.size - 1
     if periods < min_periods:
-        raise EdgeError(f"window holds {max(periods, 0)} output periods, "
+        raise NoDivision(f"window holds {max(periods, 0)} output periods, "
                         f"at least {min_periods} are needed")
 
     # input phase at each output edge, in input periods
@@ -240,7 +244,7 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
     # duty from the falling crossing inside each period
     fall = np.searchsorted(output_falling, edges[:-1], side="right")
     if fall[-1] >= output_falling.size or np.any(output_falling[fall] >= edges[1:]):
-        raise EdgeError("output period without a falling crossing")
+        raise NoDivision("output period without a falling crossing")
     high = output_falling[fall] - edges[:-1]
     duty = float(np.mean(high / np.diff(edges)))
 
@@ -316,6 +320,8 @@ def main(argv=None):
     parser.add_argument("--output-hysteresis", type=float, metavar="V")
     parser.add_argument("--min-periods", type=int, default=MIN_PERIODS)
     parser.add_argument("--min-swing", type=float, default=MIN_SWING, metavar="V")
+    parser.add_argument("--stall-is-figure", action="store_true",
+                        help="print ratio = nan, and exit 0, when a sound record shows no division")
     options = parser.parse_args(argv)
 
     try:
@@ -328,6 +334,13 @@ def main(argv=None):
             output_threshold=options.output_threshold,
             output_hysteresis=options.output_hysteresis,
             min_periods=options.min_periods, min_swing=options.min_swing)
+    except NoDivision as problem:
+        if not options.stall_is_figure:
+            print(f"edges: {problem}", file=sys.stderr)
+            return 1
+        print(f"no division: {problem}")
+        print("ratio = nan")
+        return 0
     except EdgeError as problem:
         print(f"edges: {problem}", file=sys.stderr)
         return 1
