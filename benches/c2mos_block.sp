@@ -47,11 +47,18 @@ xff_fast3 q_fast3 qn_fast3 out_fast qn_fast3 vddl_load vddl_load 0 sg13g2_dfrbp_
 xff_fast4 q_fast4 qn_fast4 out_fast qn_fast4 vddl_load vddl_load 0 sg13g2_dfrbp_1
 cwire_fast out_fast 0 20f
 
+* collector-emitter probes
+bprobe_slow_p probe_slow_p 0 v=v(xslow.col_p)-v(xslow.tail)
+bprobe_slow_n probe_slow_n 0 v=v(xslow.col_n)-v(xslow.tail)
+bprobe_fast_p probe_fast_p 0 v=v(xfast.col_p)-v(xfast.tail)
+bprobe_fast_n probe_fast_n 0 v=v(xfast.col_n)-v(xfast.tail)
+
 .options method=gear reltol=1e-4
 .tran 2p 46n 0 5p
 .save out_slow out_fast vddl in_fast_p in_fast_n
 .save i(vsense_cc_slow) i(vsense_cc_fast) i(vsense_dd_slow) i(vsense_dd_fast)
 .save xslow.fold_p xslow.fold_n xfast.fold_p xfast.fold_n
+.save probe_slow_p probe_slow_n probe_fast_p probe_fast_n
 
 * levels held in the flat parts at 25 MHz
 .meas tran out_high_v min v(out_slow) from=10n to=24.9n
@@ -89,6 +96,13 @@ cwire_fast out_fast 0 20f
 .meas tran fold_fast_p max v(xfast.fold_p) from=1n to=46n
 .meas tran fold_fast_n max v(xfast.fold_n) from=1n to=46n
 .meas tran fold_peak_v param='max(max(fold_slow_p, fold_slow_n), max(fold_fast_p, fold_fast_n))'
+
+* input pair collector-emitter peak
+.meas tran vce_slow_p max v(probe_slow_p) from=1n to=46n
+.meas tran vce_slow_n max v(probe_slow_n) from=1n to=46n
+.meas tran vce_fast_p max v(probe_fast_p) from=1n to=46n
+.meas tran vce_fast_n max v(probe_fast_n) from=1n to=46n
+.meas tran vce_peak_v param='max(max(vce_slow_p, vce_slow_n), max(vce_fast_p, vce_fast_n))'
 
 .control
 set num_threads=1

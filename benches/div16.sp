@@ -11,7 +11,7 @@
 .include ../cells/c2mos.spice
 .include ../cells/lawdiv.spice
 
-.options method=gear reltol=1e-4 rshunt=1e8
+.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
 
 * supplies and mode
 vcc vcc 0 {vdd}

@@ -60,7 +60,7 @@ xload_diode_n load_c_n load_c_n vcc vcc sg13_hv_pmos w=80u l=0.5u ng=16 ad=20p a
 
 * The idle pair's emitter floats with its sink off, and the operating point
 * only converges with a shunt from every node to ground.
-.options method=gear reltol=1e-4 rshunt=1e8
+.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
 
 .save a_p a_n b_p b_n out_p out_n tb_p tb_n div_p div_n vcc
 .save i(vsense) i(vsense_vddl)

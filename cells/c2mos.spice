@@ -6,6 +6,13 @@ xq_p col_p in_p tail gnd npn13G2 Nx=1    $ 0.4 mA typical, 0.6 mA at fast_hot, w
 xq_n col_n in_n tail gnd npn13G2 Nx=1    $ same as xq_p
 xtail tail vbn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u    $ 4 I_u, the least tail that still swings sense rail to rail at 2 GHz and slow_cold
 
+* collector bleeds
+* Each load keeps a small current when its HBT is off. Without it the off
+* collector floats up to VCC less a subthreshold Vsg, and the off HBT sees
+* 1.51 V at fast_hot, 3.63 V and -40 C.
+xbleed_p col_p vbn gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ 0.1 I_u, enough to hold Vsg above 0.65 V
+xbleed_n col_n vbn gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ same as xbleed_p
+
 * diode loads and their copies
 * The loads are wide so that Vsg stays near 1 V. A narrower diode would pull
 * the collector of the conducting HBT well below its base and saturate it hot.

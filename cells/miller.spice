@@ -12,10 +12,10 @@ xq1a em_n lb_p de1a gnd npn13G2 Nx=1          ; 0.5 mA a finger balanced
 xq1b em_n lb_p de1b gnd npn13G2 Nx=1
 xq2a em_p lb_n de2a gnd npn13G2 Nx=1
 xq2b em_p lb_n de2b gnd npn13G2 Nx=1
-xre1a de1a tail gnd rppd w=4u l=1.27u         ; 100 ohm a finger, 50 ohm a side for a low offset loop gain
-xre1b de1b tail gnd rppd w=4u l=1.27u
-xre2a de2a tail gnd rppd w=4u l=1.27u
-xre2b de2b tail gnd rppd w=4u l=1.27u
+xre1a de1a tail gnd rppd w=4u l=0.49u         ; 50 ohm a finger, 25 ohm a side keeps the offset loop gain low
+xre1b de1b tail gnd rppd w=4u l=0.49u
+xre2a de2a tail gnd rppd w=4u l=0.49u
+xre2b de2b tail gnd rppd w=4u l=0.49u
 xmt tail vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=40 ad=35p as=35p pd=116u ps=116u   ; 20 I_u = 2 mA
 
 * switching quad, two fingers a position
@@ -41,12 +41,16 @@ xmfn fb_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=6
 * the fin + fin/2 product cancels the divided wave and the loop never starts above 12 GHz.
 xrdp fb_p dl_p gnd rppd w=4u l=0.65u          ; 60 ohm
 xrdn fb_n dl_n gnd rppd w=4u l=0.65u
-xcdp dl_p gnd cap_cmim w=6.3u l=6.3u          ; 60 fF, 4 ps with the follower
-xcdn dl_n gnd cap_cmim w=6.3u l=6.3u
+xcdp dl_p gnd cap_cmim w=4.5u l=4.5u          ; 30 fF, more lag stops the loop at slow_cold
+xcdn dl_n gnd cap_cmim w=4.5u l=4.5u
 
 * second followers
-xqgp vcc dl_p fd_p gnd npn13G2 Nx=1           ; 1 mA
-xqgn vcc dl_n fd_n gnd npn13G2 Nx=1
+* Their collectors sit a diode below VCC, since from VCC they would see two Vbe plus the swing.
+xqgp dcol dl_p fd_p gnd npn13G2 Nx=1          ; 1 mA
+xqgn dcol dl_n fd_n gnd npn13G2 Nx=1
+xqda vcc vcc dcol gnd npn13G2 Nx=1            ; two separate diodes, 1 mA each
+xqdb vcc vcc dcol gnd npn13G2 Nx=1
+xcdc dcol gnd cap_cmim w=20u l=20u            ; 0.6 pF, AC ground for the collectors
 xmgp fd_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmgn fd_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
 

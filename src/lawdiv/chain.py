@@ -48,7 +48,7 @@ def normal_deck(setup, fin, pin_dbm, tstop, saves, wave):
 .include {setup['netlist']}
 .include {ROOT}/cells/lawdiv.spice
 .include {STDCELLS}
-.options method=gear reltol=1e-4 rshunt=1e8
+.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
 
 vcc vcc 0 {setup['vdd']}
 vddl vddl 0 {setup['vddl']}
@@ -86,7 +86,7 @@ def test_deck(setup, tstop, saves, wave):
 .include {setup['netlist']}
 .include {ROOT}/cells/lawdiv.spice
 .include {STDCELLS}
-.options method=gear reltol=1e-4 rshunt=1e8
+.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
 
 vcc vcc 0 {setup['vdd']}
 vddl vddl 0 {setup['vddl']}
