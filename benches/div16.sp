@@ -32,7 +32,9 @@ rtn tsrc_n tclk_n 50
 vtp tsrc_p 0 {vdd-0.15}
 vtn tsrc_n 0 {vdd-0.15}
 
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+* HBT self-heating is off in this deck: with it on, ngspice's operating point of the whole
+* chain fails in about a quarter of the mismatch samples (NaN in the VBIC temperature limiter).
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
 
 * counter clock pins and wire
 xload1 q1 qn1 div_out vddl vddl vddl 0 sg13g2_dfrbp_1

@@ -26,11 +26,13 @@ cbp blk_p rf_p 100p
 cbn blk_n rf_n 100p
 
 * front of the chain, loaded by its real next stages
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t bias
-xin vcc 0 rf_p rf_n buf_p buf_n vbn vcm_in inbuf
-xmil vcc 0 buf_p buf_n mil_p mil_n vbn vqb vlb miller
-xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn mux
-xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8
+* HBT self-heating is off in this deck: with it on, ngspice's operating point of the whole
+* chain fails in about a quarter of the mismatch samples (NaN in the VBIC temperature limiter).
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t bias selfheat=0
+xin vcc 0 rf_p rf_n buf_p buf_n vbn vcm_in inbuf selfheat=0
+xmil vcc 0 buf_p buf_n mil_p mil_n vbn vqb vlb miller selfheat=0
+xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn mux selfheat=0
+xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat=0
 cwm1 mil_p 0 15f
 cwm2 mil_n 0 15f
 

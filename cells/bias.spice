@@ -1,5 +1,5 @@
 * bias: PTAT unit current, VBN and the level references
-.subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t
+.subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t selfheat=1
 
 * PTAT core
 * Both HBTs are diode-connected, so neither sees more than one Vbe. The NMOS
@@ -9,18 +9,18 @@ xmp1 core_n pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=1
 xmp2 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn1 core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn2 pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xq1 base1 base1 gnd gnd npn13G2 Nx=1
+xq1 base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
 xrptat rtop base8 gnd rppd w=1u l=4.04u
 
 * eight separate unit devices average their area spread
-xq8a base8 base8 gnd gnd npn13G2 Nx=1
-xq8b base8 base8 gnd gnd npn13G2 Nx=1
-xq8c base8 base8 gnd gnd npn13G2 Nx=1
-xq8d base8 base8 gnd gnd npn13G2 Nx=1
-xq8e base8 base8 gnd gnd npn13G2 Nx=1
-xq8f base8 base8 gnd gnd npn13G2 Nx=1
-xq8g base8 base8 gnd gnd npn13G2 Nx=1
-xq8h base8 base8 gnd gnd npn13G2 Nx=1
+xq8a base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8b base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8c base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8d base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8e base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8f base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8g base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8h base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 
 * VBN reference diode
 xmpbn vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
@@ -33,7 +33,7 @@ xcbn vbn gnd cap_cmim w=26u l=26u
 xrt vcc vcm_t gnd rppd w=1u l=4.63u
 xrq vcm_t vqb gnd rppd w=1u l=1.36u
 xrl vqb lb_top gnd rppd w=1u l=3.0u
-xqlb lb_top lb_top vlb gnd npn13G2 Nx=1
+xqlb lb_top lb_top vlb gnd npn13G2 Nx=1 selft={selfheat}
 xmslb vlb vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xri vcc vcm_in gnd rppd w=1u l=13.4u
 xmsin vcm_in vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u

@@ -1,15 +1,15 @@
 * c2mos: level-B CML to 1.2 V CMOS
-.subckt c2mos vcc vddl gnd in_p in_n out vbn
+.subckt c2mos vcc vddl gnd in_p in_n out vbn selfheat=1
 
 * input pair
-xq_p col_p in_p tail gnd npn13G2 Nx=1    $ 0.4 mA typical, 0.6 mA at fast_hot, well under 2 mA a finger
-xq_n col_n in_n tail gnd npn13G2 Nx=1    $ same as xq_p
+xq_p col_p in_p tail gnd npn13G2 Nx=1 selft={selfheat}    $ 0.4 mA typical, 0.6 mA at fast_hot, well under 2 mA a finger
+xq_n col_n in_n tail gnd npn13G2 Nx=1 selft={selfheat}    $ same as xq_p
 xtail tail vbn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u    $ 4 I_u, the least tail that still swings sense rail to rail at 2 GHz and slow_cold
 
 * collector bleeds
 * Each load keeps a small current when its HBT is off. Without it the off
-* collector floats up to VCC less a subthreshold Vsg, and the off HBT sees
-* 1.51 V at fast_hot, 3.63 V and -40 C.
+* collector floats up to VCC less a subthreshold Vsg, and the off HBT reached
+* 1.51 V in the schematic run of c2mos_block at fast_hot, 3.63 V and -40 C.
 xbleed_p col_p vbn gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ 0.1 I_u, enough to hold Vsg above 0.65 V
 xbleed_n col_n vbn gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ same as xbleed_p
 
@@ -23,8 +23,8 @@ xcopy_n fold_n col_n vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4 ad=3.8p as=5.3p pd=2
 
 * fold into the low-voltage domain
 * The copies drain into diode-connected sg13_lv NMOS, which hold fold_p and
-* fold_n near 0.8 V at most, so no thin-oxide device ever sees VCC.
-xfold_p fold_p fold_p gnd gnd sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u    $ clamps fold_p below 0.85 V at full tail
+* fold_n below 0.9 V, so no thin-oxide device sees VCC.
+xfold_p fold_p fold_p gnd gnd sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u    $ clamps fold_p below 0.9 V at full tail
 xfold_n fold_n fold_n gnd gnd sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u    $ same as xfold_p
 
 * current comparator

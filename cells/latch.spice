@@ -1,5 +1,5 @@
 * ECL D latch with rppd loads
-.subckt latch vcc gnd clk_p clk_n d_p d_n q_p q_n vbn tail=23
+.subckt latch vcc gnd clk_p clk_n d_p d_n q_p q_n vbn tail=23 selfheat=1
 
 .param fingers={ceil(tail/20)}
 .param sinkw={tail*10u}
@@ -7,16 +7,16 @@
 .param loadw={tail*0.2u}
 
 * clock pair, lower level
-xclock_p track clk_p tail_node gnd npn13G2 Nx={fingers} $ whole tail, at most 2 mA per finger
-xclock_n hold clk_n tail_node gnd npn13G2 Nx={fingers} $ same as xclock_p
+xclock_p track clk_p tail_node gnd npn13G2 Nx={fingers} selft={selfheat} $ whole tail, at most 2 mA per finger
+xclock_n hold clk_n tail_node gnd npn13G2 Nx={fingers} selft={selfheat} $ same as xclock_p
 
 * tracking pair
-xtrack_p q_n d_p track gnd npn13G2 Nx={fingers} $ carries the whole tail when transparent
-xtrack_n q_p d_n track gnd npn13G2 Nx={fingers} $ same as xtrack_p
+xtrack_p q_n d_p track gnd npn13G2 Nx={fingers} selft={selfheat} $ carries the whole tail when transparent
+xtrack_n q_p d_n track gnd npn13G2 Nx={fingers} selft={selfheat} $ same as xtrack_p
 
 * hold pair
-xhold_p q_n q_p hold gnd npn13G2 Nx={fingers} $ carries the whole tail when holding
-xhold_n q_p q_n hold gnd npn13G2 Nx={fingers} $ same as xhold_p
+xhold_p q_n q_p hold gnd npn13G2 Nx={fingers} selft={selfheat} $ carries the whole tail when holding
+xhold_n q_p q_n hold gnd npn13G2 Nx={fingers} selft={selfheat} $ same as xhold_p
 
 * loads
 * The sink drain sits about 0.5 V above the reference drain, so the tail runs

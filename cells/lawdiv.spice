@@ -1,27 +1,27 @@
 * lawdiv: divide-by-16 prescaler top level
-.subckt lawdiv vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out
+.subckt lawdiv vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out selfheat=1
 
-xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t bias
+xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t bias selfheat={selfheat}
 
 * 24 GHz path
-xin vcc gnd rf_p rf_n buf_p buf_n vbn vcm_in inbuf
-xmil vcc gnd buf_p buf_n mil_p mil_n vbn vqb vlb miller
+xin vcc gnd rf_p rf_n buf_p buf_n vbn vcm_in inbuf selfheat={selfheat}
+xmil vcc gnd buf_p buf_n mil_p mil_n vbn vqb vlb miller selfheat={selfheat}
 
 * tester clock termination at vcm_t
 xrtp tclk_p vcm_t gnd rppd w=4u l=0.49u         ; 50 ohm
 xrtn tclk_n vcm_t gnd rppd w=4u l=0.49u
 xctm vcm_t gnd cap_cmim w=20u l=20u             ; 0.6 pF holds the common mode at 200 MHz edges
 
-xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn mux
+xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn mux selfheat={selfheat}
 
 * static chain, tails scaled down the chain
-xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8
-xdiv2 vcc gnd clk2_p clk2_n clk3_p clk3_n vbn div2 tail=14 follower=5
-xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div2 tail=9 follower=3
+xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat={selfheat}
+xdiv2 vcc gnd clk2_p clk2_n clk3_p clk3_n vbn div2 tail=14 follower=5 selfheat={selfheat}
+xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div2 tail=9 follower=3 selfheat={selfheat}
 
 * CMOS outputs
-xcdiv vcc vddl gnd out_p out_n div_out vbn c2mos
-xctst vcc vddl gnd tb_p tb_n tclk_out vbn c2mos
+xcdiv vcc vddl gnd out_p out_n div_out vbn c2mos selfheat={selfheat}
+xctst vcc vddl gnd tb_p tb_n tclk_out vbn c2mos selfheat={selfheat}
 
 * wire estimates
 cwb1 buf_p gnd 10f

@@ -1,5 +1,5 @@
 * miller: regenerative divide-by-2, Gilbert cell with its output fed back crossed through followers
-.subckt miller vcc gnd rf_p rf_n out_p out_n vbn vqb vlb
+.subckt miller vcc gnd rf_p rf_n out_p out_n vbn vqb vlb selfheat=1
 
 * input coupling, lower-pair bases held at vlb
 xcip rf_p lb_p cap_cmim w=11.5u l=11.5u       ; 200 fF, 0.4 GHz corner with 2 kohm
@@ -8,10 +8,10 @@ xrbp vlb lb_p gnd rppd w=1u l=7.5u            ; 2 kohm
 xrbn vlb lb_n gnd rppd w=1u l=7.5u
 
 * degenerated lower pair, two separate fingers a side
-xq1a em_n lb_p de1a gnd npn13G2 Nx=1          ; 0.5 mA a finger balanced
-xq1b em_n lb_p de1b gnd npn13G2 Nx=1
-xq2a em_p lb_n de2a gnd npn13G2 Nx=1
-xq2b em_p lb_n de2b gnd npn13G2 Nx=1
+xq1a em_n lb_p de1a gnd npn13G2 Nx=1 selft={selfheat}          ; 0.5 mA a finger balanced
+xq1b em_n lb_p de1b gnd npn13G2 Nx=1 selft={selfheat}
+xq2a em_p lb_n de2a gnd npn13G2 Nx=1 selft={selfheat}
+xq2b em_p lb_n de2b gnd npn13G2 Nx=1 selft={selfheat}
 xre1a de1a tail gnd rppd w=4u l=0.49u         ; 50 ohm a finger, 25 ohm a side keeps the offset loop gain low
 xre1b de1b tail gnd rppd w=4u l=0.49u
 xre2a de2a tail gnd rppd w=4u l=0.49u
@@ -19,20 +19,20 @@ xre2b de2b tail gnd rppd w=4u l=0.49u
 xmt tail vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=40 ad=35p as=35p pd=116u ps=116u   ; 20 I_u = 2 mA
 
 * switching quad, two fingers a position
-xq3a out_n lo_p em_n gnd npn13G2 Nx=1         ; 1 mA a finger when switched
-xq3b out_n lo_p em_n gnd npn13G2 Nx=1
-xq4a out_p lo_n em_n gnd npn13G2 Nx=1
-xq4b out_p lo_n em_n gnd npn13G2 Nx=1
-xq5a out_n lo_n em_p gnd npn13G2 Nx=1
-xq5b out_n lo_n em_p gnd npn13G2 Nx=1
-xq6a out_p lo_p em_p gnd npn13G2 Nx=1
-xq6b out_p lo_p em_p gnd npn13G2 Nx=1
+xq3a out_n lo_p em_n gnd npn13G2 Nx=1 selft={selfheat}         ; 1 mA a finger when switched
+xq3b out_n lo_p em_n gnd npn13G2 Nx=1 selft={selfheat}
+xq4a out_p lo_n em_n gnd npn13G2 Nx=1 selft={selfheat}
+xq4b out_p lo_n em_n gnd npn13G2 Nx=1 selft={selfheat}
+xq5a out_n lo_n em_p gnd npn13G2 Nx=1 selft={selfheat}
+xq5b out_n lo_n em_p gnd npn13G2 Nx=1 selft={selfheat}
+xq6a out_p lo_p em_p gnd npn13G2 Nx=1 selft={selfheat}
+xq6b out_p lo_p em_p gnd npn13G2 Nx=1 selft={selfheat}
 xrlp vcc out_p gnd rppd w=6u l=5.56u          ; 250 ohm, 0.5 V swing at 27 C for loop gain
 xrln vcc out_n gnd rppd w=6u l=5.56u
 
 * first followers
-xqfp vcc out_p fb_p gnd npn13G2 Nx=1          ; 1 mA
-xqfn vcc out_n fb_n gnd npn13G2 Nx=1
+xqfp vcc out_p fb_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
+xqfn vcc out_n fb_n gnd npn13G2 Nx=1 selft={selfheat}
 xmfp fb_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmfn fb_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
 
@@ -46,10 +46,10 @@ xcdn dl_n gnd cap_cmim w=4.5u l=4.5u
 
 * second followers
 * Their collectors sit a diode below VCC, since from VCC they would see two Vbe plus the swing.
-xqgp dcol dl_p fd_p gnd npn13G2 Nx=1          ; 1 mA
-xqgn dcol dl_n fd_n gnd npn13G2 Nx=1
-xqda vcc vcc dcol gnd npn13G2 Nx=1            ; two separate diodes, 1 mA each
-xqdb vcc vcc dcol gnd npn13G2 Nx=1
+xqgp dcol dl_p fd_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
+xqgn dcol dl_n fd_n gnd npn13G2 Nx=1 selft={selfheat}
+xqda vcc vcc dcol gnd npn13G2 Nx=1 selft={selfheat}            ; two separate diodes, 1 mA each
+xqdb vcc vcc dcol gnd npn13G2 Nx=1 selft={selfheat}
 xcdc dcol gnd cap_cmim w=20u l=20u            ; 0.6 pF, AC ground for the collectors
 xmgp fd_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmgn fd_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u

@@ -1,9 +1,9 @@
 * CML 2:1 multiplexer, Miller output or tester clock
-.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn
+.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn selfheat=1
 
 * data pair a, Miller output
-xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 $ two fingers halve the emitter resistance
-xpair_a_n col_p a_n emit_a gnd npn13G2 Nx=2 $ same as xpair_a_p
+xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 selft={selfheat} $ two fingers halve the emitter resistance
+xpair_a_n col_p a_n emit_a gnd npn13G2 Nx=2 selft={selfheat} $ same as xpair_a_p
 xsink_a emit_a gate_a gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
 + ad=32.5p as=35p pd=13u ps=24u $ 13 units, sets the swing with the loads
 
@@ -11,16 +11,16 @@ xsink_a emit_a gate_a gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
 * A static divider can count twice on a slow clock crossing, and one pair
 * cannot turn the tester's 150 ps edges into 50 ps. The preamplifier gives
 * pair b an edge about four times steeper than the tester's.
-xpre_p pre_n b_p emit_pre gnd npn13G2 Nx=1 $ 0.45 mA tail
-xpre_n pre_p b_n emit_pre gnd npn13G2 Nx=1 $ same as xpre_p
+xpre_p pre_n b_p emit_pre gnd npn13G2 Nx=1 selft={selfheat} $ 0.45 mA tail
+xpre_n pre_p b_n emit_pre gnd npn13G2 Nx=1 selft={selfheat} $ same as xpre_p
 xsink_pre emit_pre gate_b gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8
 + ad=10p as=12.5p pd=4u ps=15u $ 4 units, on in test mode only
 xpre_load_p vcc pre_p gnd rppd w=0.8u l=1.85u $ 684 ohm, 0.3 V swing at 27 C
 xpre_load_n vcc pre_n gnd rppd w=0.8u l=1.85u $ same as xpre_load_p
 
 * data pair b, tester clock
-xpair_b_p col_n pre_p emit_b gnd npn13G2 Nx=2 $ matches pair a on the shared loads
-xpair_b_n col_p pre_n emit_b gnd npn13G2 Nx=2 $ same as xpair_b_p
+xpair_b_p col_n pre_p emit_b gnd npn13G2 Nx=2 selft={selfheat} $ matches pair a on the shared loads
+xpair_b_n col_p pre_n emit_b gnd npn13G2 Nx=2 selft={selfheat} $ same as xpair_b_p
 xsink_b emit_b gate_b gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
 + ad=32.5p as=35p pd=13u ps=24u $ same as xsink_a, so both modes give one swing
 
@@ -29,16 +29,16 @@ xload_p vcc col_p gnd rppd w=2.6u l=1.85u $ 210 ohm, 0.3 V swing at 27 C
 xload_n vcc col_n gnd rppd w=2.6u l=1.85u $ same as xload_p
 
 * output followers
-xfollow_p vcc col_p out_p gnd npn13G2 Nx=1 $ 0.7 mA into the first divider clock
-xfollow_n vcc col_n out_n gnd npn13G2 Nx=1 $ same as xfollow_p
+xfollow_p vcc col_p out_p gnd npn13G2 Nx=1 selft={selfheat} $ 0.7 mA into the first divider clock
+xfollow_n vcc col_n out_n gnd npn13G2 Nx=1 selft={selfheat} $ same as xfollow_p
 xsink_out_p out_p vbn gnd gnd sg13_hv_nmos w=60u l=0.5u ng=12
 + ad=15p as=17.5p pd=6u ps=17u $ 6 units, slews the 12 GHz clock load
 xsink_out_n out_n vbn gnd gnd sg13_hv_nmos w=60u l=0.5u ng=12
 + ad=15p as=17.5p pd=6u ps=17u $ same as xsink_out_p
 
 * tester clock copy for the converter
-xcopy_p vcc b_p tb_p gnd npn13G2 Nx=1 $ smallest device, 200 MHz only
-xcopy_n vcc b_n tb_n gnd npn13G2 Nx=1 $ same as xcopy_p
+xcopy_p vcc b_p tb_p gnd npn13G2 Nx=1 selft={selfheat} $ smallest device, 200 MHz only
+xcopy_n vcc b_n tb_n gnd npn13G2 Nx=1 selft={selfheat} $ same as xcopy_p
 xsink_tb_p tb_p gate_b gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2
 + ad=2.5p as=5p pd=1u ps=12u $ one unit, enough for one converter input at 200 MHz
 xsink_tb_n tb_n gate_b gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2

@@ -63,7 +63,7 @@ rtp tsrc_p tclk_p 50
 rtn tsrc_n tclk_n 50
 vtp tsrc_p 0 {setup['vdd'] - 0.15}
 vtn tsrc_n 0 {setup['vdd'] - 0.15}
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
 {_loads()}
 ikickp 0 xchip.xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
 ikickn xchip.xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
@@ -100,12 +100,12 @@ ctp tsrc_p tblk_p 100p
 ctn tsrc_n tblk_n 100p
 rtp tblk_p tclk_p 50
 rtn tblk_n tclk_n 50
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
 {_loads()}
 .control
 set num_threads=1
 save {' '.join(saves)}
-tran 10p {tstop} 0 10p
+tran 2p {tstop} 0 2p
 wrdata {wave} {' '.join(saves)}
 .endc
 .end

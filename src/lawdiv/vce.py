@@ -7,7 +7,7 @@ import numpy as np
 from . import chain, netlist
 
 NORMAL_STOP = 5e-9
-TEST_STOP = 60e-9
+TEST_STOP = 50e-9
 
 
 def hbts(setup):

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan. They worked concrete cases through it by hand, and the plan was fixed where a case failed.
+This table keeps each failing case with the test or run that covers it now and what that run
+showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
+whose report is ``build/signoff/lawdiv/report.json``. All results come from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - With the input removed, the input buffer passes its own offset to the Miller lower pair at
+       full gain, so a loop gain below 0.5 from the offset leaves too little dividing gain.
+     - blocking
+     - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
+       degenerated (25 ohm a side).
+     - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
+       beside the Miller output. RESULT_R1
+   * - R2
+     - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
+       ``m`` copies share one draw.
+     - margin
+     - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
+       pair and the input pair, eight in the bias core).
+     - quiet and sensitivity rows with seeds. RESULT_R2
+   * - R3
+     - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
+       edge depends on the record length.
+     - blocking
+     - Every normal-mode run gets the same start kick on the quad bases and is judged after a
+       fixed settling time. The kick is a 60 ps current pulse of 60 uA into one quad base and out
+       of the other (about 20 mV), because an ``.ic`` kick broke the operating point under the
+       mismatch models.
+     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. RESULT_R3
+   * - R4
+     - A ratio averaged over 25 periods reads 16.04 with one slipped cycle.
+     - risk
+     - The division figure is the worst single output period counted in input periods.
+     - ``tests/test_edges.py``: one slip in 40 periods reads 17, one short period reads 15, and a
+       15 and a 17 in either order read 17. Passed.
+   * - R5
+     - An HBT select pair driven by the VDDL-level test_en would see 2.37 V.
+     - blocking
+     - No HBT select pair. sg13_lv transmission gates switch each data pair's HV NMOS sink.
+     - vce bench in both modes, testmode at every corner. RESULT_R5
+   * - R6
+     - The input pair's worst Vce is at the crossing and with no input, not at the peak.
+     - margin
+     - vcm_in = VCC - 0.45 V.
+     - vce bench at 2 dBm and in test mode with no RF input. RESULT_R6
+   * - R7
+     - An off latch clock device sees Vbe + dV + re I when the pair above floats up.
+     - margin
+     - Rows added to the plan's Vce table, and no select pair.
+     - vce bench in test mode, where stages 2 and 3 clock slowly. RESULT_R7
+   * - R8
+     - An AC-coupled, resistor-biased converter cannot hold a 25 MHz level.
+     - blocking
+     - The converter is DC-coupled through sg13_hv_pmos mirrors.
+     - c2mos block bench at 25 MHz and 2 GHz at slow_cold, testmode at every corner. RESULT_R8
+   * - R9
+     - PTAT tails reach 1.47 times typical at fast_hot, and devices above 2 mA a finger leave the
+       model card's range and self-heat.
+     - risk
+     - At most 2 mA a finger at typical, gm and fT tables at all three corners.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. RESULT_R9
+   * - R10
+     - The CPU budget of the plan did not close.
+     - blocking
+     - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
+       row.
+     - CI wall time, recorded in the README. RESULT_R10
+   * - R11
+     - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
+     - risk
+     - The quiet bench lists its figure in ``as_printed``, uses a fixed window (8 to 10 ns) and
+       prints the offset beside it.
+     - quiet row at every corner with seeds. RESULT_R11
+   * - R12
+     - A level-A tester clock into the converter's level-B pair saturates it.
+     - blocking
+     - Fixed levels at every block boundary, and a level-B copy of the tester clock from the mux.
+     - testmode at every corner, vce bench in test mode. RESULT_R12
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - A free-running chain sampled at 200 MHz can alias to exactly 16 counts, so a part whose
+       tester-clock path is broken passes.
+     - blocking
+     - The self-test counts div_out edges with a saturating counter clocked by div_out itself,
+       enabled by the window synchronised into that domain, and compares after the window.
+     - ``tests/test_selftest.py`` with a free-running 1.625 GHz div_out, which must fail.
+       RESULT_S1
+   * - S2
+     - No bench puts the extracted core in the chain, so the binding rows would be judged on the
+       schematic.
+     - blocking
+     - Once the core is drawn, every bench behind a binding row replaces the schematic inbuf and
+       miller with the extracted netlist inside the full chain.
+     - Not built yet; listed in ``signoff/pending``.
+   * - S3
+     - The range bench finds two edges but never checks the band between them.
+     - blocking
+     - The range bench checks every required band point at most 0.5 GHz apart and reports the
+       edges of the unbroken dividing range around 24.125 GHz.
+     - range bench at every corner. RESULT_S3
+   * - S4
+     - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
+       branch is dead.
+     - blocking
+     - A start-up branch that works at DC, and a 10 ms ramp and a static release beside the 1 us
+       ramp, with the lowest settled current reported.
+     - startup bench at every corner. RESULT_S4
