@@ -33,8 +33,11 @@ rtester_p tester_p tclk_p 50
 rtester_n tester_n tclk_n 50
 
 * mode and reset at VDDL level
-* test_en rises at 10 ns and rst_n is released four tester periods later.
-vtest_en test_en 0 pwl(0 0 10n 0 10.2n {vddl})
+* test_en rises at 1 ns, before the tester clock starts. Switching the mux at
+* 10 ns under a running clock stopped the fast_hot run with 'timestep too
+* small' in the first div2 master latch. rst_n is released at 30 ns, about six
+* tester periods into the clock.
+vtest_en test_en 0 pwl(0 0 1n 0 1.2n {vddl})
 vrst_n rst_n 0 pwl(0 0 30n 0 30.2n {vddl})
 
 xchip vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv

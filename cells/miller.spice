@@ -31,8 +31,11 @@ xrlp vcc out_p gnd rppd w=6u l=5.56u          ; 250 ohm, 0.5 V swing at 27 C for
 xrln vcc out_n gnd rppd w=6u l=5.56u
 
 * first followers
-xqfp vcc out_p fb_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
-xqfn vcc out_n fb_n gnd npn13G2 Nx=1 selft={selfheat}
+* A 100 ohm collector resistor takes 0.1 to 0.15 V off their Vce, which is the swing plus a Vbe.
+xqfp fc_p out_p fb_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
+xqfn fc_n out_n fb_n gnd npn13G2 Nx=1 selft={selfheat}
+xrfp vcc fc_p gnd rppd w=2u l=0.49u          ; 100 ohm
+xrfn vcc fc_n gnd rppd w=2u l=0.49u
 xmfp fb_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmfn fb_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
 
@@ -48,8 +51,9 @@ xcdn dl_n gnd cap_cmim w=4.5u l=4.5u
 * Their collectors sit a diode below VCC, since from VCC they would see two Vbe plus the swing.
 xqgp dcol dl_p fd_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
 xqgn dcol dl_n fd_n gnd npn13G2 Nx=1 selft={selfheat}
-xqda vcc vcc dcol gnd npn13G2 Nx=1 selft={selfheat}            ; two separate diodes, 1 mA each
-xqdb vcc vcc dcol gnd npn13G2 Nx=1 selft={selfheat}
+xqda vcc vcc dtop gnd npn13G2 Nx=1 selft={selfheat}            ; two separate diodes, 1 mA each
+xqdb vcc vcc dtop gnd npn13G2 Nx=1 selft={selfheat}
+xrdc dtop dcol gnd rppd w=4u l=0.49u          ; 50 ohm, 0.1 V more off their Vce
 xcdc dcol gnd cap_cmim w=20u l=20u            ; 0.6 pF, AC ground for the collectors
 xmgp fd_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmgn fd_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
