@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: deps test signoff tables range-twice clean
+.PHONY: deps test signoff tables range-twice range-settle3 range-settle6 clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,10 +20,15 @@ signoff: deps
 tables: deps
 	$(PYTHON) -m lawdiv.tables
 
-# range bench at tt with two settling times (start-up must not depend on record length)
-range-twice:
-	$(SIGNOFF) sim signoff/lawdiv.toml range --corner tt --out build/range_settle3
-	LAWDIV_SETTLE=6e-9 $(SIGNOFF) sim signoff/lawdiv.toml range --corner tt --out build/range_settle6
+# range bench at tt with two settling times (start-up must not depend on record length);
+# make -j2 range-twice runs both at once
+range-twice: range-settle3 range-settle6
+
+range-settle3:
+	$(SIGNOFF) sim signoff/lawdiv.toml range --corner tt -j 1 --out build/range_settle3
+
+range-settle6:
+	LAWDIV_SETTLE=6e-9 $(SIGNOFF) sim signoff/lawdiv.toml range --corner tt -j 1 --out build/range_settle6
 
 clean:
 	rm -rf build

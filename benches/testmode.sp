@@ -51,8 +51,8 @@ cwire_tclk tclk_out 0 20f
 cwire_div div_out 0 20f
 
 * self-test logic in Icarus
-* Each bridge delay is set to 1 ps, because the 1 ns default would shift the
-* two clocks against the logic's own timing.
+* The input bridges get 1 ps delays and the output bridges 50 ps edges. The
+* 1 ns defaults would shift the two clocks against each other.
 .model to_logic adc_bridge(in_low={0.45*vddl} in_high={0.55*vddl} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=50p t_fall=50p)
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["selftest.vvp"]

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures name the run that
-gave them. Runs under ``build/work`` are working runs of ``signoff sim``, which are not kept in the
-repository. All figures here come from the schematic.
+Each entry is a failure met while designing, with its cause and the fix. All figures come from the
+schematic. Where no bench is named, they come from exploration decks beside the design, which are
+not kept in the repository. The named benches were run with ``signoff sim`` at the corner given.
 
 Miller divider
 --------------
@@ -13,24 +13,48 @@ Loop did not start above 12 GHz
    never started at 16, 20 or 24 GHz, even though the broken-loop gain at fin/2 was 1.37 at 24 GHz.
    The mixer makes fin/2 and 3fin/2 in equal measure, and a wideband loop returns the 3fin/2 wave to
    the quad, where its product with fin lands on fin/2 again. With the short delay of one follower
-   that product cancels most of the divided wave. Exploration runs with an ideal delay line after
-   the follower (not part of the design) divided at 24 GHz for delays of 8 to 16 ps and failed at
-   2 and 4 ps. The fix is a 60 ohm and 60 fF section after the first follower and a second
-   follower before the coupling capacitors. The frontend bench then divides at tt, slow_cold and
-   fast_hot (run ``build/work/lead``, frontend bench), and the exploration deck with ideal bias
-   sources divided from 20 to 33 GHz at tt.
+   that product cancels most of the divided wave. Exploration decks with an ideal delay line after
+   the follower (never part of the design) divided at 24 GHz for delays of 8 to 16 ps and failed
+   at 2 and 4 ps. The fix is an RC section after the first follower and a second follower before
+   the coupling capacitors.
+
+Too much lag at slow_cold
+   With 60 fF in the RC section the chain divided at tt and fast_hot but not at slow_cold, where
+   the slower devices already add lag. 30 fF divides at all three corners (div16 bench, nominal
+   runs), and 6 fF fails at tt and fast_hot. The lag is a fixed RC and does not track the devices,
+   so the corners narrow the locking range, which the range bench measures.
 
 Loop gain short of the plan
    With a 4 mA quad tail and 100 ohm loads the broken-loop gain at fin/2 was 1.37. The npn13G2 has
    about 28 ohm of emitter resistance a finger, which degenerates the quad at 1 to 2 mA a finger.
    The quad now runs from a 2 mA tail with two fingers a position and 250 ohm loads. That gives a
-   0.5 V swing at 27 C instead of the plan's 0.3 V and a broken-loop gain of 1.68. The larger swing
-   stays on the Miller output and the mux input, which are level A nodes with collectors on VCC.
+   0.5 V swing at 27 C instead of the plan's 0.3 V. The lower-pair degeneration was halved to 25
+   ohm a side, which raised the gain at slow_cold. The quiet bench still reads below 0.5 mV with
+   seeds at every corner.
+
+Second follower at two Vbe
+   From VCC the second followers saw two Vbe plus the swing, 2.14 V at 3.63 V and -40 C (vce
+   bench). Their collectors now sit under two diodes and 50 ohm, which brings them to one Vbe plus
+   the swing. At 125 C the 0.5 V PTAT swing grows to 0.74 V, and the first followers reached
+   1.49 V. A 100 ohm collector resistor on each first follower and the 50 ohm under the diodes
+   bring the worst Vce to 1.41 V (vce bench at tt and fast_hot, 3.63 V, 125 C).
 
 Start kick broke the operating point
-   The ``.ic`` kick on the quad bases made ngspice's gmin and source stepping fail, so the
-   transient never started. ``.options rshunt=1e8`` (10 nA at 1 V on every node) lets the
-   operating point converge at every corner. With 1e9 it still failed at fast_hot.
+   The ``.ic`` kick on the quad bases made ngspice's gmin and source stepping fail under the
+   mismatch models, so the transient never started. Every normal-mode deck now kicks the loop with
+   a 60 ps, 60 uA current pulse into one quad base and out of the other (about 20 mV), and sets
+   ``rshunt=1e8`` (10 nA at 1 V on every node) and ``itl1=400``.
+
+Operating point with self-heating
+   With HBT self-heating on, the whole-chain operating point failed in 11 of 30 sensitivity runs
+   and 4 of 30 quiet runs: ngspice reports NaN in the VBIC temperature limiter and every node ends
+   as NaN. No solver option, nodeset or transient operating point cured it, while the same decks
+   converged with self-heating off in every HBT. So every cell takes a ``selfheat`` parameter that
+   sets the kit's ``selft`` of each npn13G2, and the whole-chain decks set it to 0. The bias
+   start-up bench keeps it on, because a stall of the thermal node at zero current is what that
+   bench must show. At 2 mA a finger or less the rise is a few kelvin. Three of 10 fast_hot seeds
+   still stop in the operating point with self-heating off (trouble reported at the bias core
+   diode), which the sensitivity row shows as runs without a value.
 
 Feedback polarity
    The straight connection (each follower into the quad base of its own side) divides as well as

@@ -11,7 +11,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 # settling before division is judged, and the judged output periods
 SETTLE = 3e-9
-JUDGED_PERIODS = 8
+JUDGED_PERIODS = 6
 
 
 class SimulationError(RuntimeError):

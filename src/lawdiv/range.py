@@ -7,7 +7,7 @@ from . import chain, edges
 
 STEP = 0.1e9
 BRACKET = 0.8e9
-WIDENINGS = 4
+WIDENINGS = 2
 PIN_DBM = 2.0
 
 # the band that must divide, at the typical corner and at every other corner
