@@ -109,6 +109,42 @@ Converter stand-in saturated
    In the div2 bench a stand-in for the converter with 10 um PMOS diode loads held the collectors at
    1.4 V, and its pair drew 0.5 mA of base current out of the last stage. The loads were widened.
 
+CML-to-CMOS converter
+---------------------
+
+Collector below its base
+   A narrow HV PMOS diode load had 1.35 V of Vsg at 100 uA, which pulled the conducting collector
+   below its base, worst when hot. 20 um loads bring Vsg near 1 V.
+
+Resistor-feedback first stage too weak
+   An inverter with an rppd feedback resistor as the first sg13_lv stage could not sink the
+   200 uA through the resistor, and its gain was about 1. The fold now ends in a high-impedance
+   comparator node with the common-mode current cancelled.
+
+Duty skew from a current imbalance
+   The pull-up path through the extra sg13_lv PMOS mirror lost 10 to 15 percent of its current to
+   channel-length modulation at its lower drain voltage. That moved the comparator node off the
+   inverter threshold, giving 72 percent duty at tt and a stuck output at slow_cold. Unit fingers,
+   a pull-up mirror 15 percent wider and a 4 I_u tail fixed it (c2mos block bench, 49.6 to 54.9
+   percent at 2 GHz over the three corners).
+
+Off HBT above 1.5 V
+   With no current, the off collector floated up to VCC less a subthreshold Vsg and the HBT saw
+   1.51 V at fast_hot, 3.63 V and -40 C. Bleeds of 0.1 I_u on both collectors give 1.22 V.
+
+Self-test and test-mode bench
+-----------------------------
+
+Mode switch under a running clock
+   Switching the mux at 10 ns, under a running tester clock, stopped the fast_hot testmode run
+   with "timestep too small" in the first div2 master latch one tester edge later. test_en now
+   rises at 1 ns, before the tester clock starts. This avoids the case rather than explaining it,
+   so a test_en change under a running clock is still open.
+
+Transient ran twice
+   A ``.tran`` card plus ``run`` in the control block simulates twice in ngspice batch mode. The
+   control block of the testmode deck only sets the thread count.
+
 Edge counter
 ------------
 

@@ -37,11 +37,16 @@ class Search:
         saves = ["v(rf_p)", "v(rf_n)", "v(div_out)"]
         chain.run(chain.normal_deck(self.setup, fin, PIN_DBM, stop, saves, f"{name}.txt"), name)
         try:
-            found = edges.measure_file(self.setup["folder"] / f"{name}.txt", (1, 2), (3,), self.settle, stop, 16)
+            # the judged window ends two input periods before the record, so that every judged
+            # output edge has an input crossing after it
+            found = edges.measure_file(self.setup["folder"] / f"{name}.txt", (1, 2), (3,), self.settle,
+                                       stop - 2 / fin, 16)
             good = found.ratio == 16
             words = f"ratio {found.ratio:.0f} over {found.periods} periods"
-        except edges.EdgeError as error:
+        except edges.NoDivision as error:
             good, words = False, str(error)
+        except edges.EdgeError as error:
+            raise chain.SimulationError(f"{name}.txt: {error}") from None
         print(f"{fin / 1e9:.3f} GHz: {'divides' if good else 'fails'} ({words})")
         self.results[key] = good
         return good
