@@ -52,9 +52,10 @@ Operating point with self-heating
    converged with self-heating off in every HBT. So every cell takes a ``selfheat`` parameter that
    sets the kit's ``selft`` of each npn13G2, and the whole-chain decks set it to 0. The bias
    start-up bench keeps it on, because a stall of the thermal node at zero current is what that
-   bench must show. At 2 mA a finger or less the rise is a few kelvin. Three of 10 fast_hot seeds
-   still stop in the operating point with self-heating off (trouble reported at the bias core
-   diode), which the sensitivity row shows as runs without a value.
+   bench must show. At 2 mA a finger or less the rise is a few kelvin. With self-heating off, two
+   of the 10 fast_hot sensitivity samples and one of the 10 fast_hot quiet samples still stop in
+   the operating point (trouble reported at the bias core diode). A different gmin cures one
+   sample and breaks another, so these stay open on the pending list.
 
 Feedback polarity
    The straight connection (each follower into the quad base of its own side) divides as well as

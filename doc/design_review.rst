@@ -26,14 +26,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. RESULT_R1
+       beside the Miller output. Miller output at most 0.42 mV peak to peak in the 29 runs that ran, lower-pair imbalance up to about 85 uA of 2 mA. fast_hot seed 2 stops in ngspice's operating point (ci). Open, listed.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds. RESULT_R2
+     - quiet and sensitivity rows with seeds. quiet met in the 29 runs that ran. Sensitivity divides in the 28 runs that ran, and 2 fast_hot seeds stop in ngspice's operating point (ci). Open, listed.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -42,7 +42,7 @@ First review
        fixed settling time. The kick is a 60 ps current pulse of 60 uA into one quad base and out
        of the other (about 20 mV), because an ``.ic`` kick broke the operating point under the
        mismatch models.
-     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. RESULT_R3
+     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. Both settling times give the same edges at fast_hot, 23.0 and 26.2 GHz, and the same bracket ends at tt, 20.9 and 27.1 GHz (range bench, settle 3 ns and 6 ns). Met.
    * - R4
      - A ratio averaged over 25 periods reads 16.04 with one slipped cycle.
      - risk
@@ -53,45 +53,45 @@ First review
      - An HBT select pair driven by the VDDL-level test_en would see 2.37 V.
      - blocking
      - No HBT select pair. sg13_lv transmission gates switch each data pair's HV NMOS sink.
-     - vce bench in both modes, testmode at every corner. RESULT_R5
+     - vce bench in both modes, testmode at every corner. Peak Vce 1.45 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
    * - R6
      - The input pair's worst Vce is at the crossing and with no input, not at the peak.
      - margin
      - vcm_in = VCC - 0.45 V.
-     - vce bench at 2 dBm and in test mode with no RF input. RESULT_R6
+     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.45 V with ss devices at 3.63 V and 125 C, and 1.27 V in test mode with no RF input (ci). Met.
    * - R7
      - An off latch clock device sees Vbe + dV + re I when the pair above floats up.
      - margin
      - Rows added to the plan's Vce table, and no select pair.
-     - vce bench in test mode, where stages 2 and 3 clock slowly. RESULT_R7
+     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.34 V, on the first div2's clock pair (ci). Met.
    * - R8
      - An AC-coupled, resistor-biased converter cannot hold a 25 MHz level.
      - blocking
      - The converter is DC-coupled through sg13_hv_pmos mirrors.
-     - c2mos block bench at 25 MHz and 2 GHz at slow_cold, testmode at every corner. RESULT_R8
+     - c2mos block bench at 25 MHz and 2 GHz at slow_cold, testmode at every corner. The c2mos block bench holds 1.14 V and about 0 V over 20 ns flat parts at slow_cold, with 49.6 to 54.9 percent duty at 2 GHz over the three corners. testmode counts 16 edges and passes at every corner (ci). Met.
    * - R9
      - PTAT tails reach 1.47 times typical at fast_hot, and devices above 2 mA a finger leave the
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. RESULT_R9
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 23.0 to 26.2 GHz there (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. RESULT_R10
+     - CI wall time, recorded in the README. A fresh-clone run of .ci/run took 27 minutes on 8 cores, 145 CPU minutes (README). The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
      - The quiet bench lists its figure in ``as_printed``, uses a fixed window (8 to 10 ns) and
        prints the offset beside it.
-     - quiet row at every corner with seeds. RESULT_R11
+     - quiet row at every corner with seeds. quiet figure listed as printed and read at every corner with seeds (ci). Met for the figure.
    * - R12
      - A level-A tester clock into the converter's level-B pair saturates it.
      - blocking
      - Fixed levels at every block boundary, and a level-B copy of the tester clock from the mux.
-     - testmode at every corner, vce bench in test mode. RESULT_R12
+     - testmode at every corner, vce bench in test mode. testmode counts 16 edges and passes at every corner, and Vce in test mode is at most 1.34 V (ci). Met.
 
 Second review
 -------------
@@ -112,7 +112,7 @@ Second review
      - The self-test counts div_out edges with a saturating counter clocked by div_out itself,
        enabled by the window synchronised into that domain, and compares after the window.
      - ``tests/test_selftest.py`` with a free-running 1.625 GHz div_out, which must fail.
-       RESULT_S1
+       10 cases pass, among them the free-running 1.625 GHz div_out, which counts 63 and fails. Fixed.
    * - S2
      - No bench puts the extracted core in the chain, so the binding rows would be judged on the
        schematic.
@@ -125,11 +125,11 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. RESULT_S3
+     - range bench at every corner. tt 20.9 to 27.1 GHz, slow_cold 22.0 to 25.8 GHz, fast_hot 23.0 to 26.2 GHz, and every band point divides (ci). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
      - blocking
      - A start-up branch that works at DC, and a 10 ms ramp and a static release beside the 1 us
        ramp, with the lowest settled current reported.
-     - startup bench at every corner. RESULT_S4
+     - startup bench at every corner. The lowest settled current of the three cases is 94.4 uA, at slow_cold (ci). With the start-up device removed, the core stays off in the ramps at tt and slow_cold (startup bench). Fixed.

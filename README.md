@@ -22,7 +22,35 @@ extra lag the fin + fin/2 product cancels the divided wave and the loop never st
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no part is drawn yet) and from the sign-off run that `.ci/run`
+makes, at the three locked corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot
+(ff, 3.63 V, 125 C). Range figures marked "or beyond" are the ends of the search bracket, where the
+chain still divided.
+
+| Specification row | Limit | Result | Status |
+|---|---|---|---|
+| Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
+| Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
+| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 20.9 GHz or below to 27.1 GHz or beyond | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 23.0 to 26.2 GHz (fast_hot), 22.0 or below to 25.8 GHz (slow_cold) | met |
+| Stretch range at tt | 21.5 to 26.5 GHz | 20.9 GHz or below to 27.1 GHz or beyond | met (stretch) |
+| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in all 28 samples that ran; 2 fast_hot samples stop in ngspice's operating point | open |
+| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.453 V (slow_cold, 125 C) | met |
+| Test mode count | within 1 edge | 16 edges, error 0 at every corner | met |
+| Test mode pass flag | 1 | 1 at every corner | met |
+| Power at tt | at most 165 mW | 112.3 mW | met |
+| Miller output with the input removed, 10 seeds a corner | at most 10 mV | 0.42 mV at worst in the 29 samples that ran; fast_hot sample 2 stops in ngspice's operating point | open |
+| Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold) | met |
+| Model against transistors, both locking edges | within 250 MHz | model not built | open |
+| Self-test logic bench, reset test, flow | no failure, no negative slack | not built | open |
+
+The whole-chain decks run with HBT self-heating off (see `doc/design_notes.rst`). The locking edges
+did not move between 3 ns and 6 ns of settling (range bench at fast_hot, 23.0 and 26.2 GHz both
+times). A run of `.ci/run` on a fresh clone took 27 minutes on 8 cores (145 CPU minutes).
+
+![div16 waveform](doc/figures/div16_tt.png)
+
+The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of that sign-off run.
 
 ## Sign-off
 
