@@ -26,11 +26,10 @@ rsn src_n blk_n 50
 cbp blk_p rf_p 100p
 cbn blk_n rf_n 100p
 
-* idle tester port
-rtp tsrc_p tclk_p 50
-rtn tsrc_n tclk_n 50
-vtp tsrc_p 0 {vdd-0.15}
-vtn tsrc_n 0 {vdd-0.15}
+* idle tester port, terminated to AC ground so that vcm_t keeps its own level
+rtp tclk_p tidle 50
+rtn tclk_n tidle 50
+ctidle tidle 0 100p
 
 * HBT self-heating is off in this deck: with it on, ngspice's operating point of the whole
 * chain fails in about a quarter of the mismatch samples (NaN in the VBIC temperature limiter).

@@ -52,9 +52,9 @@ Operating point with self-heating
    converged with self-heating off in every HBT. So every cell takes a ``selfheat`` parameter that
    sets the kit's ``selft`` of each npn13G2, and the whole-chain decks set it to 0. The bias
    start-up bench keeps it on, because a stall of the thermal node at zero current is what that
-   bench must show. At 2 mA a finger or less the rise is a few kelvin. With self-heating off, two
-   of the 10 fast_hot sensitivity samples and one of the 10 fast_hot quiet samples still stop in
-   the operating point (trouble reported at the bias core diode). A different gmin cures one
+   bench must show. At 2 mA a finger or less the rise is a few kelvin. With self-heating off,
+   fast_hot sample 2 still stops in the operating point of both the sensitivity and the quiet runs
+   (trouble reported at the bias core diode). A different gmin cures one
    sample and breaks another, so these stay open on the pending list.
 
 Feedback polarity
@@ -64,6 +64,13 @@ Feedback polarity
    period shift of the input. So the polarity of the feedback cannot be a fault that any row
    catches. The planted Miller fault is therefore a feedback taken from one follower only, which
    drives the quad in common mode and stops the divider.
+
+Idle tester port pulled the bias
+   The normal-mode decks first held the idle tester pins at VCC - 0.15 V through 50 ohm. The
+   termination then forced vcm_t, which the bias cell sets through about 1.25 kohm, and with it
+   vqb and vlb, which hang below vcm_t in the same string. At slow_cold and fast_hot the Miller
+   bases sat 40 to 50 mV away from their design levels. The idle port is now terminated to an AC
+   ground through 100 pF, so vcm_t keeps the level that the bias cell gives it.
 
 Bias
 ----
@@ -153,3 +160,10 @@ Window end against printed times
    ngspice prints times to nine significant digits, so the last printed time can sit just below
    the stop time and a window ending at the stop time looked outside the record. The window may
    now overshoot the record by up to one time step. An aborted run still fails.
+
+Range window against the record end
+   The range bench first judged division up to the last sample of the record. An output edge in
+   the last input period then had no input crossing after it, and the counter refused the point,
+   which the search took as a failure (23.6 GHz at slow_cold). The judged window now ends two
+   input periods before the record, and only a stalled output counts as a failing point. Any
+   other counter error stops the bench.

@@ -26,14 +26,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 0.42 mV peak to peak in the 29 runs that ran, lower-pair imbalance up to about 85 uA of 2 mA. fast_hot seed 2 stops in ngspice's operating point (ci). Open, listed.
+       beside the Miller output. Miller output at most 0.42 mV peak to peak in the 29 runs that ran, lower-pair imbalance up to about 85 uA of 2 mA. fast_hot sample 2 stops in ngspice's operating point (ci). Open, listed.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds. quiet met in the 29 runs that ran. Sensitivity divides in the 28 runs that ran, and 2 fast_hot seeds stop in ngspice's operating point (ci). Open, listed.
+     - quiet and sensitivity rows with seeds. quiet met in the 29 runs that ran. Sensitivity divides in the 29 runs that ran, and fast_hot sample 2 stops in ngspice's operating point (ci). Open, listed.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -42,7 +42,7 @@ First review
        fixed settling time. The kick is a 60 ps current pulse of 60 uA into one quad base and out
        of the other (about 20 mV), because an ``.ic`` kick broke the operating point under the
        mismatch models.
-     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. Both settling times give the same edges at fast_hot, 23.0 and 26.2 GHz, and the same bracket ends at tt, 20.9 and 27.1 GHz (range bench, settle 3 ns and 6 ns). Met.
+     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. Both settling times give the same edges at fast_hot, 23.0 and 26.2 GHz, and the same bracket ends at tt, 20.9 and 27.1 GHz (range bench, settle 3 ns and 6 ns, run before the idle tester port was AC-terminated). Met.
    * - R4
      - A ratio averaged over 25 periods reads 16.04 with one slipped cycle.
      - risk

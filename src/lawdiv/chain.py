@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -44,25 +45,16 @@ def normal_deck(setup, fin, pin_dbm, tstop, saves, wave):
     """The chain in normal mode, with the same start kick as the div16 deck."""
     vpeak = source_peak(pin_dbm)
     return f"""* lawdiv chain at {fin / 1e9:.3f} GHz, {pin_dbm:g} dBm
-.include {setup['header']}
-.include {setup['netlist']}
-.include {ROOT}/cells/lawdiv.spice
-.include {STDCELLS}
-.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
-
-vcc vcc 0 {setup['vdd']}
-vddl vddl 0 {setup['vddl']}
-vten test_en 0 0
+{_preamble(setup, 0)}
 vsp src_p 0 dc 0 sin(0 {vpeak / 2} {fin} 0)
 vsn src_n 0 dc 0 sin(0 {-vpeak / 2} {fin} 0)
 rsp src_p blk_p 50
 rsn src_n blk_n 50
 cbp blk_p rf_p 100p
 cbn blk_n rf_n 100p
-rtp tsrc_p tclk_p 50
-rtn tsrc_n tclk_n 50
-vtp tsrc_p 0 {setup['vdd'] - 0.15}
-vtn tsrc_n 0 {setup['vdd'] - 0.15}
+rtp tclk_p tidle 50
+rtn tclk_n tidle 50
+ctidle tidle 0 100p
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
 {_loads()}
 ikickp 0 xchip.xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
@@ -82,15 +74,7 @@ def test_deck(setup, tstop, saves, wave):
     """The chain in test mode: no RF, 200 MHz tester clock, 0.4 V peak differential, 150 ps edges."""
     high, low = setup["vdd"] - 0.05, setup["vdd"] - 0.25
     return f"""* lawdiv chain in test mode
-.include {setup['header']}
-.include {setup['netlist']}
-.include {ROOT}/cells/lawdiv.spice
-.include {STDCELLS}
-.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
-
-vcc vcc 0 {setup['vdd']}
-vddl vddl 0 {setup['vddl']}
-vten test_en 0 {setup['vddl']}
+{_preamble(setup, setup['vddl'])}
 rsp rf_p vqin 50
 rsn rf_n vqin 50
 cqin vqin 0 100p
@@ -112,10 +96,32 @@ wrdata {wave} {' '.join(saves)}
 """
 
 
+def _preamble(setup, test_en):
+    """Models, netlists, options and supplies, with test_en held at the given level."""
+    return f""".include {setup['header']}
+.include {setup['netlist']}
+.include {ROOT}/cells/lawdiv.spice
+.include {STDCELLS}
+.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
+
+vcc vcc 0 {setup['vdd']}
+vddl vddl 0 {setup['vddl']}
+vten test_en 0 {test_en}"""
+
+
 def _loads():
     lines = [f"xload{k} q{k} qn{k} div_out vddl vddl vddl 0 sg13g2_dfrbp_1" for k in range(1, 5)]
     lines += ["xtload tq tqn tclk_out vddl vddl vddl 0 sg13g2_dfrbp_1", "cwire div_out 0 20f", "ctwire tclk_out 0 20f"]
     return "\n".join(lines)
+
+
+def command(main, name, *errors):
+    """Run a command bench's main, turning any failure into a message and exit code 1."""
+    try:
+        main()
+    except (SimulationError, OSError, ValueError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def run(deck_text, name, minutes=30):

@@ -1,7 +1,6 @@
 """Division range at 2 dBm: every point of the required band, then each locking edge bisected to 100 MHz."""
 
 import os
-import sys
 
 from . import chain, edges
 
@@ -61,6 +60,15 @@ class Search:
                 outside = middle
         return inside
 
+    def walk(self, points, direction):
+        """From the centre across the band points; the edge of the unbroken dividing range."""
+        inside = CENTRE
+        for point in points:
+            if not self.divides(point):
+                return self.edge(inside, point)
+            inside = point
+        return self.outward(inside, direction)
+
     def outward(self, start, direction):
         """From a dividing band end, find a failing frequency beyond it, widening the bracket."""
         inside = start
@@ -86,24 +94,8 @@ def main():
         return
     below = [point for point in points if point < CENTRE][::-1]
     above = [point for point in points if point > CENTRE]
-
-    f_low = CENTRE
-    for point in below:
-        if not search.divides(point):
-            f_low = search.edge(f_low, point)
-            break
-        f_low = point
-    else:
-        f_low = search.outward(f_low, -1)
-
-    f_high = CENTRE
-    for point in above:
-        if not search.divides(point):
-            f_high = search.edge(f_high, point)
-            break
-        f_high = point
-    else:
-        f_high = search.outward(f_high, +1)
+    f_low = search.walk(below, -1)
+    f_high = search.walk(above, +1)
 
     print(f"runs = {len(search.results)}")
     print(f"f_low_ghz = {f_low / 1e9:.3f}")
@@ -111,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (chain.SimulationError, OSError, ValueError) as error:
-        print(f"range: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.command(main, "range")

@@ -1,7 +1,5 @@
 """Peak collector-emitter voltage of every npn13G2 in the chain, in normal mode at 2 dBm and in test mode."""
 
-import sys
-
 import numpy as np
 
 from . import chain, netlist
@@ -56,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (chain.SimulationError, netlist.NetlistError, OSError, ValueError) as error:
-        print(f"vce: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.command(main, "vce", netlist.NetlistError)
