@@ -74,13 +74,13 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 23.0 to 26.2 GHz there (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 23.1 to 26.2 GHz there (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. A fresh-clone run of .ci/run took 27 minutes on 8 cores, 145 CPU minutes (README). The 2-core time was not measured.
+     - CI wall time, recorded in the README. A fresh-clone run of .ci/run took 24 minutes on 8 cores (README). The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -125,7 +125,7 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 20.9 to 27.1 GHz, slow_cold 22.0 to 25.8 GHz, fast_hot 23.0 to 26.2 GHz, and every band point divides (ci). Fixed.
+     - range bench at every corner. tt 20.9 to 27.1 GHz, slow_cold 22.0 to 25.9 GHz, fast_hot 23.1 to 26.2 GHz, and every band point divides (ci). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.

@@ -32,7 +32,7 @@ chain still divided.
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
 | Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
 | Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 20.9 GHz or below to 27.1 GHz or beyond | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 23.0 to 26.2 GHz (fast_hot), 22.0 or below to 25.8 GHz (slow_cold) | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 23.1 to 26.2 GHz (fast_hot), 22.0 or below to 25.9 GHz (slow_cold) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | 20.9 GHz or below to 27.1 GHz or beyond | met (stretch) |
 | Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in all 29 samples that ran; fast_hot sample 2 stops in ngspice's operating point | open |
 | Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.453 V (slow_cold, 125 C) | met |
@@ -45,9 +45,10 @@ chain still divided.
 | Self-test logic bench, reset test, flow | no failure, no negative slack | not built | open |
 
 The whole-chain decks run with HBT self-heating off (see `doc/design_notes.rst`). The locking edges
-did not move between 3 ns and 6 ns of settling: the range bench at fast_hot gave 23.0 and 26.2 GHz
-in the sign-off run (3 ns) and in a `signoff sim` run with `LAWDIV_SETTLE=6e-9`. That comparison was
-made before the idle tester port was AC-terminated, and was not repeated after it. A run of `.ci/run` on a fresh clone took 27 minutes on 8 cores (145 CPU minutes).
+did not move between 3 ns and 6 ns of settling: before the idle tester port was AC-terminated, the
+range bench at fast_hot gave 23.0 and 26.2 GHz with both settling times (`signoff sim` runs, the
+second with `LAWDIV_SETTLE=6e-9`). After that change the sign-off run gives 23.1 and 26.2 GHz, and
+the 6 ns run was not repeated. A run of `.ci/run` on a fresh clone took 24 minutes on 8 cores.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
