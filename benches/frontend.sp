@@ -39,6 +39,8 @@ ikickn xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
 .control
 set num_threads=1
 save v(m_p) v(m_n) v(d_p) v(d_n) i(vcc)
+save v(xmil.fb_p) v(xmil.dl_p) v(xmil.fd_p)
+save @q.xmil.xqfp.qnpn13g2[ic] @q.xmil.xqgp.qnpn13g2[ic]
 tran 0.5p 5n 0 1p
 meas tran t_first when v(m_p)=v(m_n) rise=30
 meas tran t_last when v(m_p)=v(m_n) rise=50
@@ -50,5 +52,34 @@ meas tran miller_pp pp v(m_p) from=4n to=5n
 meas tran supply avg i(vcc) from=4n to=5n
 let supply_ma = -supply * 1000
 print miller_pp supply_ma
+
+* follower Vbe dips below their mean, and their current
+let vbe_first = v(m_p) - v(xmil.fb_p)
+let vbe_second = v(xmil.dl_p) - v(xmil.fd_p)
+meas tran vbe_first_avg avg vbe_first from=4n to=5n
+meas tran vbe_first_min min vbe_first from=4n to=5n
+meas tran vbe_second_avg avg vbe_second from=4n to=5n
+meas tran vbe_second_min min vbe_second from=4n to=5n
+let dip_first_mv = (vbe_first_avg - vbe_first_min) * 1000
+let dip_second_mv = (vbe_second_avg - vbe_second_min) * 1000
+let ic_first = @q.xmil.xqfp.qnpn13g2[ic]
+let ic_second = @q.xmil.xqgp.qnpn13g2[ic]
+meas tran ic_first_avg avg ic_first from=4n to=5n
+meas tran ic_first_min min ic_first from=4n to=5n
+meas tran ic_second_avg avg ic_second from=4n to=5n
+meas tran ic_second_min min ic_second from=4n to=5n
+let first_avg_ma = ic_first_avg * 1000
+let first_min_ma = ic_first_min * 1000
+let second_avg_ma = ic_second_avg * 1000
+let second_min_ma = ic_second_min * 1000
+print dip_first_mv dip_second_mv first_avg_ma first_min_ma second_avg_ma second_min_ma
+
+* fd edge rates in mV/ps
+let fd_slope = deriv(v(xmil.fd_p)) * 1e-9
+meas tran fd_rise max fd_slope from=4n to=5n
+meas tran fd_fall min fd_slope from=4n to=5n
+let fd_rise_mv_ps = fd_rise
+let fd_fall_mv_ps = -fd_fall
+print fd_rise_mv_ps fd_fall_mv_ps
 .endc
 .end

@@ -15,16 +15,11 @@ xrlp vcc col_p gnd rppd w=6u l=2.05u          ; 100 ohm, 3 mA x 100 ohm = 0.3 V 
 xrln vcc col_n gnd rppd w=6u l=2.05u
 xmt tail vbn gnd gnd sg13_hv_nmos w=300u l=0.5u ng=60 ad=36p as=36p pd=330u ps=330u   ; 30 I_u = 3 mA
 
-* emitter followers to level B
-xqfp vcc col_p out_p gnd npn13G2 Nx=1 selft={selfheat}         ; 1.5 mA
+* emitter followers to level B, two separate fingers a side to halve the heat in each
+xqfp vcc col_p out_p gnd npn13G2 Nx=1 selft={selfheat}         ; 0.75 mA a finger
+xqfp2 vcc col_p out_p gnd npn13G2 Nx=1 selft={selfheat}
 xqfn vcc col_n out_n gnd npn13G2 Nx=1 selft={selfheat}
+xqfn2 vcc col_n out_n gnd npn13G2 Nx=1 selft={selfheat}
 xmfp out_p vbn gnd gnd sg13_hv_nmos w=150u l=0.5u ng=30 ad=18p as=18p pd=165u ps=165u   ; 15 I_u
 xmfn out_n vbn gnd gnd sg13_hv_nmos w=150u l=0.5u ng=30 ad=18p as=18p pd=165u ps=165u
-
-* wire estimates
-cwp col_p gnd 5f
-cwn col_n gnd 5f
-cwt tail gnd 5f
-cwop out_p gnd 8f
-cwon out_n gnd 8f
 .ends inbuf

@@ -3,13 +3,12 @@
 
 xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t bias selfheat={selfheat}
 
-* 24 GHz path
-xin vcc gnd rf_p rf_n buf_p buf_n vbn vcm_in inbuf selfheat={selfheat}
-xmil vcc gnd buf_p buf_n mil_p mil_n vbn vqb vlb miller selfheat={selfheat}
+* 24 GHz path, input buffer and Miller divider drawn as one cell
+xcore vcc gnd rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat={selfheat}
 
 * tester clock termination at vcm_t
-xrtp tclk_p vcm_t gnd rppd w=4u l=0.49u         ; 50 ohm
-xrtn tclk_n vcm_t gnd rppd w=4u l=0.49u
+xrtp tclk_p vcm_t gnd rppd w=4u l=0.5u         ; 50 ohm
+xrtn tclk_n vcm_t gnd rppd w=4u l=0.5u
 xctm vcm_t gnd cap_cmim w=20u l=20u             ; 0.6 pF holds the common mode at 200 MHz edges
 
 xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn mux selfheat={selfheat}
@@ -24,10 +23,9 @@ xcdiv vcc vddl gnd out_p out_n div_out vbn c2mos selfheat={selfheat}
 xctst vcc vddl gnd tb_p tb_n tclk_out vbn c2mos selfheat={selfheat}
 
 * wire estimates
-cwb1 buf_p gnd 10f
-cwb2 buf_n gnd 10f
-cwm1 mil_p gnd 15f
-cwm2 mil_n gnd 15f
+* The Miller outputs leave the core at its edge beside the mux, so only a short wire is left.
+cwm1 mil_p gnd 5f
+cwm2 mil_n gnd 5f
 cwc1 clk1_p gnd 10f
 cwc2 clk1_n gnd 10f
 cwc3 clk2_p gnd 8f

@@ -12,10 +12,10 @@ xq1a em_n lb_p de1a gnd npn13G2 Nx=1 selft={selfheat}          ; 0.5 mA a finger
 xq1b em_n lb_p de1b gnd npn13G2 Nx=1 selft={selfheat}
 xq2a em_p lb_n de2a gnd npn13G2 Nx=1 selft={selfheat}
 xq2b em_p lb_n de2b gnd npn13G2 Nx=1 selft={selfheat}
-xre1a de1a tail gnd rppd w=4u l=0.49u         ; 50 ohm a finger, 25 ohm a side keeps the offset loop gain low
-xre1b de1b tail gnd rppd w=4u l=0.49u
-xre2a de2a tail gnd rppd w=4u l=0.49u
-xre2b de2b tail gnd rppd w=4u l=0.49u
+xre1a de1a tail gnd rppd w=4u l=0.5u         ; 51 ohm a finger at the kit's shortest rppd, 25 ohm a side keeps the offset loop gain low
+xre1b de1b tail gnd rppd w=4u l=0.5u
+xre2a de2a tail gnd rppd w=4u l=0.5u
+xre2b de2b tail gnd rppd w=4u l=0.5u
 xmt tail vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=40 ad=35p as=35p pd=116u ps=116u   ; 20 I_u = 2 mA
 
 * switching quad, two fingers a position
@@ -30,30 +30,40 @@ xq6b out_p lo_p em_p gnd npn13G2 Nx=1 selft={selfheat}
 xrlp vcc out_p gnd rppd w=6u l=5.56u          ; 250 ohm, 0.5 V swing at 27 C for loop gain
 xrln vcc out_n gnd rppd w=6u l=5.56u
 
-* first followers
-* A 100 ohm collector resistor takes 0.1 to 0.15 V off their Vce, which is the swing plus a Vbe.
-xqfp fc_p out_p fb_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
+* first followers, two separate fingers a side
+* Each finger's 200 ohm collector resistor takes 0.1 to 0.15 V off its Vce, which is the swing
+* plus a Vbe. Two half-current fingers instead of one cut the Vbe dip on falling edges and the
+* heat in each device.
+xqfp fc_p out_p fb_p gnd npn13G2 Nx=1 selft={selfheat}          ; 0.5 mA a finger
+xqfp2 fc_p2 out_p fb_p gnd npn13G2 Nx=1 selft={selfheat}
 xqfn fc_n out_n fb_n gnd npn13G2 Nx=1 selft={selfheat}
-xrfp vcc fc_p gnd rppd w=2u l=0.49u          ; 100 ohm
-xrfn vcc fc_n gnd rppd w=2u l=0.49u
+xqfn2 fc_n2 out_n fb_n gnd npn13G2 Nx=1 selft={selfheat}
+xrfp vcc fc_p gnd rppd w=2u l=1.25u          ; 200 ohm
+xrfp2 vcc fc_p2 gnd rppd w=2u l=1.25u
+xrfn vcc fc_n gnd rppd w=2u l=1.25u
+xrfn2 vcc fc_n2 gnd rppd w=2u l=1.25u
 xmfp fb_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmfn fb_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
 
 * loop delay
 * The loop needs about 10 ps more lag at fin/2 than the quad and one follower give, or
 * the fin + fin/2 product cancels the divided wave and the loop never starts above 12 GHz.
-xrdp fb_p dl_p gnd rppd w=4u l=0.65u          ; 60 ohm
-xrdn fb_n dl_n gnd rppd w=4u l=0.65u
-xcdp dl_p gnd cap_cmim w=4.5u l=4.5u          ; 30 fF, more lag stops the loop at slow_cold
-xcdn dl_n gnd cap_cmim w=4.5u l=4.5u
+* The 200 ohm keeps the lag linear: with 60 ohm the first followers slewed into the capacitor,
+* and their lag then spread far between corners.
+xrdp fb_p dl_p gnd rppd w=2u l=1.25u          ; 200 ohm
+xrdn fb_n dl_n gnd rppd w=2u l=1.25u
+xcdp dl_p gnd cap_cmim w=2.8u l=2.8u          ; 12 fF, with the drawn wiring about 5 ps with the 200 ohm
+xcdn dl_n gnd cap_cmim w=2.8u l=2.8u
 
 * second followers
 * Their collectors sit a diode below VCC, since from VCC they would see two Vbe plus the swing.
-xqgp dcol dl_p fd_p gnd npn13G2 Nx=1 selft={selfheat}          ; 1 mA
+xqgp dcol dl_p fd_p gnd npn13G2 Nx=1 selft={selfheat}          ; 0.5 mA a finger
+xqgp2 dcol dl_p fd_p gnd npn13G2 Nx=1 selft={selfheat}
 xqgn dcol dl_n fd_n gnd npn13G2 Nx=1 selft={selfheat}
+xqgn2 dcol dl_n fd_n gnd npn13G2 Nx=1 selft={selfheat}
 xqda vcc vcc dtop gnd npn13G2 Nx=1 selft={selfheat}            ; two separate diodes, 1 mA each
 xqdb vcc vcc dtop gnd npn13G2 Nx=1 selft={selfheat}
-xrdc dtop dcol gnd rppd w=4u l=0.49u          ; 50 ohm, 0.1 V more off their Vce
+xrdc dtop dcol gnd rppd w=4u l=0.5u          ; 50 ohm, 0.1 V more off their Vce
 xcdc dcol gnd cap_cmim w=20u l=20u            ; 0.6 pF, AC ground for the collectors
 xmgp fd_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u   ; 10 I_u
 xmgn fd_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
@@ -63,17 +73,4 @@ xcfp fd_n lo_p cap_cmim w=14u l=14u           ; 300 fF against about 55 fF of qu
 xcfn fd_p lo_n cap_cmim w=14u l=14u
 xrqp vqb lo_p gnd rppd w=1u l=19.2u           ; 5 kohm
 xrqn vqb lo_n gnd rppd w=1u l=19.2u
-
-* wire estimates
-cwep em_p gnd 6f
-cwen em_n gnd 6f
-cwlp lo_p gnd 8f
-cwln lo_n gnd 8f
-cwfp fb_p gnd 5f
-cwfn fb_n gnd 5f
-cwgp fd_p gnd 8f
-cwgn fd_n gnd 8f
-cwop out_p gnd 10f
-cwon out_n gnd 10f
-cwt tail gnd 5f
 .ends miller

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. All figures come from the
-schematic. Where no bench is named, they come from exploration decks beside the design, which are
-not kept in the repository. The named benches were run with ``signoff sim`` at the corner given.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the
+schematic unless the entry says extracted, which means the core as drawn and extracted by Magic.
+Where no bench is named, they come from exploration decks beside the design, which are not kept in
+the repository. The named benches were run with ``signoff sim`` at the corner given.
 
 Miller divider
 --------------
@@ -47,23 +48,71 @@ Start kick broke the operating point
 
 Operating point with self-heating
    With HBT self-heating on, the whole-chain operating point failed in 11 of 30 sensitivity runs
-   and 4 of 30 quiet runs: ngspice reports NaN in the VBIC temperature limiter and every node ends
-   as NaN. No solver option, nodeset or transient operating point cured it, while the same decks
-   converged with self-heating off in every HBT. So every cell takes a ``selfheat`` parameter that
-   sets the kit's ``selft`` of each npn13G2, and the whole-chain decks set it to 0. The bias
-   start-up bench keeps it on, because a stall of the thermal node at zero current is what that
-   bench must show. At 2 mA a finger or less the rise is a few kelvin. With self-heating off,
-   fast_hot sample 2 still stops in the operating point of both the sensitivity and the quiet runs
-   (trouble reported at the bias core diode). A different gmin cures one
-   sample and breaks another, so these stay open on the pending list.
+   and 4 of 30 quiet runs of the first cut: ngspice reports NaN in the VBIC temperature limiter
+   and every node ends as NaN. The kit's card gives each npn13G2 a thermal resistance of
+   3.26e3 (4/Nx)^0.9 K/W, 11.35 K/mW for one emitter, so the effect is not small. The input
+   buffer's followers ran 22 K above ambient at tt and 31 K at fast_hot, and are now two fingers a
+   side. With the thermal node on, the operating point converges at tt and slow_cold in every
+   sample but fails in 9 of 10 fast_hot samples (operating-point runs of the whole chain, outside
+   the benches). So every whole-chain run keeps the thermal node off (``selfheat=0``) and sets
+   each npn13G2's ``dtemp`` from its own dissipation instead: three passes of ``op``, then
+   ``dtemp = rth * power`` on every device from the list that ``lawdiv.selfheat`` writes from
+   the deck. Both methods converge on the front of the chain at fast_hot without mismatch, where
+   the input buffer's follower runs 15.58 K above ambient with the thermal node and 15.57 K with
+   ``dtemp``, and the supply current differs by 0.02 percent (``selfheat`` bench, schematic). The
+   hottest device in the chain runs about 17 K above ambient at fast_hot. The bias start-up bench
+   keeps the thermal node on, because a stall at zero current is what it must show.
+
+Operating point of fast_hot sample 2
+   One fast_hot mismatch sample (seed 2) failed its operating point in every solver we tried:
+   gmin and source stepping, the transient operating point, KLU, other gmin values, a nodeset on
+   the bias core, bleeds on the idle mux emitters. The bias core alone needs gmin stepping at
+   125 C, and the chain adds enough near-singular nodes (the static dividers' balanced latches) that
+   the stepping runs into NaN for some samples. The seed 2 draws of the bias come first, so the
+   sample kept failing while the rest of the circuit changed. Every mismatch run now first solves
+   the same circuit without mismatch at the same corner and starts from that solution, with a
+   ``.nodeset`` on every node. Sample 2 then converges (operating-point run of the whole chain at
+   fast_hot). The nominal run takes the same path.
+
+Drawn wiring stopped the loop at slow_cold
+   The first drawn core divided at tt and fast_hot but not at slow_cold (core bench, extracted).
+   Extraction puts 15 to 16 fF of wiring on each Miller output, 21 fF on each feedback follower
+   node and 25 fF on each quad base, two to three times the schematic's wire estimates, and that
+   extra lag used up the slow_cold margin. Moving the lower pair beside its coupling capacitors,
+   the followers against the quad and the output and quad-base wires onto the lowest tracks cut
+   the worst nets from about 25 fF to these values, but slow_cold still failed. The lag
+   capacitor of the RC section went from 25 fF to about 12 fF (2.8 um), so the drawn wiring now
+   supplies part of the designed lag. The extracted core then divides at 24.125 GHz at every
+   corner, at 23.6 and 22.5 GHz at fast_hot and at 24.6 GHz at slow_cold, but not at 25.5 GHz at
+   slow_cold (core bench with ``--at fin``, extracted).
+
+rppd shorter than the kit draws
+   The degeneration resistors and the resistor under the second followers' diodes were 0.49 um
+   long, and the kit's rppd is at least 0.5 um (rule Rppd.e). The PCell clamps the length, so LVS
+   failed by 2 percent. They are now 0.5 um (51 ohm), and so is the tester termination.
+
+MIM top plate left floating
+   Magic joins TopMetal1 to a cap_cmim top plate only over the MIM itself. A tab that touched only
+   the plate's edge left every top plate on a net of its own, and LVS reported a port short of a
+   top plate. The TopMetal1 tab now runs across the whole plate, with a TopVia1 onto a Metal5
+   island outside it (DRC and LVS of the core).
+
+Core bench window against the record end
+   The core bench first judged the Miller output up to the last sample of its 6 ns record, so an
+   output edge in the last input period had no input crossing after it and the counter refused
+   the run (fast_hot at 23.6 GHz, slow_cold at 24.6 GHz). The window now ends at 5.9 ns, as the
+   range bench's does.
 
 Feedback polarity
    The straight connection (each follower into the quad base of its own side) divides as well as
    the crossed one, at 20, 24.125 and 28 GHz in the exploration deck. In a double-balanced quad,
    swapping the two LO inputs is the same as swapping the two RF inputs, which is only a half
    period shift of the input. So the polarity of the feedback cannot be a fault that any row
-   catches. The planted Miller fault is therefore a feedback taken from one follower only, which
-   drives the quad in common mode and stops the divider.
+   catches. The first planted Miller fault was a feedback taken from one follower only. Once the
+   core was drawn, the chain simulates its extracted netlist, where a schematic patch changes
+   nothing, so the Miller's wiring slip is now the layout fault (a feedback capacitor landing on
+   the wrong quad base, caught by LVS) and the chain's circuit fault is a straight slave-to-master
+   connection in the divide-by-2, which stops the first stage.
 
 Idle tester port pulled the bias
    The normal-mode decks first held the idle tester pins at VCC - 0.15 V through 50 ohm. The

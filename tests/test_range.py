@@ -6,41 +6,54 @@ from lawdiv import range as search_range
 class Window(search_range.Search):
     """A divider that divides exactly between two frequencies, with no simulation."""
 
-    def __init__(self, low, high):
-        super().__init__({}, 0.0)
+    def __init__(self, low, high, workers=1):
+        super().__init__({}, 0.0, workers)
         self.low, self.high = low, high
         self.asked = []
 
-    def divides(self, fin):
+    def simulate(self, fin, name):
         self.asked.append(fin)
-        return self.low <= fin <= self.high
-
-
-def edges(low, high, band=(22.5e9, 25.5e9)):
-    window = Window(low, high)
-    points = search_range.band_points(*band)
-    below = [point for point in points if point < search_range.CENTRE][::-1]
-    above = [point for point in points if point > search_range.CENTRE]
-    return window.walk(below, -1), window.walk(above, +1), window
+        good = self.low <= fin <= self.high
+        return good, "window"
 
 
 def test_edges_outside_the_band_found_to_100_mhz():
-    f_low, f_high, _ = edges(21.93e9, 26.31e9)
+    f_low, f_high, both = Window(21.93e9, 26.31e9).edges(22.5e9, 25.5e9)
     assert 21.93e9 <= f_low <= 21.93e9 + search_range.STEP
     assert 26.31e9 - search_range.STEP <= f_high <= 26.31e9
+    assert both
 
 
 def test_edge_inside_the_band_is_the_unbroken_range():
-    f_low, f_high, window = edges(23.27e9, 27e9)
+    window = Window(23.27e9, 27e9)
+    f_low, f_high, both = window.edges(22.5e9, 25.5e9)
     assert 23.27e9 <= f_low <= 23.27e9 + search_range.STEP
-    assert f_high >= 25.5e9
+    assert 27e9 - search_range.STEP <= f_high <= 27e9
     assert 23.0e9 in window.asked
 
 
-def test_edge_beyond_the_bracket_reports_the_last_dividing_probe():
-    f_low, f_high, _ = edges(10e9, 40e9)
-    assert f_low == pytest.approx(22.5e9 - search_range.WIDENINGS * search_range.BRACKET)
-    assert f_high == pytest.approx(25.5e9 + search_range.WIDENINGS * search_range.BRACKET)
+def test_far_edges_found_within_the_probe_count():
+    f_low, f_high, both = Window(18.45e9, 29.9e9).edges(22.5e9, 25.5e9)
+    assert 18.45e9 <= f_low <= 18.45e9 + search_range.STEP
+    assert 29.9e9 - search_range.STEP <= f_high <= 29.9e9
+    assert both
+
+
+def test_edge_beyond_the_probes_is_reported_as_not_found():
+    f_low, f_high, both = Window(10e9, 40e9).edges(22.5e9, 25.5e9)
+    assert f_low == pytest.approx(22.5e9 - search_range.PROBES * search_range.BRACKET)
+    assert f_high == pytest.approx(25.5e9 + search_range.PROBES * search_range.BRACKET)
+    assert not both
+
+
+def test_side_by_side_runs_give_the_same_edges():
+    one = Window(21.93e9, 26.31e9, workers=1).edges(23.6e9, 24.6e9)
+    three = Window(21.93e9, 26.31e9, workers=3).edges(23.6e9, 24.6e9)
+    assert one == three
+
+
+def test_centre_that_fails_gives_no_edges():
+    assert Window(25e9, 26e9).edges(23.6e9, 24.6e9) is None
 
 
 def test_band_points_at_most_half_a_gigahertz_apart():

@@ -7,8 +7,10 @@ import re
 import subprocess
 import sys
 
+from . import netlist, selfheat
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # settling before division is judged, and the judged output periods
 SETTLE = 3e-9
@@ -41,11 +43,12 @@ def source_peak(pin_dbm):
     return math.sqrt(8 * 100 * 10 ** (pin_dbm / 10) * 1e-3)
 
 
-def normal_deck(setup, fin, pin_dbm, tstop, saves, wave):
-    """The chain in normal mode, with the same start kick as the div16 deck."""
+def normal_circuit(setup, fin, pin_dbm):
+    """The chain in normal mode: 100 ohm source with bench-side DC blocks, idle tester port, loads, start kick."""
     vpeak = source_peak(pin_dbm)
-    return f"""* lawdiv chain at {fin / 1e9:.3f} GHz, {pin_dbm:g} dBm
-{_preamble(setup, 0)}
+    return f"""vcc vcc 0 {setup['vdd']}
+vddl vddl 0 {setup['vddl']}
+vten test_en 0 0
 vsp src_p 0 dc 0 sin(0 {vpeak / 2} {fin} 0)
 vsn src_n 0 dc 0 sin(0 {-vpeak / 2} {fin} 0)
 rsp src_p blk_p 50
@@ -57,24 +60,15 @@ rtn tclk_n tidle 50
 ctidle tidle 0 100p
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
 {_loads()}
-ikickp 0 xchip.xmil.lo_p pulse(0 60u 0 10p 10p 50p 1)
-ikickn xchip.xmil.lo_n 0 pulse(0 60u 0 10p 10p 50p 1)
-
-.control
-set num_threads=1
-save {' '.join(saves)}
-tran 0.5p {tstop} 0 1p
-wrdata {wave} {' '.join(saves)}
-.endc
-.end
-"""
+{kick(setup, "xchip.xcore")}"""
 
 
-def test_deck(setup, tstop, saves, wave):
+def test_circuit(setup):
     """The chain in test mode: no RF, 200 MHz tester clock, 0.4 V peak differential, 150 ps edges."""
     high, low = setup["vdd"] - 0.05, setup["vdd"] - 0.25
-    return f"""* lawdiv chain in test mode
-{_preamble(setup, setup['vddl'])}
+    return f"""vcc vcc 0 {setup['vdd']}
+vddl vddl 0 {setup['vddl']}
+vten test_en 0 {setup['vddl']}
 rsp rf_p vqin 50
 rsn rf_n vqin 50
 cqin vqin 0 100p
@@ -85,34 +79,108 @@ ctn tsrc_n tblk_n 100p
 rtp tblk_p tclk_p 50
 rtn tblk_n tclk_n 50
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
-{_loads()}
+{_loads()}"""
+
+
+def inner(setup, path, block, node):
+    """Flat name of a node inside the core's inbuf or miller, schematic or extracted."""
+    cells = netlist.read([setup["netlist"], ROOT / "cells" / "core.spice"])
+    core = cells.get("core")
+    if core is None:
+        raise SimulationError("the netlist has no core")
+    if any(instance.name == block for instance in core.instances):
+        return f"{path}.{block}.{node}"
+    return f"{path}.{block}_{node}"
+
+
+def kick(setup, path):
+    """About 20 mV differential on the quad bases from a 60 ps current pulse."""
+    plus, minus = inner(setup, path, "xmil", "lo_p"), inner(setup, path, "xmil", "lo_n")
+    return f"""ikickp 0 {plus} pulse(0 60u 0 10p 10p 50p 1)
+ikickn {minus} 0 pulse(0 60u 0 10p 10p 50p 1)"""
+
+
+def simulate(setup, name, circuit, analysis, minutes=30):
+    """Run circuit with its analysis, from the nominal operating point and with the self-heating passes.
+
+    The mismatch samples' operating points do not all converge from ngspice's
+    own start, so every run first solves the same circuit without mismatch and
+    starts from that solution (.nodeset on every node). Then each npn13G2 gets
+    its dtemp from its own dissipation, and the analysis runs.
+    """
+    start = nominal_start(setup, name, circuit)
+    deck = f"""* {name}
+{_includes(setup['header'])}
+{start}
+{circuit}
+
 .control
 set num_threads=1
-save {' '.join(saves)}
-tran 2p {tstop} 0 2p
-wrdata {wave} {' '.join(saves)}
+{selfheat.passes(name + ".sp")}
+{analysis}
 .endc
 .end
 """
+    return run(deck, name, minutes)
 
 
-def _preamble(setup, test_en):
-    """Models, netlists, options and supplies, with test_en held at the given level."""
-    return f""".include {setup['header']}
-.include {setup['netlist']}
+def nominal_start(setup, name, circuit):
+    """.nodeset lines from the operating point of the same circuit without mismatch."""
+    header = setup["header"].read_text()
+    nominal = re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header, flags=re.M | re.I)
+    nominal = re.sub(r"^\.option\s+seed\s*=.*$", "", nominal, flags=re.M | re.I)
+    folder = setup["folder"]
+    (folder / f"{name}_nominal.spice").write_text(nominal)
+    points = folder / f"{name}_nominal.txt"
+    deck = f"""* {name}, nominal operating point
+{_includes(folder / f"{name}_nominal.spice")}
+{circuit}
+
+.control
+set num_threads=1
+op
+print all > {points.name}
+.endc
+.end
+"""
+    run(deck, f"{name}_nominal")
+    if not points.is_file():
+        raise SimulationError(f"{points.name}: the nominal operating point wrote nothing")
+    values = re.findall(r"^(\S+) = (\S+)$", points.read_text(), re.M)
+    nodes = [f"v({node})={value}" for node, value in values if "#" not in node and "(" not in node]
+    if not nodes:
+        raise SimulationError(f"{points.name}: no node voltages")
+    for node in nodes:
+        if not re.fullmatch(r"v\(\S+\)=[-+0-9.eE]+", node):
+            raise SimulationError(f"{points.name}: unreadable node value {node!r}")
+    return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+
+
+def _includes(header):
+    """Models, netlists and options."""
+    return f""".include {header}
+.include {os.environ.get("SIGNOFF_NETLIST", "")}
 .include {ROOT}/cells/lawdiv.spice
 .include {STDCELLS}
-.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
-
-vcc vcc 0 {setup['vdd']}
-vddl vddl 0 {setup['vddl']}
-vten test_en 0 {test_en}"""
+.options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200"""
 
 
 def _loads():
     lines = [f"xload{k} q{k} qn{k} div_out vddl vddl vddl 0 sg13g2_dfrbp_1" for k in range(1, 5)]
     lines += ["xtload tq tqn tclk_out vddl vddl vddl 0 sg13g2_dfrbp_1", "cwire div_out 0 20f", "ctwire tclk_out 0 20f"]
     return "\n".join(lines)
+
+
+def measures(log, names):
+    """name = value lines of a log, each one required."""
+    text = pathlib.Path(log).read_text()
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise SimulationError(f"{log}: no {name} printed")
+        found[name] = float(match.group(1))
+    return found
 
 
 def command(main, name, *errors):

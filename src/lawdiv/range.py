@@ -1,12 +1,15 @@
-"""Division range at 2 dBm: every point of the required band, then each locking edge bisected to 100 MHz."""
+"""Division range at 2 dBm: every point of the required band, then each locking edge found and bisected to 100 MHz."""
 
+import concurrent.futures
 import os
+import threading
 
 from . import chain, edges
 
 STEP = 0.1e9
 BRACKET = 0.8e9
-WIDENINGS = 2
+PROBES = 6
+WORKERS = 3
 PIN_DBM = 2.0
 
 # the band that must divide, at the typical corner and at every other corner
@@ -21,37 +24,68 @@ def band_points(low, high, spacing=0.5e9):
 
 
 class Search:
-    def __init__(self, setup, settle):
+    """Division at 2 dBm against frequency, with the independent runs side by side."""
+
+    def __init__(self, setup, settle, workers=WORKERS):
         self.setup = setup
         self.settle = settle
+        self.workers = workers
         self.results = {}
+        self.lock = threading.Lock()
 
     def divides(self, fin):
         """True when every judged output period holds exactly 16 input periods."""
         key = round(fin / 1e6)
-        if key in self.results:
-            return self.results[key]
-        name = f"range_{key}"
+        with self.lock:
+            if key in self.results:
+                return self.results[key]
+        good, words = self.simulate(fin, f"range_{key}")
+        with self.lock:
+            print(f"{fin / 1e9:.3f} GHz: {'divides' if good else 'fails'} ({words})", flush=True)
+            self.results[key] = good
+        return good
+
+    def simulate(self, fin, name):
         stop = self.settle + chain.JUDGED_PERIODS * 16 / fin + 0.2e-9
-        saves = ["v(rf_p)", "v(rf_n)", "v(div_out)"]
-        chain.run(chain.normal_deck(self.setup, fin, PIN_DBM, stop, saves, f"{name}.txt"), name)
+        analysis = f"""save v(rf_p) v(rf_n) v(div_out)
+tran 0.5p {stop} 0 1p
+wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
+        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, PIN_DBM), analysis)
         try:
             # the judged window ends two input periods before the record, so that every judged
             # output edge has an input crossing after it
             found = edges.measure_file(self.setup["folder"] / f"{name}.txt", (1, 2), (3,), self.settle,
                                        stop - 2 / fin, 16)
-            good = found.ratio == 16
-            words = f"ratio {found.ratio:.0f} over {found.periods} periods"
         except edges.NoDivision as error:
-            good, words = False, str(error)
+            return False, str(error)
         except edges.EdgeError as error:
             raise chain.SimulationError(f"{name}.txt: {error}") from None
-        print(f"{fin / 1e9:.3f} GHz: {'divides' if good else 'fails'} ({words})")
-        self.results[key] = good
-        return good
+        return found.ratio == 16, f"ratio {found.ratio:.0f} over {found.periods} periods"
 
-    def edge(self, inside, outside):
-        """Bisect between a dividing and a failing frequency; return the last dividing one."""
+    def all_of(self, frequencies):
+        """Results of several frequencies, run side by side."""
+        if self.workers <= 1:
+            return [self.divides(fin) for fin in frequencies]
+        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(self.divides, frequencies))
+
+    def side(self, points, direction):
+        """Edge of the unbroken dividing range on one side: band points, then probes, then bisection."""
+        inside = CENTRE
+        for point in points:
+            if not self.divides(point):
+                return self.bisect(inside, point), True
+            inside = point
+        for _ in range(PROBES):
+            probe = inside + direction * BRACKET
+            if not self.divides(probe):
+                return self.bisect(inside, probe), True
+            inside = probe
+        print(f"no failing point within {PROBES * BRACKET / 1e9:.1f} GHz of the band", flush=True)
+        return inside, False
+
+    def bisect(self, inside, outside):
+        """Between a dividing and a failing frequency, the last dividing one to STEP."""
         while abs(outside - inside) > STEP * 1.001:
             middle = (inside + outside) / 2
             if self.divides(middle):
@@ -60,44 +94,34 @@ class Search:
                 outside = middle
         return inside
 
-    def walk(self, points, direction):
-        """From the centre across the band points; the edge of the unbroken dividing range."""
-        inside = CENTRE
-        for point in points:
-            if not self.divides(point):
-                return self.edge(inside, point)
-            inside = point
-        return self.outward(inside, direction)
-
-    def outward(self, start, direction):
-        """From a dividing band end, find a failing frequency beyond it, widening the bracket."""
-        inside = start
-        for _ in range(WIDENINGS):
-            probe = inside + direction * BRACKET
-            if not self.divides(probe):
-                return self.edge(inside, probe)
-            inside = probe
-        print(f"no failing point within {WIDENINGS * BRACKET / 1e9:.1f} GHz of {start / 1e9:.3f} GHz")
-        return inside
+    def edges(self, low, high):
+        """(f_low, f_high, both found) around the centre, band points first, then the two sides at once."""
+        points = band_points(low, high)
+        self.all_of([CENTRE] + points)
+        if not self.divides(CENTRE):
+            return None
+        below = [point for point in points if point < CENTRE][::-1]
+        above = [point for point in points if point > CENTRE]
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            lower = pool.submit(self.side, below, -1)
+            upper = pool.submit(self.side, above, +1)
+            (f_low, low_found), (f_high, high_found) = lower.result(), upper.result()
+        return f_low, f_high, low_found and high_found
 
 
 def main():
     setup = chain.environment()
     settle = float(os.environ.get("LAWDIV_SETTLE", chain.SETTLE))
     search = Search(setup, settle)
-    low, high = BANDS.get(setup["corner"], CORNER_BAND)
-    points = band_points(low, high)
+    found = search.edges(*BANDS.get(setup["corner"], CORNER_BAND))
 
-    if not search.divides(CENTRE):
+    print(f"runs = {len(search.results)}")
+    if found is None:
         print("f_low_ghz = nan")
         print("f_high_ghz = nan")
         return
-    below = [point for point in points if point < CENTRE][::-1]
-    above = [point for point in points if point > CENTRE]
-    f_low = search.walk(below, -1)
-    f_high = search.walk(above, +1)
-
-    print(f"runs = {len(search.results)}")
+    f_low, f_high, both = found
+    print(f"edges_found = {int(both)}")
     print(f"f_low_ghz = {f_low / 1e9:.3f}")
     print(f"f_high_ghz = {f_high / 1e9:.3f}")
 

@@ -41,9 +41,11 @@ def main():
     nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter) if node != "0"})
     saves = [f"v({node})" for node in nodes]
 
-    chain.run(chain.normal_deck(setup, 24.125e9, 2, NORMAL_STOP, saves, "vce_normal.txt"), "vce_normal")
+    chain.simulate(setup, "vce_normal", chain.normal_circuit(setup, 24.125e9, 2),
+                   f"save {' '.join(saves)}\ntran 0.5p {NORMAL_STOP} 0 1p\nwrdata vce_normal.txt {' '.join(saves)}")
     normal = peak(setup["folder"] / "vce_normal.txt", devices, nodes, 1e-9)
-    chain.run(chain.test_deck(setup, TEST_STOP, saves, "vce_test.txt"), "vce_test")
+    chain.simulate(setup, "vce_test", chain.test_circuit(setup),
+                   f"save {' '.join(saves)}\ntran 2p {TEST_STOP} 0 2p\nwrdata vce_test.txt {' '.join(saves)}")
     test = peak(setup["folder"] / "vce_test.txt", devices, nodes, 5e-9)
 
     print(f"hbt_count = {len(devices)}")

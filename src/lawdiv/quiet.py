@@ -1,0 +1,50 @@
+"""Miller divider after its input is removed: its output peak to peak in a late window, with its output offset."""
+
+from . import chain
+
+FIN = 24.125e9
+PIN_DBM = 2.0
+
+
+def circuit(setup):
+    """Bias, core, mux and first divider, the input on for 2 ns and then removed with a 100 ps edge."""
+    vpeak = chain.source_peak(PIN_DBM)
+    return f"""vcc vcc 0 {setup['vdd']}
+vddl vddl 0 {setup['vddl']}
+vten test_en 0 0
+venv env 0 pwl(0 1 2n 1 2.1n 0)
+bsp src_p 0 v = {vpeak / 2} * v(env) * sin(6.283185307 * {FIN} * time)
+bsn src_n 0 v = {-vpeak / 2} * v(env) * sin(6.283185307 * {FIN} * time)
+rsp src_p blk_p 50
+rsn src_n blk_n 50
+cbp blk_p rf_p 100p
+cbn blk_n rf_n 100p
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t bias selfheat=0
+xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
+xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn mux selfheat=0
+xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat=0
+cwm1 mil_p 0 5f
+cwm2 mil_n 0 5f
+{chain.kick(setup, "xcore")}"""
+
+
+def main():
+    setup = chain.environment()
+    analysis = """save v(mil_p) v(mil_n)
+tran 1p 10n 0 2p
+meas tran locked pp v(mil_p) from=1n to=2n
+meas tran quiet pp v(mil_p) from=8n to=10n
+meas tran voutp avg v(mil_p) from=8n to=10n
+meas tran voutn avg v(mil_n) from=8n to=10n
+let miller_pp_mv = quiet * 1000
+let locked_pp_mv = locked * 1000
+let output_offset_mv = (voutp - voutn) * 1000
+print miller_pp_mv locked_pp_mv output_offset_mv"""
+    log = chain.simulate(setup, "quiet", circuit(setup), analysis)
+    found = chain.measures(log, ["miller_pp_mv", "locked_pp_mv", "output_offset_mv", "hot_rise_k"])
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    chain.command(main, "quiet")
