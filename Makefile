@@ -44,5 +44,13 @@ range-settle3: extract
 range-settle6: extract
 	LAWDIV_SETTLE=6e-9 $(SIGNOFF) sim signoff/lawdiv.toml range --corner tt -j 1 --out build/range_settle6
 
+# block benches at the crossed corners of benches/crossed.toml, outside CI
+CROSSED_BENCHES = startup core mux_block div2_block c2mos_block
+
+crossed: extract
+	for bench in $(CROSSED_BENCHES); do \
+		$(SIGNOFF) sim benches/crossed.toml $$bench -j 2 --out build/crossed/$$bench || exit 1; \
+	done
+
 clean:
 	rm -rf build

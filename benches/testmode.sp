@@ -1,11 +1,10 @@
-* testmode: transistor chain in test mode with the self-test logic
+* testmode: chain and self-test logic, entering test mode under a running tester clock
 
 .param vdd=3.3 vddl=1.2
 .param ftester=200meg
 
 .include ../cells/bias.spice
-.include ../cells/inbuf.spice
-.include ../cells/miller.spice
+.include ../cells/core.spice
 .include ../cells/mux.spice
 .include ../cells/latch.spice
 .include ../cells/div2.spice
@@ -25,22 +24,32 @@ rrf_n rf_quiet rf_n 50
 
 * tester clock
 * 0.4 V peak differential at the pins with 150 ps edges, from 2 x 50 ohm into
-* the on-chip termination at vcm_t.
+* the on-chip termination at vcm_t. Rising edges at 1 ns and every 5 ns.
 vtester_cm tester_cm 0 {vdd-0.15}
-vtester_p tester_p tester_cm pulse(-0.4 0.4 2n 150p 150p {0.5/ftester-150p} {1/ftester})
-vtester_n tester_n tester_cm pulse(0.4 -0.4 2n 150p 150p {0.5/ftester-150p} {1/ftester})
+vtester_p tester_p tester_cm pulse(-0.4 0.4 1n 150p 150p {0.5/ftester-150p} {1/ftester})
+vtester_n tester_n tester_cm pulse(0.4 -0.4 1n 150p 150p {0.5/ftester-150p} {1/ftester})
 rtester_p tester_p tclk_p 50
 rtester_n tester_n tclk_n 50
 
 * mode and reset at VDDL level
-* test_en rises at 1 ns, before the tester clock starts. Switching the mux at
-* 10 ns under a running clock stopped the fast_hot run with 'timestep too
-* small' in the first div2 master latch. rst_n is released at 30 ns, about six
-* tester periods into the clock.
-vtest_en test_en 0 pwl(0 0 1n 0 1.2n {vddl})
-vrst_n rst_n 0 pwl(0 0 30n 0 30.2n {vddl})
+* test_en rises with the second tester edge (6 ns), the worst place for the mux
+* to change inputs, while the chain free-runs on the idle Miller output. rst_n
+* follows at 13.5 ns, halfway between two tester edges, and st_done rises near
+* 906 ns.
+vtest_en test_en 0 pwl(0 0 6n 0 6.2n {vddl})
+vrst_n rst_n 0 pwl(0 0 13.5n 0 13.7n {vddl})
 
 xchip vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+
+* start kicks
+* A noiseless deck leaves every latch of the static chain at its balanced
+* point while its clock is idle, and the first clock edge then has to resolve
+* the latches from round-off alone. A short current into each slave output
+* breaks that symmetry, as mismatch and noise do on silicon, and the chain
+* then free-runs until test mode is entered.
+ikick_div1 0 xchip.xdiv1.slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div2 0 xchip.xdiv2.slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div3 0 xchip.xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
 * analog loads of the logic inputs
 xload_tclk load_tclk_q load_tclk_qn tclk_out load_tclk_qn vddl vddl 0 sg13g2_dfrbp_1
@@ -62,37 +71,54 @@ abridge_out [st_done_d st_pass_d] [st_done st_pass] to_analog
 xload_done load_done st_done vddl 0 sg13g2_buf_1
 xload_pass load_pass st_pass vddl 0 sg13g2_buf_1
 
-* The step is capped at 20 ps, which still resolves the 150 ps tester edges
-* and the mux's restored edges.
 .options method=gear reltol=1e-4
-.tran 10p 940n 0 20p
-.save tclk_out div_out st_done st_pass
-
-* verdict of the logic
-.meas tran pass_level find v(st_pass) when v(st_done)='0.9*vddl' rise=1
-.meas tran pass param='pass_level > 0.5*vddl ? 1 : 0'
-
-* div_out rising edges in 128 tester periods
-* The window holds 16 edges when div_out is tclk/8, wherever it starts. It
-* counts in the bench from the waveforms, beside the logic's own count.
-.meas tran edge14 when v(div_out)='0.5*vddl' rise=14 td=200n
-.meas tran edge15 when v(div_out)='0.5*vddl' rise=15 td=200n
-.meas tran edge16 when v(div_out)='0.5*vddl' rise=16 td=200n
-.meas tran edge17 when v(div_out)='0.5*vddl' rise=17 td=200n
-.meas tran edge18 when v(div_out)='0.5*vddl' rise=18 td=200n
-.meas tran edge_count param='13+(edge14<840n)+(edge15<840n)+(edge16<840n)+(edge17<840n)+(edge18<840n)'
-.meas tran count_error param='abs(edge_count-16)'
-
-* tester clock duty at the converter output, which mismatch moves
-.meas tran tclk_rise1 when v(tclk_out)='0.5*vddl' rise=1 td=400n
-.meas tran tclk_rise9 when v(tclk_out)='0.5*vddl' rise=9 td=400n
-.meas tran tclk_fall1 when v(tclk_out)='0.5*vddl' fall=1 td=400n
-.meas tran tclk_fall2 when v(tclk_out)='0.5*vddl' fall=2 td=400n
-.meas tran tclk_duty_pct param='100*((tclk_fall1 > tclk_rise1 ? tclk_fall1 : tclk_fall2)-tclk_rise1)/((tclk_rise9-tclk_rise1)/8)'
+.save tclk_out div_out st_done st_pass vddl
 
 .control
 set num_threads=1
 shell iverilog -g2012 -o selftest.vvp $ROOT/rtl/selftest.sv
+
+* The step is capped at 100 ps. Every tester edge is a breakpoint of its
+* source, and the truncation error sets the steps inside the edges.
+tran 10p 912n 0 100p
+rusage trantime totiter accept rejected
+let vddl_level = v(vddl)[0]
+let done_level = 0.9*vddl_level
+let half_level = 0.5*vddl_level
+
+* verdict of the logic
+meas tran pass_level find v(st_pass) when v(st_done)=$&done_level rise=1
+let pass = pass_level gt half_level
+
+* div_out rising edges in 128 tester periods
+* The window from 160 ns to 800 ns holds 16 edges when div_out is tclk/8,
+* wherever it starts, and the 18th edge after 160 ns comes before 880 ns. It
+* counts in the bench from the waveforms, beside the logic's own count.
+meas tran edge14 when v(div_out)=$&half_level rise=14 td=160n
+meas tran edge15 when v(div_out)=$&half_level rise=15 td=160n
+meas tran edge16 when v(div_out)=$&half_level rise=16 td=160n
+meas tran edge17 when v(div_out)=$&half_level rise=17 td=160n
+meas tran edge18 when v(div_out)=$&half_level rise=18 td=160n
+let edge_count = 13 + (edge14 lt 800e-9) + (edge15 lt 800e-9) + (edge16 lt 800e-9) + (edge17 lt 800e-9) + (edge18 lt 800e-9)
+let count_error = abs(edge_count - 16)
+
+* tester clock duty at the converter output, which mismatch moves
+meas tran tclk_rise1 when v(tclk_out)=$&half_level rise=1 td=400n
+meas tran tclk_rise9 when v(tclk_out)=$&half_level rise=9 td=400n
+meas tran tclk_fall1 when v(tclk_out)=$&half_level fall=1 td=400n
+meas tran tclk_fall2 when v(tclk_out)=$&half_level fall=2 td=400n
+if tclk_fall1 gt tclk_rise1
+  let tclk_high = tclk_fall1 - tclk_rise1
+else
+  let tclk_high = tclk_fall2 - tclk_rise1
+end
+let tclk_duty_pct = 100*tclk_high/((tclk_rise9 - tclk_rise1)/8)
+
+echo "pass = $&pass"
+echo "edge_count = $&edge_count"
+echo "count_error = $&count_error"
+echo "tclk_duty_pct = $&tclk_duty_pct"
+
 .endc
 
 .end

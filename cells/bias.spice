@@ -25,7 +25,14 @@ xq8h base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 * VBN reference diode
 xmpbn vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
 xmnbn vbn vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xcbn vbn gnd cap_cmim w=26u l=26u
+* Each mode switch charges a 130 um sink gate in the mux from VBN. With 1 pF
+* here VBN sagged 18 mV over about 5 ns, and at slow_cold the Miller loop died
+* when test mode was left. Four 41 um squares (about 10 pF) hold the sag to
+* 8 mV.
+xcbn1 vbn gnd cap_cmim w=41u l=41u
+xcbn2 vbn gnd cap_cmim w=41u l=41u
+xcbn3 vbn gnd cap_cmim w=41u l=41u
+xcbn4 vbn gnd cap_cmim w=41u l=41u
 
 * level references
 * One string gives vcm_t, vqb and, one diode lower, vlb. vcm_in has its own

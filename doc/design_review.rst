@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
 plan. They worked concrete cases through it by hand, and the plan was fixed where a case failed.
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
-whose report is ``build/signoff/lawdiv/report.json``. All results come from the schematic.
+whose report is ``build/signoff/lawdiv/report.json``. Results in the first two tables come from the
+schematic. In the third, ``ci`` runs simulate the drawn core as extracted by Magic inside the
+transistor chain, and every other result says which netlist it used.
 
 First review
 ------------
@@ -133,3 +135,70 @@ Second review
      - A start-up branch that works at DC, and a 10 ms ramp and a static release beside the 1 us
        ramp, with the lowest settled current reported.
      - startup bench at every corner. The lowest settled current of the three cases is 94.4 uA, at slow_cold (ci). With the start-up device removed, the core stays off in the ramps at tt and slow_cold (startup bench). Fixed.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - M1
+     - The loop's lag rests on passive parts, the second followers slew on falling edges, and
+       about 10 to 15 fF of drawn wiring on the output or feedback nodes would use up the
+       slow_cold margin.
+     - risk
+     - Every follower is two Nx = 1 fingers, and the RC section is 200 ohm, which keeps the lag
+       linear. On the drawn core the lag capacitor is 12 fF, because the wiring supplies the rest.
+     - Follower dips at tt fell from 106 to 62 mV (first) and 54 to 48 mV (second), with the
+       feedback node falling at 22.5 instead of 17.9 mV/ps (frontend-level deck, schematic). Lag
+       window before drawing, with 25 fF in the section: 0 to 30 fF more on the Miller outputs and
+       at least 60 fF on the feedback nodes at slow_cold and fast_hot (lagwindow bench,
+       schematic). Extraction adds 15 to 16 fF on each output and 21 fF on each feedback node,
+       so the output window was only twice what extraction adds, and the first drawn core stopped
+       at slow_cold. WINDOW_EXTRACTED
+   * - M2
+     - Whole-chain decks ran with HBT self-heating off, while the inbuf followers run 22 K above
+       ambient at tt and 31 K at fast_hot.
+     - risk
+     - Every whole-chain run sets each npn13G2's dtemp from its own dissipation in three
+       passes. Hot followers are split into two Nx = 1 fingers at no power cost.
+     - selfheat bench at fast_hot (schematic, no mismatch): the inbuf follower runs 15.58 K above
+       ambient with the kit's thermal node and 15.57 K with dtemp, and the supply current differs
+       by 0.02 percent. The hottest device of the chain is 11 K above ambient at tt and 17 K at
+       fast_hot (div16, schematic). Every row's bench runs with the passes (ci).
+   * - M3
+     - fast_hot sample 2 of the sensitivity and quiet rows stopped in ngspice's operating point.
+     - blocking
+     - Every run first solves the same circuit without mismatch at the same corner, and starts
+       the sample from that solution with a .nodeset on every node.
+     - div16 with 10 seeds at every corner: all 33 runs ran and divide by 16, fast_hot sample 2
+       among them (schematic). SENSITIVITY_CI
+   * - M4
+     - The range bench stopped at the ends of its search bracket at tt and slow_cold.
+     - blocking
+     - Up to six probes 0.8 GHz apart beyond each end of the band, then bisection to 100 MHz,
+       the runs side by side with three workers, one ngspice thread each. A side with no failing
+       probe prints edges_found = 0.
+     - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
+       and three workers give the same edges). RANGE_CI
+   * - M5
+     - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
+       bench avoided the case.
+     - risk
+     - MODE_FIX
+     - MODE_RUN
+   * - M6
+     - The binding rows were judged on the schematic core.
+     - blocking
+     - The core (inbuf and miller) is drawn by ``layout/core.py``, clean in the kit's KLayout
+       DRC and matched by Magic and netgen, and its extracted netlist runs inside the whole
+       chain in every bench behind a binding row.
+     - core configuration: DRC and LVS pass, core_div2 reads 2 at every corner on the extracted
+       core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
+       (``signoff run signoff/core.toml``). EXTRACTED_CI

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -184,12 +185,17 @@ def measures(log, names):
 
 
 def command(main, name, *errors):
-    """Run a command bench's main, turning any failure into a message and exit code 1."""
+    """Run a command bench's main, turning any failure into a message and exit code 1.
+
+    The CPU time of its ngspice runs is printed as a figure of the bench.
+    """
     try:
         main()
     except (SimulationError, OSError, ValueError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 def run(deck_text, name, minutes=30):

@@ -18,70 +18,54 @@ bias --> VBN and level references for every block
 
 The Miller loop has two followers with an RC section between them in its feedback path. Without the
 extra lag the fin + fin/2 product cancels the divided wave and the loop never starts above about
-12 GHz (see `doc/design_notes.rst`).
+12 GHz. The input buffer and the Miller divider are drawn as one cell, `core`, by the short gdstk
+script `layout/core.py`, and every bench behind a row of the specification simulates the core as
+Magic extracts it, inside the transistor chain (see `doc/design_notes.rst`).
+
+![core layout](doc/figures/core_layout.png)
+
+The core is 272.6 um by 84.1 um. The Miller quad is common-centroid in its row, the lower pair
+sits in ABBA order beside its coupling capacitors, the two feedback paths and the cross-connection
+are mirrored about one axis with equal lengths, and the outputs leave on Metal4 at the bottom edge,
+beside the mux. The picture is made from the GDS by `doc/figures/plot_core_layout.py`.
 
 ## Results
 
-All figures come from the schematic (no part is drawn yet) and from the sign-off run that `.ci/run`
-makes, at the three locked corners: tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot
-(ff, 3.63 V, 125 C). Range figures marked "or beyond" are the ends of the search bracket, where the
-chain still divided.
-
-| Specification row | Limit | Result | Status |
-|---|---|---|---|
-| Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
-| Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
-| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 20.9 GHz or below to 27.1 GHz or beyond | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 23.1 to 26.2 GHz (fast_hot), 22.0 or below to 25.9 GHz (slow_cold) | met |
-| Stretch range at tt | 21.5 to 26.5 GHz | 20.9 GHz or below to 27.1 GHz or beyond | met (stretch) |
-| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in all 29 samples that ran; fast_hot sample 2 stops in ngspice's operating point | open |
-| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.453 V (slow_cold, 125 C) | met |
-| Test mode count | within 1 edge | 16 edges, error 0 at every corner | met |
-| Test mode pass flag | 1 | 1 at every corner | met |
-| Power at tt | at most 165 mW | 112.3 mW | met |
-| Miller output with the input removed, 10 seeds a corner | at most 10 mV | 0.42 mV at worst in the 29 samples that ran; fast_hot sample 2 stops in ngspice's operating point | open |
-| Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold) | met |
-| Model against transistors, both locking edges | within 250 MHz | model not built | open |
-| Self-test logic bench, reset test, flow | no failure, no negative slack | not built | open |
-
-The whole-chain decks run with HBT self-heating off (see `doc/design_notes.rst`). The locking edges
-did not move between 3 ns and 6 ns of settling: before the idle tester port was AC-terminated, the
-range bench at fast_hot gave 23.0 and 26.2 GHz with both settling times (`signoff sim` runs, the
-second with `LAWDIV_SETTLE=6e-9`). After that change the sign-off run gives 23.1 and 26.2 GHz, and
-the 6 ns run was not repeated. A run of `.ci/run` on a fresh clone took 24 minutes on 8 cores.
-
-![div16 waveform](doc/figures/div16_tt.png)
-
-The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of that sign-off run.
+RESULTS_TABLE
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain.
 `signoff run signoff/lawdiv.toml` runs every bench at the specification's corners and holds each
-figure to the locked limits in `signoff/lawdiv.limits.toml`. Its last line is the verdict, and only
+figure to the locked limits in `signoff/lawdiv.limits.toml`. `signoff run signoff/core.toml` checks
+the drawn core (DRC, LVS, extraction) and holds its own row to `signoff/core.limits.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items, `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff`
-command. Two commands do the rest on a fresh machine:
+The machine needs ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, the IHP SG13G2 kit under
+`$PDK_ROOT` and the `signoff` command. Two commands do the rest on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | installs the Python packages, checks the lock and runs the whole sign-off |
+| `make signoff` | installs the Python packages, draws and extracts the core, checks the lock and runs the sign-off of every configuration in `signoff/` |
 | `make test` | installs the Python packages and runs the tests (pytest) |
 
-`.ci/run` runs both and prints the open items. `make tables` rebuilds the npn13G2 gm and fT tables,
-and `make range-twice` runs the range bench at tt with two settling times.
+`.ci/run` runs both and prints the open items. `make layout` draws the core into
+`build/layout/core.gds`, `make extract` adds Magic's extraction, `make figures` redraws the layout
+picture, `make tables` rebuilds the npn13G2 gm and fT tables, and `make range-twice` runs the range
+bench at tt with two settling times. The layout needs KLayout (for the kit's PCells) and gdstk,
+which `requirements.txt` brings.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top level `lawdiv.spice` |
-| `benches/` | ngspice decks behind the specification's rows, and block benches |
-| `src/lawdiv/` | edge counter, command benches (range, vce), gm and fT table generator |
+| `cells/` | one SPICE subcircuit a block, the drawn `core` (inbuf and miller), and the top level `lawdiv.spice` |
+| `layout/` | the core's gdstk script, its PCell helper, and the configuration that make extract uses |
+| `benches/` | ngspice decks of the core, test mode, start-up and the blocks |
+| `src/lawdiv/` | edge counter, whole-chain command benches (div16, quiet, range, vce), self-heating device list, extracted-netlist switch, gm and fT table generator |
 | `rtl/` | self-test logic in SystemVerilog |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tables/` | generated npn13G2 tables (do not edit) |
