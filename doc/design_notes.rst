@@ -71,8 +71,28 @@ Operating point of fast_hot sample 2
    the stepping runs into NaN for some samples. The seed 2 draws of the bias come first, so the
    sample kept failing while the rest of the circuit changed. Every mismatch run now first solves
    the same circuit without mismatch at the same corner and starts from that solution, with a
-   ``.nodeset`` on every node. Sample 2 then converges (operating-point run of the whole chain at
-   fast_hot). The nominal run takes the same path.
+   ``.nodeset`` on every node. Sample 2 then converges, and all 33 div16 runs at the three
+   corners ran and divided by 16 (div16 bench, schematic), as did the ten fast_hot quiet samples
+   (quiet bench, extracted). The nominal run takes the same path.
+
+Followers slewed into the lag capacitor
+   With 60 ohm in front of 30 fF, the first followers' 1 mA sinks set the falling edge. Their Vbe
+   dipped 125 mV and their current fell to 0.04 mA on each falling edge (frontend bench, tt,
+   schematic), so most of the loop's lag came from slewing, which spreads between corners.
+   Larger MOS sinks did not help, because a sink of 10 I_u carries about 40 fF of drain
+   capacitance per mA, and twice the sink only brought the dip to 105 mV and cost Miller swing.
+   Each follower is now two Nx = 1 fingers, and the RC section is 200 ohm, which keeps its lag
+   linear. The first followers' dip at tt fell to 62 mV (frontend-level deck, schematic).
+
+Lag window before drawing
+   With the 200 ohm, 25 fF section the schematic chain divided with 0 to 30 fF more on each Miller
+   output and with at least 60 fF more on each feedback follower node, at 23.6, 24.125 and
+   24.6 GHz at slow_cold and fast_hot (lagwindow bench, schematic, judged at the first divider's
+   output). The output node is the sensitive one, because slow_cold fails on the gain lost at the
+   250 ohm output pole. Attempts with 150 to 300 ohm and 20 to 55 fF, larger sinks, HBT sinks
+   (over 1.5 V of Vce) and a 3 mA quad did not widen it. The frontend bench stopped dividing at
+   tt once the cells lost their wire estimates, because it lacks the top level's load on the
+   Miller outputs, so the window was measured in the lagwindow bench.
 
 Drawn wiring stopped the loop at slow_cold
    The first drawn core divided at tt and fast_hot but not at slow_cold (core bench, extracted).
@@ -86,10 +106,34 @@ Drawn wiring stopped the loop at slow_cold
    corner, at 23.6 and 22.5 GHz at fast_hot and at 24.6 GHz at slow_cold, but not at 25.5 GHz at
    slow_cold (core bench with ``--at fin``, extracted).
 
+Lag margin of the drawn core at slow_cold (open)
+   With the 12 fF lag capacitor the extracted core divides by 2 with nothing added at 23.6,
+   24.125 and 24.6 GHz at slow_cold and fast_hot, but at slow_cold and 24.6 GHz 5 fF more on each
+   Miller output stops it, and 15 fF more on each feedback follower node (lagwindow_core bench,
+   extracted, steps of 0, 5, 10, 15, 20 and 30 fF). The slow_cold Miller swing is only 100 to
+   140 mV single-ended against 560 to 580 mV at fast_hot. fast_hot takes 30 fF on either node
+   pair at 23.6 GHz, so it is the slow_cold upper edge that the wiring limits. Faster followers or
+   less load on the Miller outputs are needed before the layout is frozen. Not fixed yet.
+
+Edge counter passes a dying wave (open)
+   At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
+   ratio 2 for a Miller output that was decaying from 20 to 14 mV with a duty of 0.79, which is
+   the start kick ringing down, not division (lagwindow_core bench, extracted). The counter checks
+   only a least swing of 20 mV in the window. A check that the amplitude does not fall across
+   the window is still to be added, so a marginal core_div2 figure must be read with its swing.
+
 rppd shorter than the kit draws
    The degeneration resistors and the resistor under the second followers' diodes were 0.49 um
    long, and the kit's rppd is at least 0.5 um (rule Rppd.e). The PCell clamps the length, so LVS
    failed by 2 percent. They are now 0.5 um (51 ohm), and so is the tester termination.
+
+First floorplan too slow even at tt
+   With every capacitor in a top row and long Metal4 risers, extraction put 25 to 31 fF on the
+   Miller outputs, the feedback nodes, the quad bases and the lower-pair bases, and the core
+   stopped dividing even at tt (core bench, extracted). Moving the lower pair beside its coupling
+   capacitors gave the largest gain (its bases from 31 to 15 fF). The followers now sit against
+   the quad, the feedback and lag capacitors directly above the second followers, and the output
+   and quad-base wires on the lowest tracks with spacer tracks between them.
 
 MIM top plate left floating
    Magic joins TopMetal1 to a cap_cmim top plate only over the MIM itself. A tab that touched only
@@ -193,10 +237,29 @@ Self-test and test-mode bench
 -----------------------------
 
 Mode switch under a running clock
-   Switching the mux at 10 ns, under a running tester clock, stopped the fast_hot testmode run
-   with "timestep too small" in the first div2 master latch one tester edge later. test_en now
-   rises at 1 ns, before the tester clock starts. This avoids the case rather than explaining it,
-   so a test_en change under a running clock is still open.
+   Switching the mux at 10 ns under a running tester clock once stopped the fast_hot testmode run
+   with "timestep too small" in the first div2 master latch. The same case with the first cut's
+   cells ran to the end later (count error 0, pass, testmode deck at fast_hot, schematic), so the
+   stop was not reproduced. Every latch of the static chain sat exactly balanced until the first
+   tester edge, and the master then regenerated from round-off, where the run's smallest steps
+   (0.13 ps) fell. That symmetry is the probable cause. The testmode deck now kicks each slave
+   output at the start, so the chain free-runs as it would on silicon, and raises test_en with a
+   tester edge, the hardest moment for the mux.
+
+Leaving test mode stopped the Miller divider at slow_cold
+   Switching the mux charges the gate of a 130 um sink from VBN. With 1 pF on VBN it sagged 18 mV
+   for about 5 ns, and the slow_cold Miller loop decayed to 0.7 mV and never restarted (mode_exit
+   bench, schematic). A run with ten times the VBN capacitance divided. VBN now has four 41 um
+   cap_cmim (about 10 pF), the sag is 8 mV and the chain divides by 16 after the switch.
+
+Self-test logic cannot run twice in one ngspice process
+   After ``reset`` the Icarus simulation behind d_cosim cannot be loaded again ("This VVP
+   simulation has already run and can not be reused"), and the self-test logic came back with no
+   ports. Leaving test mode is therefore its own deck (mode_exit), without the logic.
+
+Count window past the record
+   Cutting the testmode record to 912 ns left the bench's 18th counted edge outside it at tt. The
+   bench's own count window moved to 160 to 800 ns.
 
 Transient ran twice
    A ``.tran`` card plus ``run`` in the control block simulates twice in ngspice batch mode. The

@@ -161,7 +161,12 @@ Review of the first cut
        at least 60 fF on the feedback nodes at slow_cold and fast_hot (lagwindow bench,
        schematic). Extraction adds 15 to 16 fF on each output and 21 fF on each feedback node,
        so the output window was only twice what extraction adds, and the first drawn core stopped
-       at slow_cold. WINDOW_EXTRACTED
+       at slow_cold. On the extracted core with the 12 fF section, the core alone divides by 2 at
+       23.6, 24.125 and 24.6 GHz at both corners with nothing added, but at slow_cold and 24.6 GHz
+       5 fF more on each output stops it, and 15 fF more on each feedback node. fast_hot takes
+       30 fF on either pair at 23.6 GHz (lagwindow_core bench, extracted, steps of 0, 5, 10, 15,
+       20 and 30 fF). The window is far short of three times what extraction adds. Open risk at
+       slow_cold.
    * - M2
      - Whole-chain decks ran with HBT self-heating off, while the inbuf followers run 22 K above
        ambient at tt and 31 K at fast_hot.

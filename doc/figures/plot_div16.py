@@ -24,7 +24,7 @@ def main(folder, output):
     bottom.plot(time[keep] * 1e9, out[keep], linewidth=1.0, color="tab:red")
     bottom.set_ylabel("div_out (V)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("div16 bench, tt, 24.125 GHz at 2 dBm, schematic", fontsize=9)
+    top.set_title("div16 bench, tt, 24.125 GHz at 2 dBm, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
