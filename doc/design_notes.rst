@@ -75,6 +75,15 @@ Operating point of fast_hot sample 2
    corners ran and divided by 16 (div16 bench, schematic), as did the ten fast_hot quiet samples
    (quiet bench, extracted). The nominal run takes the same path.
 
+Operating point of the extracted chain in later passes (open)
+   With the extracted core in the chain, two mismatch samples of the sensitivity row (tt sample 5
+   and fast_hot sample 1 at -4 dBm) converged in the nominal run and in the first self-heating
+   passes, and then failed the operating point of a later pass with NaN everywhere (div16 bench,
+   extracted, sign-off run). The nominal start cures the first operating point but not the ones
+   after each change of dtemp. Still to try: the passes in the nominal run only, with the
+   sample's own run doing a single operating point from the nominal solution at the nominal
+   temperatures.
+
 Followers slewed into the lag capacitor
    With 60 ohm in front of 30 fF, the first followers' 1 mA sinks set the falling edge. Their Vbe
    dipped 125 mV and their current fell to 0.04 mA on each falling edge (frontend bench, tt,

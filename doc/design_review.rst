@@ -35,7 +35,7 @@ First review
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds. quiet met in the 29 runs that ran. Sensitivity divides in the 29 runs that ran, and fast_hot sample 2 stops in ngspice's operating point (ci). Open, listed.
+     - quiet and sensitivity rows with seeds, on the extracted core. QUIET_R2 Sensitivity: 27 of 30 samples ran and divide by 16, and three stop in the operating point of a later self-heating pass (ci). Open, listed.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -44,7 +44,7 @@ First review
        fixed settling time. The kick is a 60 ps current pulse of 60 uA into one quad base and out
        of the other (about 20 mV), because an ``.ic`` kick broke the operating point under the
        mismatch models.
-     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. Both settling times give the same edges at fast_hot, 23.0 and 26.2 GHz, and the same bracket ends at tt, 20.9 and 27.1 GHz (range bench, settle 3 ns and 6 ns, run before the idle tester port was AC-terminated). Met.
+     - ``make range-twice``: range bench at tt with 3 ns and 6 ns of settling. Both settling times give the same edges at fast_hot, 23.0 and 26.2 GHz, and the same bracket ends at tt, 20.9 and 27.1 GHz (range bench, settle 3 ns and 6 ns, run before the idle tester port was AC-terminated). Met on the first cut's schematic. Not repeated on the extracted core.
    * - R4
      - A ratio averaged over 25 periods reads 16.04 with one slipped cycle.
      - risk
@@ -82,7 +82,7 @@ First review
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. A fresh-clone run of .ci/run took 24 minutes on 8 cores (README). The 2-core time was not measured.
+     - CI wall time, recorded in the README. CI_R10 The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -183,7 +183,9 @@ Review of the first cut
      - Every run first solves the same circuit without mismatch at the same corner, and starts
        the sample from that solution with a .nodeset on every node.
      - div16 with 10 seeds at every corner: all 33 runs ran and divide by 16, fast_hot sample 2
-       among them (schematic). SENSITIVITY_CI
+       among them (schematic). With the extracted core, 27 of 30 samples ran and divide by 16
+       at -4 dBm, and tt sample 5 and fast_hot samples 1 and 5 stopped in the operating point of a
+       later self-heating pass (ci). Open, listed.
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
@@ -191,13 +193,25 @@ Review of the first cut
        the runs side by side with three workers, one ngspice thread each. A side with no failing
        probe prints edges_found = 0.
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
-       and three workers give the same edges). RANGE_CI
+       and three workers give the same edges). Range bench (ci, extracted): tt 17.7 GHz or
+       below to 30.3 GHz or beyond, slow_cold 18.8 GHz or below to 24.8 GHz, fast_hot FH_RANGE.
+       No failing point was found within six probes below the band at tt and slow_cold, or above
+       it at tt, so those edges are still search limits. The bench took 68 and 56 CPU-minutes at
+       tt and slow_cold. Partly open.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.
      - risk
-     - MODE_FIX
-     - MODE_RUN
+     - The stop was not reproduced with the first cut's cells. Its probable cause is the
+       chain's latches waiting exactly balanced for the first tester edge, so the testmode deck
+       kicks each slave output at the start and raises test_en with a tester edge. Leaving test
+       mode then stopped the Miller divider at slow_cold through an 18 mV sag of VBN, and VBN now
+       has about 10 pF of decoupling. A second deck, mode_exit, drops test_en under a running
+       tester clock and a running 24.125 GHz input, and the project's row mode_exit_ratio holds
+       the division after the switch.
+     - testmode (entry under a running tester clock) and mode_exit at every corner: count error
+       0, pass 1, and division by 16 after exit at tt, slow_cold and fast_hot (schematic).
+       MODE_CI
    * - M6
      - The binding rows were judged on the schematic core.
      - blocking
