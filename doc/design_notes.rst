@@ -76,9 +76,9 @@ Operating point of fast_hot sample 2
    (quiet bench, extracted). The nominal run takes the same path.
 
 Operating point of the extracted chain in later passes (open)
-   With the extracted core in the chain, two mismatch samples of the sensitivity row (tt sample 5
-   and fast_hot sample 1 at -4 dBm) converged in the nominal run and in the first self-heating
-   passes, and then failed the operating point of a later pass with NaN everywhere (div16 bench,
+   With the extracted core in the chain, four mismatch samples of the sensitivity row (tt sample 5
+   and fast_hot samples 1, 5 and 6 at -4 dBm) converged in the nominal run and in the first
+   self-heating passes, and then failed a later operating point with NaN everywhere (div16 bench,
    extracted, sign-off run). The nominal start cures the first operating point but not the ones
    after each change of dtemp. Still to try: the passes in the nominal run only, with the
    sample's own run doing a single operating point from the nominal solution at the nominal

@@ -35,7 +35,7 @@ First review
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. QUIET_R2 Sensitivity: 27 of 30 samples ran and divide by 16, and three stop in the operating point of a later self-heating pass (ci). Open, listed.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 0.16 mV in every sample read at the three corners (quiet bench, extracted). Sensitivity: 26 of 30 samples ran and divide by 16, and four stop in the operating point of a later self-heating pass (ci). Open, listed.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -82,7 +82,7 @@ First review
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. CI_R10 The 2-core time was not measured.
+     - CI wall time, recorded in the README. The fresh-clone run of this work took over 85 minutes on 8 cores, with other simulations sharing the machine, against the 30 asked (README). Open. The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -183,8 +183,8 @@ Review of the first cut
      - Every run first solves the same circuit without mismatch at the same corner, and starts
        the sample from that solution with a .nodeset on every node.
      - div16 with 10 seeds at every corner: all 33 runs ran and divide by 16, fast_hot sample 2
-       among them (schematic). With the extracted core, 27 of 30 samples ran and divide by 16
-       at -4 dBm, and tt sample 5 and fast_hot samples 1 and 5 stopped in the operating point of a
+       among them (schematic). With the extracted core, 26 of 30 samples ran and divide by 16
+       at -4 dBm, and tt sample 5 and fast_hot samples 1, 5 and 6 stopped in the operating point of a
        later self-heating pass (ci). Open, listed.
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
@@ -194,7 +194,7 @@ Review of the first cut
        probe prints edges_found = 0.
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
        and three workers give the same edges). Range bench (ci, extracted): tt 17.7 GHz or
-       below to 30.3 GHz or beyond, slow_cold 18.8 GHz or below to 24.8 GHz, fast_hot FH_RANGE.
+       below to 30.3 GHz or beyond, slow_cold 18.8 GHz or below to 24.8 GHz, fast_hot 19.6 GHz or below to 29.4 GHz or beyond while its search was still running.
        No failing point was found within six probes below the band at tt and slow_cold, or above
        it at tt, so those edges are still search limits. The bench took 68 and 56 CPU-minutes at
        tt and slow_cold. Partly open.
@@ -211,7 +211,8 @@ Review of the first cut
        the division after the switch.
      - testmode (entry under a running tester clock) and mode_exit at every corner: count error
        0, pass 1, and division by 16 after exit at tt, slow_cold and fast_hot (schematic).
-       MODE_CI
+       mode_exit on the extracted core divides by 16 after exit at every corner (``signoff
+       sim``).
    * - M6
      - The binding rows were judged on the schematic core.
      - blocking
@@ -220,4 +221,5 @@ Review of the first cut
        chain in every bench behind a binding row.
      - core configuration: DRC and LVS pass, core_div2 reads 2 at every corner on the extracted
        core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
-       (``signoff run signoff/core.toml``). EXTRACTED_CI
+       (``signoff run signoff/core.toml``, SIGNOFF PASS in the fresh-clone run). On the extracted
+       core the chain divides by 16 at every corner at 2 dBm, with 109.1 mW at tt (ci).
