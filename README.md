@@ -35,8 +35,7 @@ The figures come from a run of `.ci/run` on a fresh clone of this work (`make si
 every bench behind a row simulates the extracted core inside the transistor chain, with each
 npn13G2 at a temperature set from its own dissipation (the test-mode decks use the kit's thermal
 node). That run had not finished when this table was written. The rows whose figures it had not
-printed yet come from `signoff sim` runs of the same netlists: quiet at tt and slow_cold (7 of 10
-samples read at slow_cold), mode_exit, and testmode, whose three runs were still simulating. The
+printed yet come from `signoff sim` runs of the same netlists: quiet at tt and slow_cold, mode_exit, and testmode, whose three runs were still simulating. The
 bias start-up figure comes from the block run after the VBN decoupling change (schematic bias). The corners are tt (3.3 V, 27 C), slow_cold
 (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C). Where a figure comes from another run, the
 row names it.
@@ -49,11 +48,11 @@ row names it.
 | Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 18.8 GHz or below to 24.8 GHz (slow_cold), 19.6 GHz or below to 29.4 GHz or beyond (fast_hot, search still running when this was written) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
 | Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 26 samples that ran; tt sample 5 and fast_hot samples 1, 5 and 6 stop in the operating point of a later self-heating pass | open |
-| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.27 V at -40 C at every corner, 1.37 V at tt and 125 C (vce bench); the slow_cold and fast_hot runs at 125 C had not finished when this was written | met where run |
+| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.413 V at worst (slow_cold devices at 3.63 V and 125 C); 1.26 to 1.27 V at -40 C | met |
 | Test mode count | within 1 edge | 16 edges, error 0 at every corner with the schematic core (testmode bench); the extracted-core runs were still simulating | met on the schematic |
 | Test mode pass flag | 1 | 1 at every corner with the schematic core (testmode bench) | met on the schematic |
 | Power at tt | at most 165 mW | 109.1 mW | met |
-| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 0.16 mV in the 27 samples read (tt, slow_cold and fast_hot) | met where read |
+| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 0.16 mV in every sample at every corner (30 samples) | met |
 | Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold, bias cell with the new VBN decoupling) | met |
 | Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner | met |
 | Core alone, Miller output at 24.125 GHz, 2 dBm (core configuration) | 1.95 to 2.05 | 2 at every corner; DRC and LVS clean | met |
@@ -69,7 +68,7 @@ row names it.
 | Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
 | Wiring that extraction adds | 15 to 16 fF on each Miller output, 21 fF on each feedback follower node, 25 fF on each quad base | `make extract`, Magic |
 | Sensitivity | every sample that ran divides by 16 at -4 dBm; the Miller swing at slow_cold is 120 to 210 mV single-ended | sign-off run, div16 bench |
-| Peak Vce | 1.37 V against 1.5 V at tt and 125 C, on the inbuf input pair; 1.45 V was the first cut's worst, at slow_cold and 125 C | vce bench, `signoff sim` at tt, extracted |
+| Peak Vce | 1.413 V against 1.5 V, at slow_cold and 125 C; the worst device at tt and 125 C is the inbuf input pair | sign-off run, vce bench |
 | Power at tt | 109.1 mW against 165 mW; 63.5 mW at slow_cold and 181.2 mW at fast_hot | sign-off run, div16 bench |
 | Hottest HBT above ambient | about 11 K at tt and 17 K at fast_hot | div16 bench (printed as hot_rise_k) |
 
