@@ -82,7 +82,7 @@ First review
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. The fresh-clone run of this work took over 85 minutes on 8 cores, with other simulations sharing the machine, against the 30 asked (README). Open. The 2-core time was not measured.
+     - CI wall time, recorded in the README. The fresh-clone run of this work had not finished after 105 minutes on 8 cores, with other simulations sharing the machine, against the 30 asked (README). Open. The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk

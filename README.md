@@ -87,8 +87,8 @@ passives on the cells before the core was drawn, and the extracted core divides 
 The sign-off run of the extracted chain takes far longer than the 30 minutes asked. The range
 bench took 68 CPU-minutes at tt and 56 at slow_cold (20 and 14 transients, because the loop still
 divides far outside the band), each div16 run about 5 CPU-minutes with the extracted core (33 of
-them), and each testmode run about 16. The fresh-clone run of `.ci/run` had been running for
-85 minutes on 8 cores when this was written, with other simulations sharing the machine.
+them), and each testmode run about 16. The fresh-clone run of `.ci/run` had not reached its verdict after 105 minutes on 8 cores, with
+other simulations sharing the machine, when this was written.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
