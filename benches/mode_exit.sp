@@ -39,14 +39,15 @@ vtest_en test_en 0 pwl(0 {vddl} 2.7n {vddl} 2.9n 0)
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
 
 * counter clock pins and wire, self-test clock pin, mode pin
+* Only the counter's first flip-flop is simulated. The other clock pins are
+* their capacitance in the kit's typical Liberty (3.0 fF rising, 2.3 fF for a
+* buffer input), because every flip-flop adds 34 PSP devices to each step.
 xload1 q1 qn1 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
-xload2 q2 qn2 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
-xload3 q3 qn3 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
-xload4 q4 qn4 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
+cpins div_out 0 9f
 cwire div_out 0 20f
-xload_tclk load_tclk_q load_tclk_qn tclk_out load_tclk_qn vddl vddl 0 sg13g2_dfrbp_1
+cpin_tclk tclk_out 0 3f
 cwire_tclk tclk_out 0 20f
-xload_test_en load_test_en test_en vddl 0 sg13g2_buf_1
+cpin_test_en test_en 0 2.3f
 
 * start kicks
 * The Miller loop is kicked at its outputs, about 15 mV differential, because
@@ -62,19 +63,19 @@ ikick_div3 0 xchip.xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
 .control
 set num_threads=1
 save v(rf_p) v(rf_n) v(div_out) v(xchip.mil_p) v(xchip.mil_n)
-tran 0.5p 12n 0 1p
+tran 0.5p 20n 0 1p
 rusage trantime totiter accept rejected
 
 * Miller swing before and after the switch
 let miller = v(xchip.mil_p) - v(xchip.mil_n)
 meas tran miller_before pp miller from=1.5n to=2.7n
-meas tran miller_after pp miller from=10n to=12n
+meas tran miller_after pp miller from=18n to=20n
 let miller_before_mv = miller_before*1000
 let miller_after_mv = miller_after*1000
 echo "miller_before_mv = $&miller_before_mv"
 echo "miller_after_mv = $&miller_after_mv"
 
-* division from 5 ns, counted by the post script
+* division from 12 ns, counted by the post script
 wrdata exit.txt v(rf_p) v(rf_n) v(div_out)
 .endc
 .end

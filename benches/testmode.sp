@@ -51,11 +51,12 @@ ikick_div1 0 xchip.xdiv1.slave_p pulse(0 100u 20p 5p 5p 30p 1)
 ikick_div2 0 xchip.xdiv2.slave_p pulse(0 100u 20p 5p 5p 30p 1)
 ikick_div3 0 xchip.xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
-* analog loads of the logic inputs
-xload_tclk load_tclk_q load_tclk_qn tclk_out load_tclk_qn vddl vddl 0 sg13g2_dfrbp_1
-xload_div load_div_q load_div_qn div_out load_div_qn vddl vddl 0 sg13g2_dfrbp_1
-xload_test_en load_test_en test_en vddl 0 sg13g2_buf_1
-xload_rst_n load_rst_n rst_n vddl 0 sg13g2_buf_1
+* clock pins of the logic
+* The converters see one flip-flop clock pin each, as its capacitance in the
+* kit's typical Liberty (3.0 fF rising). Simulated flip-flops added 34 PSP
+* devices each to every step of this 912 ns run.
+cpin_tclk tclk_out 0 3f
+cpin_div div_out 0 3f
 cwire_tclk tclk_out 0 20f
 cwire_div div_out 0 20f
 
@@ -68,8 +69,6 @@ cwire_div div_out 0 20f
 abridge_in [tclk_out div_out test_en rst_n] [tclk_d div_d test_en_d rst_n_d] to_logic
 aselftest [tclk_d div_d test_en_d rst_n_d] [st_done_d st_pass_d] selftest_logic
 abridge_out [st_done_d st_pass_d] [st_done st_pass] to_analog
-xload_done load_done st_done vddl 0 sg13g2_buf_1
-xload_pass load_pass st_pass vddl 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .save tclk_out div_out st_done st_pass vddl

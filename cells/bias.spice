@@ -1,5 +1,5 @@
-* bias: PTAT unit current, VBN and the level references
-.subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t selfheat=1
+* bias: PTAT unit current, VBN, the mux's switched reference VBM and the level references
+.subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm selfheat=1
 
 * PTAT core
 * Both HBTs are diode-connected, so neither sees more than one Vbe. The NMOS
@@ -25,23 +25,32 @@ xq8h base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 * VBN reference diode
 xmpbn vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
 xmnbn vbn vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-* Each mode switch charges a 130 um sink gate in the mux from VBN. With 1 pF
-* here VBN sagged 18 mV over about 5 ns, and at slow_cold the Miller loop died
-* when test mode was left. Four 41 um squares (about 10 pF) hold the sag to
-* 8 mV.
+* About 10 pF, so that no step on VBN reaches the tails. At slow_cold the
+* Miller loop stops when VBN sits 10 mV low.
 xcbn1 vbn gnd cap_cmim w=41u l=41u
 xcbn2 vbn gnd cap_cmim w=41u l=41u
 xcbn3 vbn gnd cap_cmim w=41u l=41u
 xcbn4 vbn gnd cap_cmim w=41u l=41u
 
+* VBM reference diode for the mux's switched sinks
+* A mode switch charges a 130 um sink gate. From VBN that sagged VBN 9 mV for
+* tens of ns, and the slow_cold Miller loop died after test mode. The switched
+* sinks now take their own copy of the unit current.
+xmpbm vbm pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
+xmnbm vbm vbm gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xcbm vbm gnd cap_cmim w=41u l=41u $ 1.4 pF, 12 percent sag at a switch on the mux tail only
+
 * level references
-* One string gives vcm_t, vqb and, one diode lower, vlb. vcm_in has its own
-* branch because the input termination must not pull the other taps.
-xrt vcc vcm_t gnd rppd w=1u l=4.63u
-xrq vcm_t vqb gnd rppd w=1u l=1.36u
+* vqb and, one diode lower, vlb share a string. vcm_t and vcm_in each have their
+* own branch, because a termination must not pull the Miller's taps. With vcm_t
+* on the string, a tester holding its common mode 50 mV off vcm_t moved vqb by
+* 30 mV and stopped the slow_cold Miller loop after test mode.
+xrq vcc vqb gnd rppd w=1u l=6.26u
 xrl vqb lb_top gnd rppd w=1u l=3.0u
 xqlb lb_top lb_top vlb gnd npn13G2 Nx=1 selft={selfheat}
 xmslb vlb vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xrt vcc vcm_t gnd rppd w=1u l=4.63u
+xmst vcm_t vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xri vcc vcm_in gnd rppd w=1u l=13.4u
 xmsin vcm_in vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 

@@ -1,7 +1,7 @@
 * lawdiv: divide-by-16 prescaler top level
 .subckt lawdiv vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out selfheat=1
 
-xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t bias selfheat={selfheat}
+xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm bias selfheat={selfheat}
 
 * 24 GHz path, input buffer and Miller divider drawn as one cell
 xcore vcc gnd rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat={selfheat}
@@ -11,7 +11,7 @@ xrtp tclk_p vcm_t gnd rppd w=4u l=0.5u         ; 50 ohm
 xrtn tclk_n vcm_t gnd rppd w=4u l=0.5u
 xctm vcm_t gnd cap_cmim w=20u l=20u             ; 0.6 pF holds the common mode at 200 MHz edges
 
-xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn mux selfheat={selfheat}
+xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat={selfheat}
 
 * static chain, tails scaled down the chain
 xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat={selfheat}

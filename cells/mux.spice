@@ -1,5 +1,5 @@
 * CML 2:1 multiplexer, Miller output or tester clock
-.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn selfheat=1
+.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn vbm selfheat=1
 
 * data pair a, Miller output
 xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 selft={selfheat} $ two fingers halve the emitter resistance
@@ -24,6 +24,15 @@ xpair_b_n col_p pre_n emit_b gnd npn13G2 Nx=2 selft={selfheat} $ same as xpair_b
 xsink_b emit_b gate_b gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
 + ad=32.5p as=35p pd=13u ps=24u $ same as xsink_a, so both modes give one swing
 
+* idle emitters
+* The sinks of the idle side are off, and its emitters would float at a level
+* set by leakage. At fast_hot with mismatch that stopped ngspice's operating
+* point on pair b. 100 kOhm to VCC holds each emitter at or above its bases,
+* so the idle devices are reverse biased. The active side loses under 1 %.
+xkeep_a vcc emit_a gnd rhigh w=0.5u l=34u $ 100 kOhm, 9 uA of a 1.3 mA tail
+xkeep_b vcc emit_b gnd rhigh w=0.5u l=34u $ same as xkeep_a
+xkeep_pre vcc emit_pre gnd rhigh w=0.5u l=34u $ 10 uA of a 0.45 mA tail
+
 * shared loads
 xload_p vcc col_p gnd rppd w=2.6u l=1.85u $ 210 ohm, 0.3 V swing at 27 C
 xload_n vcc col_n gnd rppd w=2.6u l=1.85u $ same as xload_p
@@ -47,23 +56,23 @@ xsink_tb_n tb_n gate_b gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2
 * select
 * The sinks are switched at their gates because test_en is a VDDL signal. Every
 * switch terminal stays between ground and VDDL, which keeps the thin-oxide
-* devices inside their 1.32 V rating. Note that the idle pairs' emitters float,
-* so a deck needs a node shunt (rshunt) for its operating point to converge.
+* devices inside their 1.32 V rating. Note that the tester copies' outputs
+* float in normal mode, so a deck needs a node shunt (rshunt).
 xinv_p test_n test_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum length, static control
 xinv_n test_n test_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum length, static control
 
-xpass_a_n gate_a test_n vbn gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xpass_a_n gate_a test_n vbm gnd sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only charges the sink gate
-xpass_a_p gate_a test_en vbn vddl sg13_lv_pmos w=1u l=0.13u ng=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries VBN, where the NMOS is weak
+xpass_a_p gate_a test_en vbm vddl sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u $ carries VBM, where the NMOS is weak
 xoff_a gate_a test_en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the idle sink off
 
-xpass_b_n gate_b test_en vbn gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xpass_b_n gate_b test_en vbm gnd sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xpass_a_n
-xpass_b_p gate_b test_n vbn vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xpass_b_p gate_b test_n vbm vddl sg13_lv_pmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xpass_a_p
 xoff_b gate_b test_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xoff_a

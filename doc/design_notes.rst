@@ -75,14 +75,20 @@ Operating point of fast_hot sample 2
    corners ran and divided by 16 (div16 bench, schematic), as did the ten fast_hot quiet samples
    (quiet bench, extracted). The nominal run takes the same path.
 
-Operating point of the extracted chain in later passes (open)
+Operating point with dtemp under mismatch (open)
    With the extracted core in the chain, four mismatch samples of the sensitivity row (tt sample 5
-   and fast_hot samples 1, 5 and 6 at -4 dBm) converged in the nominal run and in the first
-   self-heating passes, and then failed a later operating point with NaN everywhere (div16 bench,
-   extracted, sign-off run). The nominal start cures the first operating point but not the ones
-   after each change of dtemp. Still to try: the passes in the nominal run only, with the
-   sample's own run doing a single operating point from the nominal solution at the nominal
-   temperatures.
+   and fast_hot samples 1, 5 and 6 at -4 dBm) converged in the nominal run and in their first
+   self-heating pass, and then failed a later operating point with NaN everywhere (div16 bench,
+   extracted). The dtemp passes then moved to the nominal run, and each sample took the nominal
+   dtemps and a single operating point from the nominal solution. That made it worse at
+   fast_hot, where 5 of 10 samples failed (div16 bench, extracted, fast_hot). In sample 2 the
+   transient's first point named the idle pair b of the mux, whose emitter floated. With its
+   emitter held (see the mux notes) that sample converges without dtemp. Raising gminsteps and
+   srcsteps to 40, gmin to 1e-11 and itl1 to 2000 did not help. In the sign-off run after these
+   changes tt and slow_cold ran all 20 samples, and fast_hot samples 2, 6, 7 and 10 still fail.
+   In sample 2 the operating point converges with every dtemp at 0, 0.01 K or -0.5 K, and fails
+   with the nominal dtemps (up to 17 K, so about 142 C on the hottest devices). The row stays
+   open with the samples that fail.
 
 Followers slewed into the lag capacitor
    With 60 ohm in front of 30 fF, the first followers' 1 mA sinks set the falling edge. Their Vbe
@@ -123,13 +129,19 @@ Lag margin of the drawn core at slow_cold (open)
    140 mV single-ended against 560 to 580 mV at fast_hot. fast_hot takes 30 fF on either node
    pair at 23.6 GHz, so it is the slow_cold upper edge that the wiring limits. Faster followers or
    less load on the Miller outputs are needed before the layout is frozen. Not fixed yet.
+   The same margin shows as a steep dependence on the tail currents. With the nominal VBN the
+   slow_cold chain settles to 255 mV of differential Miller swing at 24.125 GHz. A current
+   drawn out of VBN that lowers it by 4.4 mV leaves 162 mV, 10.6 mV lower stops the loop, and
+   12 mV higher gives 355 mV (div16 deck run to 12 ns, slow_cold, extracted core). The loop gain
+   at slow_cold is therefore only just above one. More Miller current at cold, without more
+   swing at 125 C where the followers' Vce is highest, is the fix still to make.
 
-Edge counter passes a dying wave (open)
+Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
    ratio 2 for a Miller output that was decaying from 20 to 14 mV with a duty of 0.79, which is
-   the start kick ringing down, not division (lagwindow_core bench, extracted). The counter checks
-   only a least swing of 20 mV in the window. A check that the amplitude does not fall across
-   the window is still to be added, so a marginal core_div2 figure must be read with its swing.
+   the start kick ringing down, not division (lagwindow_core bench, extracted). The counter only
+   checked a least swing of 20 mV in the window. It now also fails a window whose last output
+   period swings less than 0.8 of its first.
 
 rppd shorter than the kit draws
    The degeneration resistors and the resistor under the second followers' diodes were 0.49 um
@@ -186,6 +198,13 @@ Reference drops high
    them carry 1.2 to 1.3 times the diode current. The reference resistors were scaled to the
    measured drops.
 
+Tester common mode pulled the Miller references
+   One resistor string gave vcm_t, vqb and vlb. A tester that holds the test pins' common mode at
+   VCC - 0.15 V through 50 ohm, as the mode_exit bench does, pulled vcm_t and moved vqb and vlb
+   about 30 mV below their levels in a normal-mode run at slow_cold (mode_exit bench, extracted
+   core). vcm_t now has its own resistor and sink, and the string holds vqb and vlb alone. The
+   string's resistor is the old two in one piece (1680 ohm).
+
 Start-up proven only at DC
    With the start-up device removed, the core stays at zero current at tt and slow_cold in both
    ramps. At fast_hot leakage starts it in the ramps, but the DC release case never starts. So the
@@ -211,9 +230,12 @@ Mux test edge too slow
    of pair b, on only in test mode, gives 20 to 24 ps at every corner.
 
 Idle mux pair stops the operating point
-   An idle pair's emitter floats with its sink off. A 100 kOhm bleed fixed it but let 11 mV of the
-   tester clock into the normal-mode output, so it was removed. Decks that hold the mux use
-   ``rshunt`` instead.
+   An idle pair's emitter floats with its sink off. A 100 kOhm bleed to ground fixed it but let
+   11 mV of the tester clock into the normal-mode output, because it kept the idle pair slightly
+   on, so it was removed and decks used ``rshunt``. At fast_hot with mismatch the floating
+   emitter of pair b later stopped the operating point (the transient's first point named it).
+   Each idle emitter now has 100 kOhm (rhigh) to VCC, which holds it at or above its bases, so
+   the idle devices are reverse biased and pass nothing.
 
 Converter stand-in saturated
    In the div2 bench a stand-in for the converter with 10 um PMOS diode loads held the collectors at
@@ -257,9 +279,18 @@ Mode switch under a running clock
 
 Leaving test mode stopped the Miller divider at slow_cold
    Switching the mux charges the gate of a 130 um sink from VBN. With 1 pF on VBN it sagged 18 mV
-   for about 5 ns, and the slow_cold Miller loop decayed to 0.7 mV and never restarted (mode_exit
-   bench, schematic). A run with ten times the VBN capacitance divided. VBN now has four 41 um
-   cap_cmim (about 10 pF), the sag is 8 mV and the chain divides by 16 after the switch.
+   for about 5 ns, and the slow_cold Miller loop decayed to 0.7 mV (mode_exit bench, schematic
+   cells). VBN got four 41 um cap_cmim (about 10 pF), and the chain then divided by 16 between
+   5 and 11.9 ns after the switch. That window was too early. Run to 20 ns with the extracted
+   core, the Miller swing fell from 353 mV before the switch to 18 mV at 10 ns and 0.6 mV at
+   15 ns, and the static chain stopped. VBN still sat 9 mV low at 10 ns, because 10 pF behind a
+   diode of about 1 kOhm recovers in tens of ns, and the slow_cold loop stops with VBN 10 mV low
+   (see the lag margin note). Splitting vcm_t off the vqb string (see the bias notes) did not
+   change it. The switched sinks of the mux now take their gate voltage from VBM, a copy of the
+   unit current with its own diode and 1.4 pF, so a mode switch no longer reaches VBN. The bench
+   runs to 20 ns and judges division from 12 ns. The Miller swing at 18 to 20 ns is 255 mV, as in
+   a normal-mode run, and the chain divides by 16 over 11 periods (mode_exit bench, slow_cold,
+   extracted core).
 
 Self-test logic cannot run twice in one ngspice process
    After ``reset`` the Icarus simulation behind d_cosim cannot be loaded again ("This VVP
@@ -273,6 +304,25 @@ Count window past the record
 Transient ran twice
    A ``.tran`` card plus ``run`` in the control block simulates twice in ngspice batch mode. The
    control block of the testmode deck only sets the thread count.
+
+Simulation cost
+---------------
+
+Extracted fingers read the bias low
+   Magic lists each 5 um finger of the core's current sources as its own MOSFET, 240 in all.
+   Every PSP instance has internal nodes, and ``rshunt=1e8`` puts 10 nA on each of them, so the
+   fingers drew about 2 uA out of VBN. VBN sat 3 mV low and the chain's power read 109.0 mW
+   instead of 111.1 mW at tt (div16 bench, extracted). The extracted netlist now merges parallel
+   fingers into one device of their total width and finger count, as LVS does, and both forms
+   agree within 0.01 % without ``rshunt``. Each run also became three times faster.
+
+PSP loads dominate the step
+   A div16 run at tt took 4.4 CPU minutes, at about 7 ms an iteration. The four counter
+   flip-flops and the self-test flip-flop on the outputs were 170 of the 460 PSP instances, and
+   each costs about 14 us an iteration. Only the counter's first flip-flop is simulated now, and
+   the other clock pins are their Liberty capacitance. With the merged fingers a div16 run takes
+   1.3 CPU minutes. A looser ``reltol=1e-3`` stopped testmode on a 'timestep too small' in the mux
+   follower at 8 ns, so it stays at 1e-4.
 
 Edge counter
 ------------

@@ -279,3 +279,17 @@ def test_broken_file_still_fails_with_stall_option(cases):
                "--stall-is-figure")
     assert done.returncode == 1
     assert "ratio" not in done.stdout
+
+
+def test_dying_wave_at_the_divided_rate_fails():
+    time = make_edges.grid(120)
+    wave = make_edges.sine(time)
+    output = make_edges.square(time, [16] * 6)
+    middle = 0.5 * (output.max() + output.min())
+    # from 30 to 21 mV peak to peak over the record, as a kick ringing down
+    decay = np.exp(-time / time[-1] * np.log(20 / 14))
+    dying = 0.5 + (output - middle) / np.ptp(output) * 0.03 * decay
+    with pytest.raises(edges.NoDivision, match="falls"):
+        edges.count_division(time, wave, dying, 0.0, time[-1])
+    steady = 0.5 + (output - middle) / np.ptp(output) * 0.03
+    assert edges.count_division(time, wave, steady, 0.0, time[-1]).ratio == 16

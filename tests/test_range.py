@@ -40,9 +40,9 @@ def test_far_edges_found_within_the_probe_count():
 
 
 def test_edge_beyond_the_probes_is_reported_as_not_found():
-    f_low, f_high, both = Window(10e9, 40e9).edges(22.5e9, 25.5e9)
-    assert f_low == pytest.approx(22.5e9 - search_range.PROBES * search_range.BRACKET)
-    assert f_high == pytest.approx(25.5e9 + search_range.PROBES * search_range.BRACKET)
+    f_low, f_high, both = Window(5e9, 45e9).edges(22.5e9, 25.5e9)
+    assert f_low == pytest.approx(22.5e9 - sum(search_range.BRACKETS))
+    assert f_high == pytest.approx(25.5e9 + sum(search_range.BRACKETS))
     assert not both
 
 
@@ -61,3 +61,13 @@ def test_band_points_at_most_half_a_gigahertz_apart():
     assert points[0] == 22.5e9 and points[-1] == 25.5e9
     assert max(b - a for a, b in zip(points, points[1:])) <= 0.5e9 + 1
     assert len(search_range.band_points(23.6e9, 24.6e9)) == 3
+
+
+def test_corner_search_stops_at_its_coarser_step():
+    window = Window(21.93e9, 26.31e9)
+    window.step = search_range.CORNER_STEP
+    f_low, f_high, both = window.edges(23.6e9, 24.6e9)
+    assert 21.93e9 <= f_low <= 21.93e9 + search_range.CORNER_STEP
+    assert 26.31e9 - search_range.CORNER_STEP <= f_high <= 26.31e9
+    assert f_low > 21.93e9 + search_range.STEP or f_high < 26.31e9 - search_range.STEP
+    assert both

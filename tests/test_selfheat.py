@@ -64,3 +64,25 @@ def test_size_from_a_top_level_parameter(tmp_path):
     deck.write_text("* sized at the top\n.param fingers=2 odd='agauss(1, 0.1, 1)'\n"
                     "x1 a b c 0 npn13G2 Nx={fingers}\n.end\n")
     assert selfheat.hbts(deck) == [("q.x1.qnpn13g2", pytest.approx(selfheat.thermal_resistance(2)))]
+
+
+def test_rises_from_the_last_pass():
+    log = "\n".join([
+        "dtemp q.a.qnpn13g2 20.5", "dtemp q.b.qnpn13g2 3.25",
+        "hot_rise_k = 20.5",
+        "dtemp q.a.qnpn13g2 22.0", "dtemp q.b.qnpn13g2 3.5"])
+    assert selfheat.rises(log) == {"q.a.qnpn13g2": 22.0, "q.b.qnpn13g2": 3.5}
+
+
+def test_log_without_rises_fails():
+    with pytest.raises(netlist.NetlistError):
+        selfheat.rises("hot_rise_k = 20.5\n")
+
+
+def test_unreadable_or_absurd_rise_fails():
+    with pytest.raises(netlist.NetlistError):
+        selfheat.rises("dtemp q.a.qnpn13g2 nan\n")
+    with pytest.raises(netlist.NetlistError):
+        selfheat.rises("dtemp q.a.qnpn13g2 -4.0\n")
+    with pytest.raises(netlist.NetlistError):
+        selfheat.rises("dtemp q.a.qnpn13g2 2.5e+03\n")

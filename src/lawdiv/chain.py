@@ -101,23 +101,41 @@ def kick(setup, path):
 ikickn {minus} 0 pulse(0 60u 0 10p 10p 50p 1)"""
 
 
-def simulate(setup, name, circuit, analysis, minutes=30):
-    """Run circuit with its analysis, from the nominal operating point and with the self-heating passes.
+class Start:
+    """Operating point and self-heating of the circuit without mismatch, for the runs that start from it."""
+
+    def __init__(self, nodes, dtemps, hot_rise_k):
+        self.nodes = nodes
+        self.dtemps = dtemps
+        self.hot_rise_k = hot_rise_k
+
+    def nodeset(self):
+        return "\n".join(".nodeset " + " ".join(self.nodes[k:k + 8]) for k in range(0, len(self.nodes), 8))
+
+    def alters(self):
+        lines = [f"alter @{device}[dtemp] = {rise:.6g}" for device, rise in self.dtemps.items()]
+        return "\n".join(lines + [f"let hot_rise_k = {self.hot_rise_k:.6g}", "print hot_rise_k"])
+
+
+def simulate(setup, name, circuit, analysis, minutes=30, start=None):
+    """Run circuit with its analysis, from the nominal operating point and with its self-heating.
 
     The mismatch samples' operating points do not all converge from ngspice's
-    own start, so every run first solves the same circuit without mismatch and
-    starts from that solution (.nodeset on every node). Then each npn13G2 gets
-    its dtemp from its own dissipation, and the analysis runs.
+    own start, and a sample's later self-heating passes failed where its
+    first converged. So the same circuit without mismatch is solved first,
+    with its dtemp passes, and the run takes that solution as .nodeset and
+    those dtemps. A caller that runs one circuit at several frequencies
+    passes the start that it already has.
     """
-    start = nominal_start(setup, name, circuit)
+    start = start or nominal_start(setup, name, circuit)
     deck = f"""* {name}
 {_includes(setup['header'])}
-{start}
+{start.nodeset()}
 {circuit}
 
 .control
 set num_threads=1
-{selfheat.passes(name + ".sp")}
+{start.alters()}
 {analysis}
 .endc
 .end
@@ -126,25 +144,27 @@ set num_threads=1
 
 
 def nominal_start(setup, name, circuit):
-    """.nodeset lines from the operating point of the same circuit without mismatch."""
+    """Operating point of the circuit without mismatch after its self-heating passes."""
     header = setup["header"].read_text()
     nominal = re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header, flags=re.M | re.I)
     nominal = re.sub(r"^\.option\s+seed\s*=.*$", "", nominal, flags=re.M | re.I)
     folder = setup["folder"]
     (folder / f"{name}_nominal.spice").write_text(nominal)
     points = folder / f"{name}_nominal.txt"
+    deck_name = f"{name}_nominal.sp"
     deck = f"""* {name}, nominal operating point
 {_includes(folder / f"{name}_nominal.spice")}
 {circuit}
 
 .control
 set num_threads=1
+{selfheat.passes(deck_name)}
 op
 print all > {points.name}
 .endc
 .end
 """
-    run(deck, f"{name}_nominal")
+    log = run(deck, f"{name}_nominal")
     if not points.is_file():
         raise SimulationError(f"{points.name}: the nominal operating point wrote nothing")
     values = re.findall(r"^(\S+) = (\S+)$", points.read_text(), re.M)
@@ -154,7 +174,11 @@ print all > {points.name}
     for node in nodes:
         if not re.fullmatch(r"v\(\S+\)=[-+0-9.eE]+", node):
             raise SimulationError(f"{points.name}: unreadable node value {node!r}")
-    return "\n".join(".nodeset " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8))
+    try:
+        dtemps = selfheat.rises(log.read_text())
+    except netlist.NetlistError as problem:
+        raise SimulationError(f"{log}: {problem}") from None
+    return Start(nodes, dtemps, max(dtemps.values()))
 
 
 def _includes(header):
@@ -167,9 +191,16 @@ def _includes(header):
 
 
 def _loads():
-    lines = [f"xload{k} q{k} qn{k} div_out vddl vddl vddl 0 sg13g2_dfrbp_1" for k in range(1, 5)]
-    lines += ["xtload tq tqn tclk_out vddl vddl vddl 0 sg13g2_dfrbp_1", "cwire div_out 0 20f", "ctwire tclk_out 0 20f"]
-    return "\n".join(lines)
+    """The counter's first flip-flop on div_out, and the clock pins of the other three and of the self-test logic.
+
+    Each flip-flop costs 34 PSP evaluations at every iteration, so only the first is simulated.
+    The others are their clock-pin capacitance from the kit's typical Liberty (3.0 fF rising).
+    """
+    return """xload1 q1 qn1 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
+cpins div_out 0 9f
+cwire div_out 0 20f
+ctpin tclk_out 0 3f
+ctwire tclk_out 0 20f"""
 
 
 def measures(log, names):

@@ -5,8 +5,8 @@ import os
 from . import chain, edges
 
 FIN = 24.125e9
-STOP = 10e-9
-JUDGED = (3e-9, 9.9e-9)
+STOP = 7e-9
+JUDGED = (3e-9, 6.9e-9)
 
 
 def main():
@@ -15,9 +15,9 @@ def main():
     miller = "v(xchip.mil_p)"
     analysis = f"""save v(rf_p) v(rf_n) v(div_out) {miller} v(vcc) v(vddl) i(vcc) i(vddl)
 tran 0.5p {STOP} 0 1p
-meas tran icc avg i(vcc) from=3n to=10n
-meas tran iddl avg i(vddl) from=3n to=10n
-meas tran swing pp {miller} from=3n to=10n
+meas tran icc avg i(vcc) from=3n to={STOP}
+meas tran iddl avg i(vddl) from=3n to={STOP}
+meas tran swing pp {miller} from=3n to={STOP}
 let power_mw = -(icc * v(vcc)[0] + iddl * v(vddl)[0]) * 1000
 let swing_mv = swing * 1000
 print power_mw swing_mv

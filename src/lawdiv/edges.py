@@ -14,6 +14,8 @@ NUMBER_CHARACTERS = frozenset("0123456789.eE+- \t\n")
 HYSTERESIS_SHARE = 0.1
 
 MIN_SWING = 0.02
+# last judged output period's swing against the first's, below which the wave is dying
+MIN_SWING_KEPT = 0.8
 MIN_PERIODS = 4
 NOMINAL = 16
 
@@ -224,6 +226,12 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
     if periods < min_periods:
         raise NoDivision(f"window holds {max(periods, 0)} output periods, "
                         f"at least {min_periods} are needed")
+
+    # a start kick ringing down crosses its threshold at the divided rate for a while
+    first = np.ptp(output_signal[(time >= edges[0]) & (time <= edges[1])])
+    last = np.ptp(output_signal[(time >= edges[-2]) & (time <= edges[-1])])
+    if last < MIN_SWING_KEPT * first:
+        raise NoDivision(f"output swing falls from {first * 1e3:.3g} to {last * 1e3:.3g} mV across the window")
 
     # input phase at each output edge, in input periods
     index = np.searchsorted(input_rising, edges, side="right") - 1

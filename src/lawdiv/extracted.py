@@ -1,10 +1,16 @@
-"""The extracted core with a self-heating switch on every npn13G2, as the chain's decks need it.
+"""The extracted core as the chain's decks simulate it: self-heating switch, parallel MOS fingers merged.
 
 Magic's netlist gives each npn13G2 the kit's default selft=1, and ngspice's
 operating point with that thermal node fails in most mismatch samples at
 fast_hot. This copy adds the core's selfheat parameter, passed to every
-npn13G2 as selft, so the decks can set each device's dtemp instead. Nothing
-else in the netlist changes.
+npn13G2 as selft, so the decks can set each device's dtemp instead.
+
+Magic also lists every 5 um finger of the current sources as a MOSFET of
+its own, 240 in all, and each costs a PSP evaluation at every iteration.
+Fingers with the same gate, bulk, width and length between the same two
+nets are merged into one device of their total width and finger count,
+with their junction areas and perimeters added on each side, as LVS
+combines them. Nothing else in the netlist changes.
 """
 
 import argparse
@@ -40,6 +46,67 @@ def with_selfheat(text, cell="core"):
     return "\n".join(lines), count
 
 
+MOSFETS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def _value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ExtractedError(f"unreadable value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def merged_fingers(text):
+    """The netlist with parallel MOS fingers merged, and how many lines went."""
+    lines = text.split("\n")
+    groups = {}
+    order = []
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX" or words[5].lower() not in MOSFETS:
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = {}
+        for word in words[6:]:
+            name, equals, value = word.partition("=")
+            if not equals:
+                raise ExtractedError(f"line {k + 1}: unreadable parameter {word!r}")
+            values[name.lower()] = value
+        if any(name not in values for name in ("w", "l")) or values.get("ng", "1") != "1" or "m" in values:
+            raise ExtractedError(f"line {k + 1}: a finger needs w and l, with no ng or m")
+        rest = {name: value for name, value in values.items() if name not in JUNCTION + ("w",)}
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), values["w"], tuple(sorted(rest.items())))
+        if key not in groups:
+            groups[key] = {"line": k, "name": words[0], "drain": drain, "source": source, "count": 0,
+                           "area": {}, "perimeter": {}, "rest": rest}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + _value(values.get(area, "0"))
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + _value(values.get(perimeter, "0"))
+        if group["line"] != k:
+            lines[k] = None
+
+    for key in order:
+        group = groups[key]
+        drain, source = group["drain"], group["source"]
+        width = _value(key[4]) * group["count"]
+        if drain == source:
+            ad = as_ = group["area"][drain] / 2
+            pd = ps = group["perimeter"][drain] / 2
+        else:
+            ad, as_ = group["area"][drain], group["area"][source]
+            pd, ps = group["perimeter"][drain], group["perimeter"][source]
+        rest = " ".join(f"{name}={value}" for name, value in group["rest"].items())
+        lines[group["line"]] = (f"{group['name']} {drain} {key[1]} {source} {key[2]} {key[0]} "
+                                f"w={width:.6g} ng={group['count']} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} {rest}").rstrip()
+    kept = [line for line in lines if line is not None]
+    return "\n".join(kept), len(lines) - len(kept)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lawdiv.extracted", description=__doc__)
     parser.add_argument("source", help="netlist that signoff extract wrote")
@@ -50,12 +117,13 @@ def main(argv=None):
         if not source.is_file():
             raise ExtractedError(f"{source}: no such file")
         text, count = with_selfheat(source.read_text())
+        text, merged = merged_fingers(text)
     except ExtractedError as problem:
         print(f"extracted: {problem}", file=sys.stderr)
         return 1
     out = pathlib.Path(options.out)
     out.write_text(GENERATED.format(source=source) + "\n" + text)
-    print(f"extracted: {count} npn13G2 switched by selfheat in {out}")
+    print(f"extracted: {count} npn13G2 switched by selfheat, {merged} MOS fingers merged, in {out}")
     return 0
 
 

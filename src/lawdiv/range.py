@@ -1,4 +1,4 @@
-"""Division range at 2 dBm: every point of the required band, then each locking edge found and bisected to 100 MHz."""
+"""Division range at 2 dBm: every point of the required band, then each locking edge found and bisected."""
 
 import concurrent.futures
 import os
@@ -6,10 +6,13 @@ import threading
 
 from . import chain, edges
 
+# edges to 100 MHz at tt, where the model is compared with them, and to 250 MHz elsewhere
 STEP = 0.1e9
-BRACKET = 0.8e9
-PROBES = 6
-WORKERS = 3
+CORNER_STEP = 0.25e9
+# probes beyond the band at 1, 3, 6, 10 and 15 GHz, so far edges need few runs
+BRACKETS = (1.0e9, 2.0e9, 3.0e9, 4.0e9, 5.0e9)
+AT_ONCE = 2
+WORKERS = 4
 PIN_DBM = 2.0
 
 # the band that must divide, at the typical corner and at every other corner
@@ -26,12 +29,14 @@ def band_points(low, high, spacing=0.5e9):
 class Search:
     """Division at 2 dBm against frequency, with the independent runs side by side."""
 
-    def __init__(self, setup, settle, workers=WORKERS):
+    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP):
         self.setup = setup
+        self.step = step
         self.settle = settle
         self.workers = workers
         self.results = {}
         self.lock = threading.Lock()
+        self.start = start
 
     def divides(self, fin):
         """True when every judged output period holds exactly 16 input periods."""
@@ -50,7 +55,7 @@ class Search:
         analysis = f"""save v(rf_p) v(rf_n) v(div_out)
 tran 0.5p {stop} 0 1p
 wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
-        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, PIN_DBM), analysis)
+        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, PIN_DBM), analysis, start=self.start)
         try:
             # the judged window ends two input periods before the record, so that every judged
             # output edge has an input crossing after it
@@ -62,11 +67,12 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
             raise chain.SimulationError(f"{name}.txt: {error}") from None
         return found.ratio == 16, f"ratio {found.ratio:.0f} over {found.periods} periods"
 
-    def all_of(self, frequencies):
+    def all_of(self, frequencies, workers=None):
         """Results of several frequencies, run side by side."""
-        if self.workers <= 1:
+        workers = min(workers or self.workers, self.workers)
+        if workers <= 1:
             return [self.divides(fin) for fin in frequencies]
-        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
             return list(pool.map(self.divides, frequencies))
 
     def side(self, points, direction):
@@ -76,17 +82,20 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
             if not self.divides(point):
                 return self.bisect(inside, point), True
             inside = point
-        for _ in range(PROBES):
-            probe = inside + direction * BRACKET
-            if not self.divides(probe):
-                return self.bisect(inside, probe), True
-            inside = probe
-        print(f"no failing point within {PROBES * BRACKET / 1e9:.1f} GHz of the band", flush=True)
+        # probes two at a time, so the far edges cost half the wall time
+        edge = inside
+        for first in range(0, len(BRACKETS), AT_ONCE):
+            probes = [edge + direction * sum(BRACKETS[:k + 1]) for k in range(first, min(first + AT_ONCE, len(BRACKETS)))]
+            for probe, good in zip(probes, self.all_of(probes, len(probes))):
+                if not good:
+                    return self.bisect(inside, probe), True
+                inside = probe
+        print(f"no failing point within {sum(BRACKETS) / 1e9:.1f} GHz of the band", flush=True)
         return inside, False
 
     def bisect(self, inside, outside):
-        """Between a dividing and a failing frequency, the last dividing one to STEP."""
-        while abs(outside - inside) > STEP * 1.001:
+        """Between a dividing and a failing frequency, the last dividing one to the search's step."""
+        while abs(outside - inside) > self.step * 1.001:
             middle = (inside + outside) / 2
             if self.divides(middle):
                 inside = middle
@@ -112,7 +121,8 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
 def main():
     setup = chain.environment()
     settle = float(os.environ.get("LAWDIV_SETTLE", chain.SETTLE))
-    search = Search(setup, settle)
+    start = chain.nominal_start(setup, "range", chain.normal_circuit(setup, CENTRE, PIN_DBM))
+    search = Search(setup, settle, start=start, step=STEP if setup["corner"] == "tt" else CORNER_STEP)
     found = search.edges(*BANDS.get(setup["corner"], CORNER_BAND))
 
     print(f"runs = {len(search.results)}")

@@ -8,6 +8,7 @@ devices and their rth as ngspice list variables.
 
 import argparse
 import pathlib
+import re
 import sys
 
 from . import netlist
@@ -62,12 +63,29 @@ repeat {count}
     let index = index + 1
     let rise = $hbt_rth[$&index] * @{{$device}}[p]
     alter @{{$device}}[dtemp] = $&rise
+    echo "dtemp $device $&rise"
     if rise > hot_rise_k
       let hot_rise_k = rise
     end
   end
 end
 print hot_rise_k"""
+
+
+def rises(log):
+    """dtemp of every device from the last of the passes that a log holds."""
+    found = {}
+    for device, value in re.findall(r"^dtemp (\S+) (\S+)\s*$", log, re.M):
+        try:
+            found[device] = float(value)
+        except ValueError:
+            raise netlist.NetlistError(f"unreadable dtemp {value!r} of {device}") from None
+    if not found:
+        raise netlist.NetlistError("the log holds no dtemp of any device")
+    bad = [device for device, rise in found.items() if not 0 <= rise < 200]
+    if bad:
+        raise netlist.NetlistError(f"dtemp out of range on {', '.join(bad[:3])}")
+    return found
 
 
 def main(argv=None):
