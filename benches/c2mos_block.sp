@@ -53,7 +53,7 @@ bprobe_slow_n probe_slow_n 0 v=v(xslow.col_n)-v(xslow.tail)
 bprobe_fast_p probe_fast_p 0 v=v(xfast.col_p)-v(xfast.tail)
 bprobe_fast_n probe_fast_n 0 v=v(xfast.col_n)-v(xfast.tail)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e8
 .tran 2p 46n 0 5p
 .save out_slow out_fast vddl in_fast_p in_fast_n
 .save i(vsense_cc_slow) i(vsense_cc_fast) i(vsense_dd_slow) i(vsense_dd_fast)

@@ -264,6 +264,14 @@ Off HBT above 1.5 V
    With no current, the off collector floated up to VCC less a subthreshold Vsg and the HBT saw
    1.51 V at fast_hot, 3.63 V and -40 C. Bleeds of 0.1 I_u on both collectors give 1.22 V.
 
+Converter bench at ss, 3.63 V and -40 C
+   Once the bias had its VBM branch, the converter block bench failed its operating point at this
+   crossed corner, with the bias core's xq1 named at the transient's first point (``make
+   crossed``). The other three crossings and the locked corners converged. The bias core has a
+   zero-current solution beside its operating point, and the start-up bench shows it leaves it
+   there. With ``rshunt=1e8``, as the other block benches have, the converter bench converges and
+   swings rail to rail with 51.1 percent duty.
+
 Self-test and test-mode bench
 -----------------------------
 

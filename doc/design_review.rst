@@ -5,9 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
 plan. They worked concrete cases through it by hand, and the plan was fixed where a case failed.
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
-whose report is ``build/signoff/lawdiv/report.json``. Results in the first two tables come from the
-schematic. In the third, ``ci`` runs simulate the drawn core as extracted by Magic inside the
-transistor chain, and every other result says which netlist it used.
+whose report is ``build/signoff/lawdiv/report.json``. Since the core was drawn, ``ci`` runs simulate
+it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
+other result says which netlist it used.
 
 First review
 ------------
@@ -28,14 +28,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 0.42 mV peak to peak in the 29 runs that ran, lower-pair imbalance up to about 85 uA of 2 mA. fast_hot sample 2 stops in ngspice's operating point (ci). Open, listed.
+       beside the Miller output. Miller output at most 0.28 mV peak to peak in all 30 samples (ci). Met.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 0.16 mV in every sample read at the three corners (quiet bench, extracted). Sensitivity: 26 of 30 samples ran and divide by 16, and four stop in the operating point of a later self-heating pass (ci). Open, listed.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 0.28 mV in all 30 samples (ci). Sensitivity: 26 of 30 samples ran and divide by 16 at -4 dBm, and fast_hot samples 2, 6, 7 and 10 fail ngspice's operating point with their dtemps (ci). Open, listed.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -55,17 +55,17 @@ First review
      - An HBT select pair driven by the VDDL-level test_en would see 2.37 V.
      - blocking
      - No HBT select pair. sg13_lv transmission gates switch each data pair's HV NMOS sink.
-     - vce bench in both modes, testmode at every corner. Peak Vce 1.45 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
+     - vce bench in both modes, testmode at every corner. Peak Vce 1.44 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
    * - R6
      - The input pair's worst Vce is at the crossing and with no input, not at the peak.
      - margin
      - vcm_in = VCC - 0.45 V.
-     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.45 V with ss devices at 3.63 V and 125 C, and 1.27 V in test mode with no RF input (ci). Met.
+     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.44 V with ss devices at 3.63 V and 125 C, and the worst in test mode is 1.32 V on the first divider's clock pair (ci). Met.
    * - R7
      - An off latch clock device sees Vbe + dV + re I when the pair above floats up.
      - margin
      - Rows added to the plan's Vce table, and no select pair.
-     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.34 V, on the first div2's clock pair (ci). Met.
+     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.32 V, on the first div2's clock pair (ci). Met.
    * - R8
      - An AC-coupled, resistor-biased converter cannot hold a 25 MHz level.
      - blocking
@@ -76,13 +76,13 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 23.1 to 26.2 GHz there (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 19.29 to 37.88 GHz there, and the hottest HBT runs 17.1 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. The fresh-clone run of this work had not finished after 105 minutes on 8 cores, with other simulations sharing the machine, against the 30 asked (README). Open. The 2-core time was not measured.
+     - CI wall time, recorded in the README. The fresh-clone run of ``.ci/run`` took 29.9 minutes on 8 cores and 182 CPU-minutes (README), after merging the extracted core's parallel fingers, simulating only the first load flip-flop, running the self-heating passes once and probing the range at growing distances two at a time. Met, with little to spare. The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -121,13 +121,13 @@ Second review
      - blocking
      - Once the core is drawn, every bench behind a binding row replaces the schematic inbuf and
        miller with the extracted netlist inside the full chain.
-     - Not built yet; listed in ``signoff/pending``.
+     - Every bench behind a binding row simulates the extracted core in the chain (ci). Fixed.
    * - S3
      - The range bench finds two edges but never checks the band between them.
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 20.9 to 27.1 GHz, slow_cold 22.0 to 25.9 GHz, fast_hot 23.1 to 26.2 GHz, and every band point divides (ci). Fixed.
+     - range bench at every corner. tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
@@ -159,60 +159,57 @@ Review of the first cut
        feedback node falling at 22.5 instead of 17.9 mV/ps (frontend-level deck, schematic). Lag
        window before drawing, with 25 fF in the section: 0 to 30 fF more on the Miller outputs and
        at least 60 fF on the feedback nodes at slow_cold and fast_hot (lagwindow bench,
-       schematic). Extraction adds 15 to 16 fF on each output and 21 fF on each feedback node,
-       so the output window was only twice what extraction adds, and the first drawn core stopped
-       at slow_cold. On the extracted core with the 12 fF section, the core alone divides by 2 at
-       23.6, 24.125 and 24.6 GHz at both corners with nothing added, but at slow_cold and 24.6 GHz
-       5 fF more on each output stops it, and 15 fF more on each feedback node. fast_hot takes
-       30 fF on either pair at 23.6 GHz (lagwindow_core bench, extracted, steps of 0, 5, 10, 15,
-       20 and 30 fF). The window is far short of three times what extraction adds. Open risk at
-       slow_cold.
+       schematic). Extraction adds 15 to 16 fF on each output and 21 fF on each feedback node. On
+       the extracted core with the 12 fF section, 5 fF more on each output stops the core at
+       slow_cold and 24.6 GHz, and 15 fF more on each feedback node (lagwindow_core bench,
+       extracted). The slow_cold upper range edge is 24.85 GHz (ci), and the slow_cold loop stops
+       with VBN 10.6 mV low (div16 deck with a current drawn from VBN, extracted). Far short of
+       three times what extraction adds. Open risk at slow_cold.
    * - M2
      - Whole-chain decks ran with HBT self-heating off, while the inbuf followers run 22 K above
        ambient at tt and 31 K at fast_hot.
      - risk
-     - Every whole-chain run sets each npn13G2's dtemp from its own dissipation in three
-       passes. Hot followers are split into two Nx = 1 fingers at no power cost.
+     - Every whole-chain run sets each npn13G2's dtemp from its own dissipation, in three passes
+       of the same circuit without mismatch. Hot followers are split into two Nx = 1 fingers at no
+       power cost. The test-mode decks keep the kit's thermal node.
      - selfheat bench at fast_hot (schematic, no mismatch): the inbuf follower runs 15.58 K above
        ambient with the kit's thermal node and 15.57 K with dtemp, and the supply current differs
-       by 0.02 percent. The hottest device of the chain is 11 K above ambient at tt and 17 K at
-       fast_hot (div16, schematic). Every row's bench runs with the passes (ci).
+       by 0.02 percent. The hottest device of the chain is 11.5 K above ambient at tt and 17.1 K
+       at fast_hot (ci). Every row's bench runs with self-heating (ci). Fixed.
    * - M3
      - fast_hot sample 2 of the sensitivity and quiet rows stopped in ngspice's operating point.
      - blocking
-     - Every run first solves the same circuit without mismatch at the same corner, and starts
-       the sample from that solution with a .nodeset on every node.
-     - div16 with 10 seeds at every corner: all 33 runs ran and divide by 16, fast_hot sample 2
-       among them (schematic). With the extracted core, 26 of 30 samples ran and divide by 16
-       at -4 dBm, and tt sample 5 and fast_hot samples 1, 5 and 6 stopped in the operating point of a
-       later self-heating pass (ci). Open, listed.
+     - Every run first solves the same circuit without mismatch at the same corner, with its
+       self-heating passes, and starts the sample from that solution (.nodeset on every node)
+       with those dtemps. The idle mux emitters are held by 100 kOhm to VCC instead of floating.
+     - quiet, all 30 samples run (ci). Sensitivity, tt and slow_cold run all 20 samples and
+       divide by 16, and fast_hot samples 2, 6, 7 and 10 fail the operating point with their
+       dtemps while they converge with dtemp at 0, 0.01 K or -0.5 K (ci, and decks of sample 2).
+       Three attempts recorded in the design notes. Open, listed.
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
-     - Up to six probes 0.8 GHz apart beyond each end of the band, then bisection to 100 MHz,
-       the runs side by side with three workers, one ngspice thread each. A side with no failing
+     - Probes at 1, 3, 6, 10 and 15 GHz beyond each end of the band, two at a time, then
+       bisection to 100 MHz at tt and to 250 MHz at the other corners. A side with no failing
        probe prints edges_found = 0.
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
-       and three workers give the same edges). Range bench (ci, extracted): tt 17.7 GHz or
-       below to 30.3 GHz or beyond, slow_cold 18.8 GHz or below to 24.8 GHz, fast_hot 19.6 GHz or below to 29.4 GHz or beyond while its search was still running.
-       No failing point was found within six probes below the band at tt and slow_cold, or above
-       it at tt, so those edges are still search limits. The bench took 68 and 56 CPU-minutes at
-       tt and slow_cold. Partly open.
+       and several workers give the same edges, the coarser step elsewhere). Range bench (ci,
+       extracted): tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to
+       37.88 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.
      - risk
      - The stop was not reproduced with the first cut's cells. Its probable cause is the
        chain's latches waiting exactly balanced for the first tester edge, so the testmode deck
-       kicks each slave output at the start and raises test_en with a tester edge. Leaving test
-       mode then stopped the Miller divider at slow_cold through an 18 mV sag of VBN, and VBN now
-       has about 10 pF of decoupling. A second deck, mode_exit, drops test_en under a running
-       tester clock and a running 24.125 GHz input, and the project's row mode_exit_ratio holds
-       the division after the switch.
+       kicks each slave output at the start and raises test_en with a tester edge. A second
+       deck, mode_exit, drops test_en under a running tester clock and a running 24.125 GHz
+       input, and the project's row mode_exit_ratio holds the division from 12 to 19.9 ns after
+       the switch. Leaving test mode sagged VBN and stopped the slow_cold Miller loop, so the
+       mux's switched sinks now take their own reference, VBM.
      - testmode (entry under a running tester clock) and mode_exit at every corner: count error
-       0, pass 1, and division by 16 after exit at tt, slow_cold and fast_hot (schematic).
-       mode_exit on the extracted core divides by 16 after exit at every corner (``signoff
-       sim``).
+       0, pass 1, and division by 16 after exit, with a Miller swing of 255 mV at slow_cold 18 ns
+       after the switch (ci). Fixed.
    * - M6
      - The binding rows were judged on the schematic core.
      - blocking
@@ -221,5 +218,5 @@ Review of the first cut
        chain in every bench behind a binding row.
      - core configuration: DRC and LVS pass, core_div2 reads 2 at every corner on the extracted
        core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
-       (``signoff run signoff/core.toml``, SIGNOFF PASS in the fresh-clone run). On the extracted
-       core the chain divides by 16 at every corner at 2 dBm, with 109.1 mW at tt (ci).
+       (SIGNOFF PASS, ci). On the extracted core the chain divides by 16 at every corner at
+       2 dBm, with 112.0 mW at tt (ci). Fixed.

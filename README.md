@@ -31,30 +31,27 @@ beside the mux. The picture is made from the GDS by `doc/figures/plot_core_layou
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`), and
-every bench behind a row simulates the extracted core inside the transistor chain, with each
-npn13G2 at a temperature set from its own dissipation (the test-mode decks use the kit's thermal
-node). That run had not finished when this table was written. The rows whose figures it had not
-printed yet come from `signoff sim` runs of the same netlists: quiet at tt and slow_cold, mode_exit, and testmode, whose three runs were still simulating. The
-bias start-up figure comes from the block run after the VBN decoupling change (schematic bias). The corners are tt (3.3 V, 27 C), slow_cold
-(ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C). Where a figure comes from another run, the
-row names it.
+The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`, 29.9 minutes
+on 8 cores). Every bench behind a row simulates the extracted core inside the transistor chain, with
+each npn13G2 at a temperature set from its own dissipation in the run without mismatch (the
+test-mode decks use the kit's thermal node). The other blocks are schematics. The corners are tt
+(3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C).
 
 | Specification row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
 | Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
-| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 17.7 GHz or below to 30.3 GHz or beyond | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 18.8 GHz or below to 24.8 GHz (slow_cold), 19.6 GHz or below to 29.4 GHz or beyond (fast_hot, search still running when this was written) | met |
+| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.25 to 31.22 GHz | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 13.6 to 24.85 GHz (slow_cold), 19.29 to 37.88 GHz (fast_hot) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
-| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 26 samples that ran; tt sample 5 and fast_hot samples 1, 5 and 6 stop in the operating point of a later self-heating pass | open |
-| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.413 V at worst (slow_cold devices at 3.63 V and 125 C); 1.26 to 1.27 V at -40 C | met |
-| Test mode count | within 1 edge | 16 edges, error 0 at every corner with the schematic core (testmode bench); the extracted-core runs were still simulating | met on the schematic |
-| Test mode pass flag | 1 | 1 at every corner with the schematic core (testmode bench) | met on the schematic |
-| Power at tt | at most 165 mW | 109.1 mW | met |
-| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 0.16 mV in every sample at every corner (30 samples) | met |
-| Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold, bias cell with the new VBN decoupling) | met |
-| Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner | met |
+| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 26 samples that ran; fast_hot samples 2, 6, 7 and 10 fail ngspice's operating point | open |
+| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.440 V at worst (inbuf input pair, slow_cold devices at 3.63 V and 125 C); 1.29 to 1.30 V at -40 C | met |
+| Test mode count | within 1 edge | 16 edges, error 0 at every corner | met |
+| Test mode pass flag | 1 | 1 at every corner | met |
+| Power at tt | at most 165 mW | 112.0 mW | met |
+| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 0.28 mV (fast_hot sample 8) | met |
+| Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold) | met |
+| Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner, judged 12 to 19.9 ns | met |
 | Core alone, Miller output at 24.125 GHz, 2 dBm (core configuration) | 1.95 to 2.05 | 2 at every corner; DRC and LVS clean | met |
 | Model against transistors, both locking edges | within 250 MHz | model not built | open |
 | Self-test logic bench, reset test, flow | no failure, no negative slack | not built | open |
@@ -63,32 +60,46 @@ row names it.
 
 | Quantity | Value | Run |
 |---|---|---|
-| Range edges at 2 dBm | tt 17.7 GHz or below to 30.3 GHz or beyond (no failing point within six probes of 0.8 GHz), slow_cold 18.8 GHz or below to 24.8 GHz, fast_hot 19.6 GHz or below to 29.4 GHz or beyond so far | sign-off run, range bench |
+| Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
 | Lag window, before drawing | 0 to 30 fF more on each Miller output, at least 60 fF more on each feedback follower node, at slow_cold and fast_hot | lagwindow bench, schematic, 25 fF lag capacitor |
 | Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
 | Wiring that extraction adds | 15 to 16 fF on each Miller output, 21 fF on each feedback follower node, 25 fF on each quad base | `make extract`, Magic |
-| Sensitivity | every sample that ran divides by 16 at -4 dBm; the Miller swing at slow_cold is 120 to 210 mV single-ended | sign-off run, div16 bench |
-| Peak Vce | 1.413 V against 1.5 V, at slow_cold and 125 C; the worst device at tt and 125 C is the inbuf input pair | sign-off run, vce bench |
-| Power at tt | 109.1 mW against 165 mW; 63.5 mW at slow_cold and 181.2 mW at fast_hot | sign-off run, div16 bench |
-| Hottest HBT above ambient | about 11 K at tt and 17 K at fast_hot | div16 bench (printed as hot_rise_k) |
+| Miller bias at slow_cold | 255 mV differential swing with the nominal VBN; 162 mV with VBN 4.4 mV low; the loop stops with VBN 10.6 mV low | div16 deck run to 12 ns with a current drawn from VBN, extracted |
+| Sensitivity | every sample that ran divides by 16 at -4 dBm; the Miller swing at slow_cold is 101 to 224 mV single-ended | div16 bench, sign-off run |
+| Peak Vce | 1.440 V against 1.5 V at slow_cold and 125 C, on the inbuf input pair; 1.32 V at worst in test mode | vce bench, sign-off run |
+| Power at tt | 112.0 mW against 165 mW; 65.9 mW at slow_cold and 184.9 mW at fast_hot | div16 bench, sign-off run |
+| Hottest HBT above ambient | 11.5 K at tt, 7.5 K at slow_cold and 17.1 K at fast_hot | div16 bench (printed as hot_rise_k) |
 
-The lag window of the drawn core is the design's weak point. At slow_cold the Miller swing is only
-100 to 140 mV single-ended, and a few femtofarads more on the Miller outputs stop the loop at the
-top of the band. The design notes keep this as an open item.
+The slow_cold Miller loop is the design's weak point. Its loop gain at 24.125 GHz is only just
+above one there, so a few femtofarads more on the Miller outputs or 10 mV less on VBN stop it.
+The design notes keep this as an open item. The fix still to make is more Miller current at cold
+without more swing at 125 C, where the followers' Vce is highest.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
 125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with each
-block's shortest bench (`make crossed`, with `benches/crossed.toml`). Every block works there: the
-bias starts (108 to 170 uA), the drawn core divides by 2 (Miller swing 225 to 446 mV, extracted),
-the mux passes both inputs, the three divide-by-2 stages divide, and the converter swings rail to
-rail with 48.9 to 54.6 percent duty at 2 GHz. The schematic frontend bench missed at ss with fast
-passives on the cells before the core was drawn, and the extracted core divides there.
+block's shortest bench (`make crossed`, with `benches/crossed.toml`) on this design. Every block
+works there: the bias starts (108 to 170 uA), the drawn core divides by 2 (Miller swing 242 to
+462 mV, extracted), the mux passes both inputs with at most 1.5 mV of the tester clock in normal mode, the
+three divide-by-2 stages divide, and the converter swings rail to rail with 48.9 to 54.6 percent
+duty at 2 GHz. The converter bench first failed its operating point at ss, 3.63 V and -40 C, and
+converges with the node shunt that the other block benches have.
 
-The sign-off run of the extracted chain takes far longer than the 30 minutes asked. The range
-bench took 68 CPU-minutes at tt and 56 at slow_cold (20 and 14 transients, because the loop still
-divides far outside the band), each div16 run about 5 CPU-minutes with the extracted core (33 of
-them), and each testmode run about 16. The fresh-clone run of `.ci/run` had not reached its verdict after 105 minutes on 8 cores, with
-other simulations sharing the machine, when this was written.
+### CI time
+
+The fresh-clone `.ci/run` took 29.9 minutes on 8 cores (182 CPU-minutes), of which the tests took
+8 s, the core configuration about 1 minute and the chain's rows 27.6 minutes. The slowest benches:
+
+| Bench | CPU minutes | Runs |
+|---|---|---|
+| range | 29.6 (tt), 21.5 (slow_cold), 23.9 (fast_hot) | 27, 18 and 22 transients, two at a time on each side |
+| div16 | about 1.2 a run, 33 runs with the sensitivity seeds | one a run |
+| testmode | 9.5 to 11.6 a corner | one a corner, 912 ns with the self-test logic |
+| vce | 2.6 to 3.2 a run, six runs | normal mode and test mode in each |
+| mode_exit | about 3 a corner | one a corner |
+| quiet | 0.3 a sample, 30 samples | one a sample |
+
+Each command bench prints its own CPU time as cpu_minutes. The testmode runs start after the
+sensitivity seeds and take the last 12 minutes.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
