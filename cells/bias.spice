@@ -1,20 +1,16 @@
-* bias: unit current (PTAT plus a Vbe share), VBN, the mux's switched reference VBM and the level references
+* bias: PTAT unit current, VBN, the mux's switched reference VBM and the level references
 .subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm selfheat=1
 
-* core
+* PTAT core
 * Both HBTs are diode-connected, so neither sees more than one Vbe. The NMOS
-* pair copies the base of xq1 onto rtop. xrptat then carries the PTAT share,
-* Vt ln(8 I/I8), and xrctat a Vbe share of about a quarter at 27 C. A pure
-* PTAT current left the slow_cold Miller loop with a loop gain just above one,
-* so the Vbe share gives 0.80 of the typical current at slow_cold instead of
-* 0.69, and 1.24 instead of 1.44 at fast_hot.
+* pair copies the base of xq1 onto the top of the resistor, which then carries
+* Vt ln(8) at 50 uA a branch.
 xmp1 core_n pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmp2 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn1 core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn2 pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xq1 base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xrptat rtop base8 gnd rppd w=1u l=7.5u
-xrctat rtop gnd gnd rppd w=0.5u l=90u $ rppd, whose small TC keeps Vbe/R falling with temperature
+xrptat rtop base8 gnd rppd w=1u l=4.04u
 
 * eight separate unit devices average their area spread
 xq8a base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}

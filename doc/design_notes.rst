@@ -132,9 +132,9 @@ Lag margin of the drawn core at slow_cold (open)
    The same margin shows as a steep dependence on the tail currents. With the nominal VBN the
    slow_cold chain settles to 255 mV of differential Miller swing at 24.125 GHz. A current
    drawn out of VBN that lowers it by 4.4 mV leaves 162 mV, 10.6 mV lower stops the loop, and
-   12 mV higher gives 355 mV (div16 deck run to 12 ns, slow_cold, extracted core). The loop gain
-   at slow_cold is therefore only just above one. More Miller current at cold, without more
-   swing at 125 C where the followers' Vce is highest, is the fix still to make.
+   12 mV higher gives 355 mV (div16 deck run to 12 ns, slow_cold, extracted core). A Vbe share
+   in the unit current, which raises it by 16 percent at slow_cold, was tried (see the bias
+   notes) and is not in this design yet.
 
 Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
@@ -197,6 +197,23 @@ Reference drops high
    The reference sinks sit at 2.2 to 2.9 V of drain voltage, so channel-length modulation makes
    them carry 1.2 to 1.3 times the diode current. The reference resistors were scaled to the
    measured drops.
+
+Vbe share in the unit current (tried, not adopted yet)
+   The unit current is PTAT, 0.69 of typical at slow_cold and 1.44 at fast_hot with the corner
+   resistors, so the slow_cold Miller loop runs with a loop gain just above one (see the lag
+   margin note) while fast_hot has swing and power to spare. A second resistor from rtop to
+   ground (rppd, 0.5 um by 90 um) adds a Vbe share of about a quarter at 27 C, and with the PTAT
+   resistor at 7.5 um instead of 4.04 um the typical current stays at 137.5 uA. The unit current
+   is then 110.5 uA at slow_cold (0.80) and 171.1 uA at fast_hot (1.24) (startup bench). rhigh
+   for the second resistor barely flattened it (0.71 at slow_cold), because its negative TC
+   cancels the fall of Vbe. In a fresh-clone sign-off run with this bias the slow_cold Miller
+   swing rose from 137 to 220 mV single-ended, the slow_cold range became 14.35 to 27.1 GHz
+   instead of 13.6 to 24.85 GHz, the peak Vce fell from 1.44 to 1.36 V, and the loop kept 210 mV
+   of differential swing with VBN 21 mV low (div16 deck run to 12 ns), where it had stopped at
+   10.6 mV. Two things kept it out. The quiet bench's fast_hot sample 6 then failed ngspice's
+   operating point in the same way as the sensitivity samples (see the operating point note),
+   and the run took 35 minutes and 231 CPU-minutes against 29.9 and 182. It is the fix we
+   intend for the slow_cold margin, once the operating points of the mismatch samples converge.
 
 Tester common mode pulled the Miller references
    One resistor string gave vcm_t, vqb and vlb. A tester that holds the test pins' common mode at

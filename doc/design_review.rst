@@ -164,7 +164,9 @@ Review of the first cut
        slow_cold and 24.6 GHz, and 15 fF more on each feedback node (lagwindow_core bench,
        extracted). The slow_cold upper range edge is 24.85 GHz (ci), and the slow_cold loop stops
        with VBN 10.6 mV low (div16 deck with a current drawn from VBN, extracted). Far short of
-       three times what extraction adds. Open risk at slow_cold.
+       three times what extraction adds. A Vbe share in the bias current raised the slow_cold
+       edge to 27.1 GHz in a trial sign-off run, and is not adopted yet (design notes). Open
+       risk at slow_cold.
    * - M2
      - Whole-chain decks ran with HBT self-heating off, while the inbuf followers run 22 K above
        ambient at tt and 31 K at fast_hot.

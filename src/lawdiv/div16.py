@@ -5,8 +5,8 @@ import os
 from . import chain, edges
 
 FIN = 24.125e9
-STOP = 7.5e-9
-JUDGED = (3e-9, 7.4e-9)
+STOP = 7e-9
+JUDGED = (3e-9, 6.9e-9)
 
 
 def main():

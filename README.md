@@ -72,8 +72,11 @@ test-mode decks use the kit's thermal node). The other blocks are schematics. Th
 
 The slow_cold Miller loop is the design's weak point. Its loop gain at 24.125 GHz is only just
 above one there, so a few femtofarads more on the Miller outputs or 10 mV less on VBN stop it.
-The design notes keep this as an open item. The fix still to make is more Miller current at cold
-without more swing at 125 C, where the followers' Vce is highest.
+The design notes keep this as an open item. The fix is more Miller current at cold without more
+swing at 125 C, where the followers' Vce is highest. A bias current with a Vbe share beside the PTAT
+share did that in a trial sign-off run (slow_cold range up to 27.1 GHz, peak Vce 1.36 V), but a
+fast_hot quiet sample then failed its operating point and the run took 35 minutes, so it is not in
+this design yet.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
 125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with each
