@@ -2,9 +2,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-# Jobs start in the order of the rows, so the long test-mode runs come after the sensitivity
-# seeds and would finish alone. Two jobs more than cores start them earlier.
-CHAIN_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: deps test signoff layout extract figures tables range-twice range-settle3 range-settle6 crossed clean
@@ -19,7 +16,7 @@ test: deps
 signoff: deps extract
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/lawdiv.toml -j $(CHAIN_JOBS)
+	$(SIGNOFF) run signoff/lawdiv.toml -j $(JOBS)
 
 # core layout from the kit's devices; the GDS is built here and never committed
 layout: deps

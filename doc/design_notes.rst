@@ -336,18 +336,26 @@ Simulation cost
 Extracted fingers read the bias low
    Magic lists each 5 um finger of the core's current sources as its own MOSFET, 240 in all.
    Every PSP instance has internal nodes, and ``rshunt=1e8`` puts 10 nA on each of them, so the
-   fingers drew about 2 uA out of VBN. VBN sat 3 mV low and the chain's power read 109.0 mW
+   fingers drew about 2 uA (240 times about 9 nA) out of VBN. VBN sat 3 mV low and the chain's power read 109.0 mW
    instead of 111.1 mW at tt (div16 bench, extracted). The extracted netlist now merges parallel
    fingers into one device of their total width and finger count, as LVS does, and both forms
-   agree within 0.01 % without ``rshunt``. Each run also became three times faster.
+   agree within 0.01 % without ``rshunt``. The merge alone made a run about 12 % faster.
 
 PSP loads dominate the step
    A div16 run at tt took 4.4 CPU minutes, at about 7 ms an iteration. The four counter
    flip-flops and the self-test flip-flop on the outputs were 170 of the 460 PSP instances, and
    each costs about 14 us an iteration. Only the counter's first flip-flop is simulated now, and
-   the other clock pins are their Liberty capacitance. With the merged fingers a div16 run takes
+   the other clock pins are their Liberty capacitance. With both changes a div16 run takes about
    1.3 CPU minutes. A looser ``reltol=1e-3`` stopped testmode on a 'timestep too small' in the mux
    follower at 8 ns, so it stays at 1e-4.
+
+Test-mode runs finish last
+   signoff starts the runs in the order of the rows, so the three testmode runs (about 10 CPU
+   minutes each, one thread) start only after the div16 seeds, the range searches and the vce
+   runs, about 15 minutes into the chain's sign-off, and end it alone. Running the chain with
+   two jobs more than cores did not start them earlier, because the runs before them still need
+   the same CPU time, and the fresh-clone run took 36.8 minutes against 29.9 with one job a
+   core. The range searches themselves end at about 15 to 17 minutes.
 
 Edge counter
 ------------
