@@ -90,7 +90,8 @@ converges with the node shunt that the other block benches have.
 ### CI time
 
 The fresh-clone `.ci/run` took 29.9 minutes on 8 cores (182 CPU-minutes), of which the tests took
-8 s, the core configuration about 1 minute and the chain's rows 27.6 minutes. The slowest benches:
+8 s, the core configuration about 1 minute and the chain's rows 27.6 minutes. A repeat of the same
+code took 36.1 minutes, so the 30 minutes asked are not met with any certainty. The slowest benches:
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
