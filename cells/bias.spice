@@ -36,21 +36,21 @@ xcbn4 vbn gnd cap_cmim w=41u l=41u
 * A mode switch charges a 130 um sink gate. From VBN that sagged VBN 9 mV for
 * tens of ns, and the slow_cold Miller loop died after test mode. The switched
 * sinks now take their own copy of the unit current.
-xmpbm vbm pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
-xmnbm vbm vbm gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xcbm vbm gnd cap_cmim w=41u l=41u $ 1.4 pF, 12 percent sag at a switch on the mux tail only
+xmpbm vbm pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u $ same as xmpbn, one unit current
+xmnbm vbm vbm gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u $ same as xmnbn, so VBM equals VBN
+xcbm vbm gnd cap_cmim w=41u l=41u $ about 1.4 pF against about 0.2 pF of sink gate, so a switch sags only the mux tail
 
 * level references
 * vqb and, one diode lower, vlb share a string. vcm_t and vcm_in each have their
 * own branch, because a termination must not pull the Miller's taps. With vcm_t
 * on the string, a tester holding its common mode 50 mV off vcm_t moved vqb by
 * 30 mV and stopped the slow_cold Miller loop after test mode.
-xrq vcc vqb gnd rppd w=1u l=6.26u
+xrq vcc vqb gnd rppd w=1u l=6.26u $ 1680 ohm, the old 1260 and 420 ohm pair in one piece, so vqb keeps its level
 xrl vqb lb_top gnd rppd w=1u l=3.0u
 xqlb lb_top lb_top vlb gnd npn13G2 Nx=1 selft={selfheat}
 xmslb vlb vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xrt vcc vcm_t gnd rppd w=1u l=4.63u
-xmst vcm_t vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xrt vcc vcm_t gnd rppd w=1u l=4.63u $ 1260 ohm, vcm_t as before the split
+xmst vcm_t vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u $ one unit current, as xmslb
 xri vcc vcm_in gnd rppd w=1u l=13.4u
 xmsin vcm_in vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 

@@ -347,7 +347,9 @@ PSP loads dominate the step
    each costs about 14 us an iteration. Only the counter's first flip-flop is simulated now, and
    the other clock pins are their Liberty capacitance. With both changes a div16 run takes about
    1.3 CPU minutes. A looser ``reltol=1e-3`` stopped testmode on a 'timestep too small' in the mux
-   follower at 8 ns, so it stays at 1e-4.
+   follower at 8 ns, so it stays at 1e-4. A 20 ps step cap in the vce bench's test-mode run,
+   instead of 2 ps, stopped it on a 'timestep too small' at the mux's pair b on the first tester
+   edge (slow_cold, 3.63 V, 125 C), so that cap stays at 2 ps too.
 
 Test-mode runs finish last
    signoff starts the runs in the order of the rows, so the three testmode runs (about 10 CPU
