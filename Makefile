@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: deps test signoff layout extract figures tables range-twice range-settle3 range-settle6 crossed clean
+.PHONY: deps test signoff layout extract figures tables range-full range-twice range-settle3 range-settle6 crossed clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -12,11 +12,15 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q
 
-# every configuration in signoff/, the drawn core first
+# every configuration in signoff/
+# The drawn core's run (about a minute) goes beside the chain's, and its log is printed after.
 signoff: deps extract
 	$(SIGNOFF) lock
-	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/lawdiv.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/core.toml -j 2 > build/core_signoff.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run signoff/lawdiv.toml -j $(JOBS); chain=$$?; \
+	wait $$drawn; core=$$?; \
+	cat build/core_signoff.log; \
+	test $$core -eq 0 -a $$chain -eq 0
 
 # core layout from the kit's devices; the GDS is built here and never committed
 layout: deps
@@ -33,6 +37,13 @@ figures: layout
 # npn13G2 gm and fT tables, committed with their generator
 tables: deps
 	$(PYTHON) -m lawdiv.tables
+
+# range edges at every corner by the probes alone, without the expected edges that the
+# sign-off's search brackets first (about 75 CPU minutes)
+range-full: extract
+	for corner in tt slow_cold fast_hot; do \
+		LAWDIV_RANGE_FULL=1 $(SIGNOFF) sim signoff/lawdiv.toml range --corner $$corner -j 1 --out build/range_full/$$corner || exit 1; \
+	done
 
 # range bench at tt with two settling times (start-up must not depend on record length);
 # make -j2 range-twice runs both at once

@@ -359,6 +359,21 @@ Test-mode runs finish last
    the same CPU time, and the fresh-clone run took 36.8 minutes against 29.9 with one job a
    core. The range searches themselves end at about 15 to 17 minutes.
 
+   So the work ahead of them was cut. The range search now tries a 0.8 GHz bracket around the
+   edges that the full search found (``make range-full`` keeps that search) and falls back to
+   the probes when the bracket does not hold. At tt that is 18 runs instead of 27, with the same
+   edges (16.25 and 31.22 GHz, extracted core, ``signoff sim`` of the range bench at tt). The
+   vce bench's test-mode record went from 50 to 30 ns, which still turns each third-stage clock
+   device off for a whole 10 ns half period (1.3181 V in test mode at slow_cold, 3.63 V, 125 C,
+   as before). The drawn core's sign-off now runs beside the chain's.
+
+Self-test logic doubles the testmode steps
+   A 200 ns testmode run at tt took 17633 accepted and 6293 rejected steps with the self-test
+   logic in d_cosim, against 9385 and 3483 without it, and twice the CPU time. The same counts
+   came with 20 ps instead of 1 ps bridge delays, a 100 ps print step, ``trtol=20``,
+   ``delmin`` of 10 or 100 fs, no output bridges, and the logic compiled by Verilator instead of
+   Icarus, so we keep the deck as it is. A whole testmode run at tt took 13.9 CPU minutes.
+
 Edge counter
 ------------
 

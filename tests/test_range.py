@@ -71,3 +71,36 @@ def test_corner_search_stops_at_its_coarser_step():
     assert 26.31e9 - search_range.CORNER_STEP <= f_high <= 26.31e9
     assert f_low > 21.93e9 + search_range.STEP or f_high < 26.31e9 - search_range.STEP
     assert both
+
+
+def test_bracket_around_the_expected_edges_needs_few_runs():
+    window = Window(16.25e9, 31.22e9)
+    f_low, f_high, both = window.edges(22.5e9, 25.5e9, (16.3e9, 31.1e9))
+    assert 16.25e9 <= f_low <= 16.25e9 + search_range.STEP
+    assert 31.22e9 - search_range.STEP <= f_high <= 31.22e9
+    assert both
+    assert len(window.asked) == 8 + 2 * (2 + 3)
+
+
+def test_edge_nearer_than_its_bracket_is_still_found():
+    f_low, f_high, both = Window(20.1e9, 27.3e9).edges(22.5e9, 25.5e9, (16.3e9, 31.1e9))
+    assert 20.1e9 <= f_low <= 20.1e9 + search_range.STEP
+    assert 27.3e9 - search_range.STEP <= f_high <= 27.3e9
+    assert both
+
+
+def test_edge_beyond_its_bracket_is_still_found():
+    f_low, f_high, both = Window(13.7e9, 35.05e9).edges(22.5e9, 25.5e9, (16.3e9, 31.1e9))
+    assert 13.7e9 <= f_low <= 13.7e9 + search_range.STEP
+    assert 35.05e9 - search_range.STEP <= f_high <= 35.05e9
+    assert both
+
+
+def test_expected_edge_inside_the_band_uses_the_far_end_alone():
+    window = Window(21.93e9, 24.85e9)
+    window.step = search_range.CORNER_STEP
+    f_low, f_high, both = window.edges(23.6e9, 24.6e9, (22.0e9, 24.7e9))
+    assert 24.85e9 - search_range.CORNER_STEP <= f_high <= 24.85e9
+    assert 21.93e9 <= f_low <= 21.93e9 + search_range.CORNER_STEP
+    assert 24.3e9 not in window.asked
+    assert both

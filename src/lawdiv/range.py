@@ -15,6 +15,16 @@ AT_ONCE = 2
 WORKERS = 4
 PIN_DBM = 2.0
 
+# Expected edges, from the full search (make range-full) on the extracted core in the sign-off
+# run of 2026-12-21. Each search first tries a 0.8 GHz bracket around them, and falls back to the
+# probes when the bracket does not hold, so a design change costs runs but never a wrong edge.
+EXPECTED = {
+    "tt": (16.25e9, 31.22e9),
+    "slow_cold": (13.6e9, 24.85e9),
+    "fast_hot": (19.29e9, 37.88e9),
+}
+HALF_BRACKET = 0.4e9
+
 # the band that must divide, at the typical corner and at every other corner
 BANDS = {"tt": (22.5e9, 25.5e9)}
 CORNER_BAND = (23.6e9, 24.6e9)
@@ -75,13 +85,18 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
             return list(pool.map(self.divides, frequencies))
 
-    def side(self, points, direction):
-        """Edge of the unbroken dividing range on one side: band points, then probes, then bisection."""
+    def side(self, points, direction, expected=None):
+        """Edge of the unbroken dividing range on one side: band points, then a bracket or probes, then bisection."""
         inside = CENTRE
         for point in points:
             if not self.divides(point):
                 return self.bisect(inside, point), True
             inside = point
+        if expected is not None:
+            inside, edge = self.bracket(inside, expected, direction)
+            if edge is not None:
+                return edge, True
+
         # probes two at a time, so the far edges cost half the wall time
         edge = inside
         for first in range(0, len(BRACKETS), AT_ONCE):
@@ -93,6 +108,20 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
         print(f"no failing point within {sum(BRACKETS) / 1e9:.1f} GHz of the band", flush=True)
         return inside, False
 
+    def bracket(self, inside, expected, direction):
+        """(last dividing frequency, edge or None) from the two ends of a bracket around the expected edge."""
+        near = expected - direction * HALF_BRACKET
+        far = expected + direction * HALF_BRACKET
+        if (far - inside) * direction <= 0:
+            return inside, None
+        probes = [near, far] if (near - inside) * direction > 0 else [far]
+        found = dict(zip(probes, self.all_of(probes, len(probes))))
+        if near in found and not found[near]:
+            return inside, self.bisect(inside, near)
+        if not found[far]:
+            return inside, self.bisect(near if near in found else inside, far)
+        return far, None
+
     def bisect(self, inside, outside):
         """Between a dividing and a failing frequency, the last dividing one to the search's step."""
         while abs(outside - inside) > self.step * 1.001:
@@ -103,7 +132,7 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
                 outside = middle
         return inside
 
-    def edges(self, low, high):
+    def edges(self, low, high, expected=(None, None)):
         """(f_low, f_high, both found) around the centre, band points first, then the two sides at once."""
         points = band_points(low, high)
         self.all_of([CENTRE] + points)
@@ -112,8 +141,8 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
         below = [point for point in points if point < CENTRE][::-1]
         above = [point for point in points if point > CENTRE]
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            lower = pool.submit(self.side, below, -1)
-            upper = pool.submit(self.side, above, +1)
+            lower = pool.submit(self.side, below, -1, expected[0])
+            upper = pool.submit(self.side, above, +1, expected[1])
             (f_low, low_found), (f_high, high_found) = lower.result(), upper.result()
         return f_low, f_high, low_found and high_found
 
@@ -123,7 +152,9 @@ def main():
     settle = float(os.environ.get("LAWDIV_SETTLE", chain.SETTLE))
     start = chain.nominal_start(setup, "range", chain.normal_circuit(setup, CENTRE, PIN_DBM))
     search = Search(setup, settle, start=start, step=STEP if setup["corner"] == "tt" else CORNER_STEP)
-    found = search.edges(*BANDS.get(setup["corner"], CORNER_BAND))
+    full = os.environ.get("LAWDIV_RANGE_FULL") == "1"
+    expected = (None, None) if full else EXPECTED.get(setup["corner"], (None, None))
+    found = search.edges(*BANDS.get(setup["corner"], CORNER_BAND), expected)
 
     print(f"runs = {len(search.results)}")
     if found is None:

@@ -5,7 +5,9 @@ import numpy as np
 from . import chain, netlist
 
 NORMAL_STOP = 5e-9
-TEST_STOP = 50e-9
+# the third stage clocks at 50 MHz, so from 5 ns on each of its clock devices is off once for a
+# whole 10 ns half period, which is where an off device's emitter floats highest
+TEST_STOP = 30e-9
 
 
 def hbts(setup):
