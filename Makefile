@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: deps test signoff layout extract figures tables range-full range-twice range-settle3 range-settle6 crossed clean
+.PHONY: deps test signoff layout extract figures tables flow logic-figure sensitivity range-full range-twice range-settle3 range-settle6 crossed clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,22 @@ extract: layout
 
 figures: layout
 	$(PYTHON) doc/figures/plot_core_layout.py
+
+# sensitivity against frequency at every corner: the model bench with the model's curve and
+# transistor points beside it (about 60 CPU minutes a corner)
+sensitivity: extract
+	for corner in tt slow_cold fast_hot; do \
+		LAWDIV_SENSITIVITY=1 $(SIGNOFF) sim signoff/lawdiv.toml model --corner $$corner -j 1 --out build/sensitivity/$$corner || exit 1; \
+	done
+	$(PYTHON) doc/figures/plot_sensitivity.py build/sensitivity
+
+# self-test logic through the stock OpenROAD flow, from an empty build/flow
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
+
+logic-figure: flow
+	$(PYTHON) doc/figures/plot_logic_layout.py build/flow/results/ihp-sg13g2/selftest/base/6_final.gds
 
 # npn13G2 gm and fT tables, committed with their generator
 tables: deps

@@ -81,6 +81,7 @@ shell iverilog -g2012 -o selftest.vvp $ROOT/rtl/selftest.sv
 * source, and the truncation error sets the steps inside the edges.
 tran 10p 912n 0 100p
 rusage trantime totiter accept rejected
+wrdata testmode.txt v(tclk_out) v(div_out) v(st_done) v(st_pass)
 let vddl_level = v(vddl)[0]
 let done_level = 0.9*vddl_level
 let half_level = 0.5*vddl_level

@@ -46,6 +46,14 @@ def source_peak(pin_dbm):
 
 def normal_circuit(setup, fin, pin_dbm):
     """The chain in normal mode: 100 ohm source with bench-side DC blocks, idle tester port, loads, start kick."""
+    return f"""{normal_drive(setup, fin, pin_dbm)}
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
+{_loads()}
+{kick(setup, "xchip.xcore")}"""
+
+
+def normal_drive(setup, fin, pin_dbm):
+    """Supplies, test_en low, the 100 ohm source with bench-side DC blocks, and the idle tester port."""
     vpeak = source_peak(pin_dbm)
     return f"""vcc vcc 0 {setup['vdd']}
 vddl vddl 0 {setup['vddl']}
@@ -58,10 +66,7 @@ cbp blk_p rf_p 100p
 cbn blk_n rf_n 100p
 rtp tclk_p tidle 50
 rtn tclk_n tidle 50
-ctidle tidle 0 100p
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
-{_loads()}
-{kick(setup, "xchip.xcore")}"""
+ctidle tidle 0 100p"""
 
 
 def test_circuit(setup):

@@ -39,8 +39,10 @@ def band_points(low, high, spacing=0.5e9):
 class Search:
     """Division at 2 dBm against frequency, with the independent runs side by side."""
 
-    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP):
+    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP, name="range"):
         self.setup = setup
+        self.name = name
+        self.pin_dbm = PIN_DBM
         self.step = step
         self.settle = settle
         self.workers = workers
@@ -54,9 +56,9 @@ class Search:
         with self.lock:
             if key in self.results:
                 return self.results[key]
-        good, words = self.simulate(fin, f"range_{key}")
+        good, words = self.simulate(fin, f"{self.name}_{key}")
         with self.lock:
-            print(f"{fin / 1e9:.3f} GHz: {'divides' if good else 'fails'} ({words})", flush=True)
+            print(f"{self.name} {fin / 1e9:.3f} GHz: {'divides' if good else 'fails'} ({words})", flush=True)
             self.results[key] = good
         return good
 
@@ -65,17 +67,21 @@ class Search:
         analysis = f"""save v(rf_p) v(rf_n) v(div_out)
 tran 0.5p {stop} 0 1p
 wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
-        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, PIN_DBM), analysis, start=self.start)
+        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, self.pin_dbm), analysis, start=self.start)
+        return self.judge(name, fin, stop, (3,), 16)
+
+    def judge(self, name, fin, stop, outputs, nominal):
+        """(divides, words) from a record of the input and the output columns."""
         try:
             # the judged window ends two input periods before the record, so that every judged
             # output edge has an input crossing after it
-            found = edges.measure_file(self.setup["folder"] / f"{name}.txt", (1, 2), (3,), self.settle,
-                                       stop - 2 / fin, 16)
+            found = edges.measure_file(self.setup["folder"] / f"{name}.txt", (1, 2), outputs, self.settle,
+                                       stop - 2 / fin, nominal)
         except edges.NoDivision as error:
             return False, str(error)
         except edges.EdgeError as error:
             raise chain.SimulationError(f"{name}.txt: {error}") from None
-        return found.ratio == 16, f"ratio {found.ratio:.0f} over {found.periods} periods"
+        return found.ratio == nominal, f"ratio {found.ratio:.0f} over {found.periods} periods"
 
     def all_of(self, frequencies, workers=None):
         """Results of several frequencies, run side by side."""

@@ -1,0 +1,53 @@
+import math
+
+import pytest
+
+from lawdiv import chain, model, model_sim
+from lawdiv import range as search_range
+
+
+class Window(search_range.Search):
+    """A block that divides between two frequencies, with no simulation."""
+
+    def __init__(self, low, high):
+        super().__init__({}, 0.0, workers=1)
+        self.low, self.high = low, high
+
+    def simulate(self, fin, name):
+        return self.low <= fin <= self.high, "window"
+
+
+def test_block_edges_found_from_a_bracket():
+    low, high = model.block_edges(Window(16.27e9, 31.5e9), (16.3e9, 31.3e9))
+    assert 16.27e9 <= low <= 16.27e9 + search_range.STEP
+    assert 31.5e9 - search_range.STEP <= high <= 31.5e9
+
+
+def test_block_that_does_not_divide_at_the_centre_has_no_region():
+    assert model.block_edges(Window(25e9, 30e9), (16.3e9, 31.3e9)) == (0.0, 0.0)
+
+
+def test_block_edges_beyond_the_probes_fail():
+    with pytest.raises(chain.SimulationError):
+        model.block_edges(Window(1e9, 60e9), (16.3e9, 31.3e9))
+
+
+def test_sensitivity_points_spread_over_the_span():
+    curve = [(15e9 + k * 1e8, level) for k, level in enumerate([None, 9.0, 7.5, 2.0, -12.0, -20.0, -14.5, 3.0, None])]
+    points = model.sensitivity_points(curve, count=3)
+    assert [level for _, level in points] == [7.5, -12.0, 3.0]
+    assert points[0][0] < points[1][0] < points[2][0]
+
+
+def test_sensitivity_points_refused_when_too_few():
+    with pytest.raises(chain.SimulationError):
+        model.sensitivity_points([(20e9, -20.0), (21e9, 2.0), (22e9, None)], count=3)
+
+
+def test_written_parameters_read_back_by_the_model(tmp_path):
+    path = tmp_path / "model_tt.txt"
+    model.write_parameters(path, "tt", {-10.0: (18e9, 29e9), -4.0: (17e9, 30e9), 6.0: (15e9, 32e9)})
+    low, high = model_sim.edges(path, 1.0, folder=tmp_path)
+    assert low == pytest.approx(16.0e9, abs=20e6)
+    assert high == pytest.approx(31.0e9, abs=20e6)
+    assert not math.isnan(low)
