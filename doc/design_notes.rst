@@ -372,7 +372,13 @@ Self-test logic doubles the testmode steps
    logic in d_cosim, against 9385 and 3483 without it, and twice the CPU time. The same counts
    came with 20 ps instead of 1 ps bridge delays, a 100 ps print step, ``trtol=20``,
    ``delmin`` of 10 or 100 fs, no output bridges, and the logic compiled by Verilator instead of
-   Icarus, so we keep the deck as it is. A whole testmode run at tt took 13.9 CPU minutes.
+   Icarus. The cause is ngspice itself: once a circuit holds XSPICE devices it sets trtol to 1
+   instead of 7, and every edge of the chain then takes steps about half as long. Its option
+   ``xtrtol`` sets it back. With ``xtrtol=7`` the 200 ns run took 9390 steps, but the whole run
+   at tt ended with pass 0 against count error 0, and slow_cold and fast_hot stopped on
+   'timestep too small' in the bias core's npn13G2 (with the kit's thermal node) 1 to 5 ns
+   after test_en rose. ``xtrtol=3`` stopped the same way at slow_cold. So the deck keeps
+   ngspice's trtol of 1, and a whole testmode run at tt takes 13.9 CPU minutes.
 
 Edge counter
 ------------

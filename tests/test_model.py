@@ -51,3 +51,17 @@ def test_written_parameters_read_back_by_the_model(tmp_path):
     assert low == pytest.approx(16.0e9, abs=20e6)
     assert high == pytest.approx(31.0e9, abs=20e6)
     assert not math.isnan(low)
+
+
+def test_least_level_bisected_to_its_step(monkeypatch):
+    monkeypatch.setattr(search_range.Search, "simulate", lambda self, fin, name: (self.pin_dbm >= -7.3, "threshold"))
+    level, how = model.least_level({}, None, 24e9, -6.0)
+    assert how == "bisected"
+    assert -7.3 <= level <= -7.3 + model.LEVEL_STEP
+
+
+def test_least_level_outside_its_bracket_is_reported(monkeypatch):
+    monkeypatch.setattr(search_range.Search, "simulate", lambda self, fin, name: (self.pin_dbm >= 1.0, "threshold"))
+    assert model.least_level({}, None, 24e9, -6.0) == (None, "fails at -2.00 dBm")
+    monkeypatch.setattr(search_range.Search, "simulate", lambda self, fin, name: (self.pin_dbm >= -20.0, "threshold"))
+    assert model.least_level({}, None, 24e9, -6.0) == (None, "divides at -10.00 dBm")

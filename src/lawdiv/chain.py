@@ -122,7 +122,7 @@ class Start:
         return "\n".join(lines + [f"let hot_rise_k = {self.hot_rise_k:.6g}", "print hot_rise_k"])
 
 
-def simulate(setup, name, circuit, analysis, minutes=30, start=None):
+def simulate(setup, name, circuit, analysis, minutes=30, start=None, niceness=0):
     """Run circuit with its analysis, from the nominal operating point and with its self-heating.
 
     The mismatch samples' operating points do not all converge from ngspice's
@@ -145,7 +145,7 @@ set num_threads=1
 .endc
 .end
 """
-    return run(deck, name, minutes)
+    return run(deck, name, minutes, niceness)
 
 
 def nominal_start(setup, name, circuit):
@@ -234,15 +234,15 @@ def command(main, name, *errors):
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
-def run(deck_text, name, minutes=30):
+def run(deck_text, name, minutes=30, niceness=0):
     """Write and run one deck in the bench folder; raise on any ngspice error."""
     setup_folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     deck = setup_folder / f"{name}.sp"
     log = setup_folder / f"{name}.log"
     deck.write_text(deck_text)
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setup_folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", str(deck)], cwd=setup_folder,
+                              capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
     log.write_text(done.stdout + done.stderr)

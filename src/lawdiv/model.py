@@ -13,7 +13,10 @@ PIN_DBM = 2.0
 # the levels that the 2 dBm edges are interpolated between, searched to the finer step
 AROUND_PIN = (-4.0, 6.0)
 CENTRE = search_range.CENTRE
-WORKERS = 6
+# The bench runs beside the test-mode decks, whose single runs end the sign-off, so its runs
+# are four at a time and yield the processor to them.
+WORKERS = 4
+NICENESS = 10
 
 # transistor points of the sensitivity curve, bisected to 1 dB in an 8 dB bracket
 POINT_COUNT = 3
@@ -47,10 +50,15 @@ cwc4 clk2_n 0 8f
 {chain.kick(setup, "xcore")}"""
 
 
-class Runs:
-    """At most WORKERS ngspice runs at once, over every search of the bench."""
+# at most WORKERS ngspice runs at once, over every search of the bench
+SLOTS = threading.BoundedSemaphore(WORKERS)
 
-    slots = threading.BoundedSemaphore(WORKERS)
+
+def chain_search(setup, start, name):
+    """The range bench's search, in the bench's run slots."""
+    search = search_range.Search(setup, chain.SETTLE, workers=2, start=start, name=name, slots=SLOTS)
+    search.niceness = NICENESS
+    return search
 
 
 class BlockSearch(search_range.Search):
@@ -59,25 +67,18 @@ class BlockSearch(search_range.Search):
     def __init__(self, setup, pin_dbm, start):
         step = search_range.STEP if pin_dbm in AROUND_PIN else search_range.CORNER_STEP
         super().__init__(setup, chain.SETTLE, workers=2, start=start, step=step,
-                         name=f"block_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}dbm")
+                         name=f"block_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}dbm", slots=SLOTS)
         self.pin_dbm = pin_dbm
+        self.niceness = NICENESS
 
     def simulate(self, fin, name):
         stop = self.settle + chain.JUDGED_PERIODS * 16 / fin + 0.2e-9
         analysis = f"""save v(rf_p) v(rf_n) v(clk2_p) v(clk2_n)
 tran 0.5p {stop} 0 1p
 wrdata {name}.txt v(rf_p) v(rf_n) v(clk2_p) v(clk2_n)"""
-        with Runs.slots:
-            chain.simulate(self.setup, name, block_circuit(self.setup, fin, self.pin_dbm), analysis, start=self.start)
+        chain.simulate(self.setup, name, block_circuit(self.setup, fin, self.pin_dbm), analysis, start=self.start,
+                       niceness=self.niceness)
         return self.judge(name, fin, stop, (3, 4), 4)
-
-
-class ChainSearch(search_range.Search):
-    """The range bench's search, sharing the bench's run slots."""
-
-    def simulate(self, fin, name):
-        with Runs.slots:
-            return super().simulate(fin, name)
 
 
 def block_edges(search, expected):
@@ -134,7 +135,7 @@ def main():
 
     # transistor chain, bracketed by the model's edges
     chain_start = chain.nominal_start(setup, "chain", chain.normal_circuit(setup, CENTRE, PIN_DBM))
-    search = ChainSearch(setup, chain.SETTLE, workers=2, start=chain_start, name="chain")
+    search = chain_search(setup, chain_start, "chain")
     if not search.divides(CENTRE):
         raise chain.SimulationError("the chain does not divide at 24.125 GHz and 2 dBm")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
@@ -165,11 +166,12 @@ def sensitivity_points(curve, count=POINT_COUNT):
 
 def least_level(setup, start, fin, model_level):
     """Least dividing level of the chain at fin, bisected in dB inside a bracket around the model's."""
-    search = ChainSearch(setup, chain.SETTLE, workers=1, start=start, name=f"level{fin / 1e6:.0f}")
+    search = chain_search(setup, start, f"level{fin / 1e6:.0f}")
 
     def divides(level):
         search.pin_dbm = level
-        good, words = search.simulate(fin, f"{search.name}_{'m' if level < 0 else 'p'}{abs(level):.2f}dbm")
+        with search.slots:
+            good, words = search.simulate(fin, f"{search.name}_{'m' if level < 0 else 'p'}{abs(level):.2f}dbm")
         print(f"chain {fin / 1e9:.3f} GHz at {level:.2f} dBm: {'divides' if good else 'fails'} ({words})", flush=True)
         return good
 

@@ -12,7 +12,9 @@ CORNER_STEP = 0.25e9
 # probes beyond the band at 1, 3, 6, 10 and 15 GHz, so far edges need few runs
 BRACKETS = (1.0e9, 2.0e9, 3.0e9, 4.0e9, 5.0e9)
 AT_ONCE = 2
-WORKERS = 4
+# runs at once in one search: the three corners' searches start beside the div16 seeds, and
+# more would only slow the runs ahead of the test-mode decks
+WORKERS = 2
 PIN_DBM = 2.0
 
 # Expected edges, from the full search (make range-full) on the extracted core in the sign-off
@@ -39,10 +41,12 @@ def band_points(low, high, spacing=0.5e9):
 class Search:
     """Division at 2 dBm against frequency, with the independent runs side by side."""
 
-    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP, name="range"):
+    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP, name="range", slots=None):
         self.setup = setup
         self.name = name
         self.pin_dbm = PIN_DBM
+        self.slots = slots or threading.BoundedSemaphore(workers)
+        self.niceness = 0
         self.step = step
         self.settle = settle
         self.workers = workers
@@ -56,7 +60,8 @@ class Search:
         with self.lock:
             if key in self.results:
                 return self.results[key]
-        good, words = self.simulate(fin, f"{self.name}_{key}")
+        with self.slots:
+            good, words = self.simulate(fin, f"{self.name}_{key}")
         with self.lock:
             print(f"{self.name} {fin / 1e9:.3f} GHz: {'divides' if good else 'fails'} ({words})", flush=True)
             self.results[key] = good
@@ -67,7 +72,8 @@ class Search:
         analysis = f"""save v(rf_p) v(rf_n) v(div_out)
 tran 0.5p {stop} 0 1p
 wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
-        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, self.pin_dbm), analysis, start=self.start)
+        chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, self.pin_dbm), analysis,
+                       start=self.start, niceness=self.niceness)
         return self.judge(name, fin, stop, (3,), 16)
 
     def judge(self, name, fin, stop, outputs, nominal):
