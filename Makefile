@@ -2,6 +2,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+# signoff starts runs in the order of the rows, and the test-mode decks come after the range
+# searches and the 30 sensitivity seeds. With a slot for every run they start at once, and the
+# command benches' runs, at a lower priority, leave them a core each.
+CHAIN_JOBS ?= 64
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: deps test signoff layout extract figures tables flow logic-figure sensitivity range-full range-twice range-settle3 range-settle6 crossed clean
@@ -17,7 +21,7 @@ test: deps
 signoff: deps extract
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/core.toml -j 2 > build/core_signoff.log 2>&1 & drawn=$$!; \
-	$(SIGNOFF) run signoff/lawdiv.toml -j $(JOBS); chain=$$?; \
+	$(SIGNOFF) run signoff/lawdiv.toml -j $(CHAIN_JOBS); chain=$$?; \
 	wait $$drawn; core=$$?; \
 	cat build/core_signoff.log; \
 	test $$core -eq 0 -a $$chain -eq 0
@@ -35,11 +39,14 @@ figures: layout
 	$(PYTHON) doc/figures/plot_core_layout.py
 
 # sensitivity against frequency at every corner: the model bench with the model's curve and
-# transistor points beside it (about 60 CPU minutes a corner)
+# transistor points beside it, the three corners side by side (about 60 CPU minutes each)
 sensitivity: extract
-	for corner in tt slow_cold fast_hot; do \
-		LAWDIV_SENSITIVITY=1 $(SIGNOFF) sim signoff/lawdiv.toml model --corner $$corner -j 1 --out build/sensitivity/$$corner || exit 1; \
-	done
+	pids=""; for corner in tt slow_cold fast_hot; do \
+		LAWDIV_SENSITIVITY=1 $(SIGNOFF) sim signoff/lawdiv.toml model --corner $$corner -j 1 \
+			--out build/sensitivity/$$corner > build/sensitivity_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 3 build/sensitivity_*.log; exit $$status
 	$(PYTHON) doc/figures/plot_sensitivity.py build/sensitivity
 
 # self-test logic through the stock OpenROAD flow, from an empty build/flow

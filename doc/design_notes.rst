@@ -394,3 +394,33 @@ Range window against the record end
    which the search took as a failure (23.6 GHz at slow_cold). The judged window now ends two
    input periods before the record, and only a stalled output counts as a failing point. Any
    other counter error stops the bench.
+
+Model and self-test logic
+-------------------------
+
+Lower locking edge interpolated in dBm
+   The model bench at tt found the block's lower edge at 16.31 GHz at -4 dBm and 15.94 GHz at
+   6 dBm (extracted core, probes), so the model puts it at 16.09 GHz at 2 dBm, while the chain
+   divides down to 16.29 GHz there. The edge does not move linearly with the level between the
+   two measured points, so the model's lower edge is 200 MHz off against the 250 MHz that the
+   specification allows. The upper edge agrees to the search's step (31.29 GHz both). Levels
+   closer to 2 dBm would cut the error, but the block runs are set at -10, -4 and 6 dBm.
+
+Edges barely move with the level
+   From -10 to 6 dBm the block's edges stay within 16.0 to 16.3 GHz and 30.6 to 31.6 GHz at tt,
+   because the loop's lag and gain set the region, not the input. Below -10 dBm the model carries
+   the -10 to -4 dBm slope on until the region closes, so its curve there is an extrapolation.
+
+Icarus 12 and the parameter file
+   Icarus 12 could not pass a string parameter down to an instance, so the model's parameter
+   file path is an untyped parameter. ``$isunknown`` on a concatenation of indexed bits reported
+   unknown where every bit was known, so the reset test checks each output bit on its own.
+
+Free-running first stage in the logic bench
+   A free-running first stage near 13 GHz gives div_out near 1.625 GHz. The logic's saturating
+   counter reads 63 and fails, where a counter that wrapped could land back inside 15 to 17.
+
+Flow and the density rules
+   The stock flow runs without metal fill, and the kit's KLayout deck then reports 15 density
+   and fill errors over the whole die (``make drc`` of the flow, run once). The flow row counts
+   routing DRC, antenna violations and unrouted nets, and the density rules were not run in CI.

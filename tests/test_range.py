@@ -79,7 +79,8 @@ def test_bracket_around_the_expected_edges_needs_few_runs():
     assert 16.25e9 <= f_low <= 16.25e9 + search_range.STEP
     assert 31.22e9 - search_range.STEP <= f_high <= 31.22e9
     assert both
-    assert len(window.asked) == 8 + 2 * (2 + 3)
+    # centre and seven band points, then each side's two bracket ends and two bisection steps
+    assert len(window.asked) == 8 + 2 * (2 + 2)
 
 
 def test_edge_nearer_than_its_bracket_is_still_found():

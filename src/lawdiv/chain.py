@@ -13,6 +13,9 @@ from . import netlist, selfheat
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# the command benches' ngspice runs, below the plain decks in priority
+NICENESS = 10
+
 # settling before division is judged, and the judged output periods
 SETTLE = 3e-9
 JUDGED_PERIODS = 6
@@ -122,7 +125,7 @@ class Start:
         return "\n".join(lines + [f"let hot_rise_k = {self.hot_rise_k:.6g}", "print hot_rise_k"])
 
 
-def simulate(setup, name, circuit, analysis, minutes=30, start=None, niceness=0):
+def simulate(setup, name, circuit, analysis, minutes=60, start=None):
     """Run circuit with its analysis, from the nominal operating point and with its self-heating.
 
     The mismatch samples' operating points do not all converge from ngspice's
@@ -145,7 +148,7 @@ set num_threads=1
 .endc
 .end
 """
-    return run(deck, name, minutes, niceness)
+    return run(deck, name, minutes)
 
 
 def nominal_start(setup, name, circuit):
@@ -234,14 +237,18 @@ def command(main, name, *errors):
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
-def run(deck_text, name, minutes=30, niceness=0):
-    """Write and run one deck in the bench folder; raise on any ngspice error."""
+def run(deck_text, name, minutes=60):
+    """Write and run one deck in the bench folder; raise on any ngspice error.
+
+    The command benches' runs yield the processor to the plain decks (test mode above all), whose
+    single long runs would otherwise end the sign-off alone.
+    """
     setup_folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     deck = setup_folder / f"{name}.sp"
     log = setup_folder / f"{name}.log"
     deck.write_text(deck_text)
     try:
-        done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", str(deck)], cwd=setup_folder,
+        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=setup_folder,
                               capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from None

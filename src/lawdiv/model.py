@@ -13,10 +13,7 @@ PIN_DBM = 2.0
 # the levels that the 2 dBm edges are interpolated between, searched to the finer step
 AROUND_PIN = (-4.0, 6.0)
 CENTRE = search_range.CENTRE
-# The bench runs beside the test-mode decks, whose single runs end the sign-off, so its runs
-# are four at a time and yield the processor to them.
-WORKERS = 4
-NICENESS = 10
+WORKERS = 6
 
 # transistor points of the sensitivity curve, bisected to 1 dB in an 8 dB bracket
 POINT_COUNT = 3
@@ -56,9 +53,7 @@ SLOTS = threading.BoundedSemaphore(WORKERS)
 
 def chain_search(setup, start, name):
     """The range bench's search, in the bench's run slots."""
-    search = search_range.Search(setup, chain.SETTLE, workers=2, start=start, name=name, slots=SLOTS)
-    search.niceness = NICENESS
-    return search
+    return search_range.Search(setup, chain.SETTLE, workers=2, start=start, name=name, slots=SLOTS)
 
 
 class BlockSearch(search_range.Search):
@@ -69,15 +64,13 @@ class BlockSearch(search_range.Search):
         super().__init__(setup, chain.SETTLE, workers=2, start=start, step=step,
                          name=f"block_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}dbm", slots=SLOTS)
         self.pin_dbm = pin_dbm
-        self.niceness = NICENESS
 
     def simulate(self, fin, name):
         stop = self.settle + chain.JUDGED_PERIODS * 16 / fin + 0.2e-9
         analysis = f"""save v(rf_p) v(rf_n) v(clk2_p) v(clk2_n)
 tran 0.5p {stop} 0 1p
 wrdata {name}.txt v(rf_p) v(rf_n) v(clk2_p) v(clk2_n)"""
-        chain.simulate(self.setup, name, block_circuit(self.setup, fin, self.pin_dbm), analysis, start=self.start,
-                       niceness=self.niceness)
+        chain.simulate(self.setup, name, block_circuit(self.setup, fin, self.pin_dbm), analysis, start=self.start)
         return self.judge(name, fin, stop, (3, 4), 4)
 
 
@@ -104,18 +97,36 @@ def write_parameters(path, corner, found):
     path.write_text("\n".join(lines) + "\n")
 
 
+def chain_edges(search):
+    """(low, high) of the chain at 2 dBm, the range bench's search around its expected edges."""
+    if not search.divides(CENTRE):
+        raise chain.SimulationError("the chain does not divide at 24.125 GHz and 2 dBm")
+    expected = search_range.EXPECTED.get(search.setup["corner"], (None, None))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        lower = pool.submit(search.side, [], -1, expected[0])
+        upper = pool.submit(search.side, [], +1, expected[1])
+        (low, low_found), (high, high_found) = lower.result(), upper.result()
+    if not (low_found and high_found):
+        raise chain.SimulationError("the chain's edge search found no failing point within its probes")
+    return low, high
+
+
 def main():
     setup = chain.environment()
     corner = setup["corner"] or "corner"
     fallback = search_range.EXPECTED.get(corner, (None, None))
     expected = {level: EXPECTED.get(corner, {}).get(level, fallback) for level in LEVELS}
 
-    # block runs
+    # block runs and the chain's search, side by side
     block_start = chain.nominal_start(setup, "block", block_circuit(setup, CENTRE, PIN_DBM))
+    chain_start = chain.nominal_start(setup, "chain", chain.normal_circuit(setup, CENTRE, PIN_DBM))
     searches = {level: BlockSearch(setup, level, block_start) for level in LEVELS}
-    with concurrent.futures.ThreadPoolExecutor(len(LEVELS)) as pool:
+    search = chain_search(setup, chain_start, "chain")
+    with concurrent.futures.ThreadPoolExecutor(len(LEVELS) + 1) as pool:
         jobs = {level: pool.submit(block_edges, searches[level], expected[level]) for level in LEVELS}
+        chain_job = pool.submit(chain_edges, search)
         found = {level: job.result() for level, job in jobs.items()}
+        chain_low, chain_high = chain_job.result()
     for level in LEVELS:
         tag = f"{'m' if level < 0 else 'p'}{abs(level):g}dbm"
         print(f"block_low_ghz_{tag} = {found[level][0] / 1e9:.3f}")
@@ -130,20 +141,9 @@ def main():
         raise chain.SimulationError(f"model: {error}") from None
     if math.isnan(model_low):
         raise chain.SimulationError("the model does not divide at 24.125 GHz and 2 dBm")
+
     print(f"model_low_ghz = {model_low / 1e9:.3f}")
     print(f"model_high_ghz = {model_high / 1e9:.3f}")
-
-    # transistor chain, bracketed by the model's edges
-    chain_start = chain.nominal_start(setup, "chain", chain.normal_circuit(setup, CENTRE, PIN_DBM))
-    search = chain_search(setup, chain_start, "chain")
-    if not search.divides(CENTRE):
-        raise chain.SimulationError("the chain does not divide at 24.125 GHz and 2 dBm")
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        lower = pool.submit(search.side, [], -1, model_low)
-        upper = pool.submit(search.side, [], +1, model_high)
-        (chain_low, low_found), (chain_high, high_found) = lower.result(), upper.result()
-    if not (low_found and high_found):
-        raise chain.SimulationError("the chain's edge search found no failing point within its probes")
     print(f"chain_low_ghz = {chain_low / 1e9:.3f}")
     print(f"chain_high_ghz = {chain_high / 1e9:.3f}")
     print(f"chain_runs = {len(search.results)}")

@@ -18,14 +18,14 @@ WORKERS = 2
 PIN_DBM = 2.0
 
 # Expected edges, from the full search (make range-full) on the extracted core in the sign-off
-# run of 2026-12-21. Each search first tries a 0.8 GHz bracket around them, and falls back to the
-# probes when the bracket does not hold, so a design change costs runs but never a wrong edge.
+# run of 2026-12-21. Each search first tries a bracket of four steps around them, and falls back
+# to the probes when the bracket does not hold, so a design change costs runs but never a wrong edge.
 EXPECTED = {
     "tt": (16.25e9, 31.22e9),
     "slow_cold": (13.6e9, 24.85e9),
     "fast_hot": (19.29e9, 37.88e9),
 }
-HALF_BRACKET = 0.4e9
+BRACKET_STEPS = 2
 
 # the band that must divide, at the typical corner and at every other corner
 BANDS = {"tt": (22.5e9, 25.5e9)}
@@ -46,7 +46,6 @@ class Search:
         self.name = name
         self.pin_dbm = PIN_DBM
         self.slots = slots or threading.BoundedSemaphore(workers)
-        self.niceness = 0
         self.step = step
         self.settle = settle
         self.workers = workers
@@ -73,7 +72,7 @@ class Search:
 tran 0.5p {stop} 0 1p
 wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
         chain.simulate(self.setup, name, chain.normal_circuit(self.setup, fin, self.pin_dbm), analysis,
-                       start=self.start, niceness=self.niceness)
+                       start=self.start)
         return self.judge(name, fin, stop, (3,), 16)
 
     def judge(self, name, fin, stop, outputs, nominal):
@@ -122,8 +121,8 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
 
     def bracket(self, inside, expected, direction):
         """(last dividing frequency, edge or None) from the two ends of a bracket around the expected edge."""
-        near = expected - direction * HALF_BRACKET
-        far = expected + direction * HALF_BRACKET
+        near = expected - direction * BRACKET_STEPS * self.step
+        far = expected + direction * BRACKET_STEPS * self.step
         if (far - inside) * direction <= 0:
             return inside, None
         probes = [near, far] if (near - inside) * direction > 0 else [far]

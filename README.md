@@ -120,7 +120,8 @@ items, `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, the IHP SG13G2 kit under
+The machine needs ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), the IHP SG13G2 kit under
 `$PDK_ROOT` and the `signoff` command. Two commands do the rest on a fresh machine:
 
 | Command | What it does |
@@ -128,11 +129,20 @@ The machine needs ngspice 45, Icarus Verilog, KLayout, Magic, Netgen, the IHP SG
 | `make signoff` | installs the Python packages, draws and extracts the core, checks the lock and runs the sign-off of every configuration in `signoff/` |
 | `make test` | installs the Python packages and runs the tests (pytest) |
 
-`.ci/run` runs both and prints the open items. `make layout` draws the core into
-`build/layout/core.gds`, `make extract` adds Magic's extraction, `make figures` redraws the layout
-picture, `make tables` rebuilds the npn13G2 gm and fT tables, and `make range-twice` runs the range
-bench at tt with two settling times. The layout needs KLayout (for the kit's PCells) and gdstk,
-which `requirements.txt` brings.
+`.ci/run` runs both and prints the open items. The longer runs are make targets:
+
+| Target | What it does |
+|---|---|
+| `make layout`, `make extract` | draws the core into `build/layout/core.gds`, then adds Magic's extraction |
+| `make figures` | redraws the core layout picture |
+| `make flow`, `make logic-figure` | runs the self-test logic through the stock OpenROAD flow into `build/flow`, then draws the routed block |
+| `make sensitivity` | runs the model bench at every corner with the model's sensitivity curve and three transistor points beside it, then plots them |
+| `make range-full` | runs the range search at every corner from the band outwards, without the expected edges that the sign-off's search tries first |
+| `make range-twice` | runs the range bench at tt with two settling times |
+| `make crossed` | runs each block's shortest bench at the crossed corners |
+| `make tables` | rebuilds the npn13G2 gm and fT tables |
+
+The layout needs KLayout (for the kit's PCells) and gdstk, which `requirements.txt` brings.
 
 ## Repository
 
@@ -140,10 +150,11 @@ which `requirements.txt` brings.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the drawn `core` (inbuf and miller), and the top level `lawdiv.spice` |
 | `layout/` | the core's gdstk script, its PCell helper, and the configuration that make extract uses |
-| `benches/` | ngspice decks of the core, test mode, start-up and the blocks |
-| `src/lawdiv/` | edge counter, whole-chain command benches (div16, quiet, range, vce), self-heating device list, extracted-netlist switch, gm and fT table generator |
-| `rtl/` | self-test logic in SystemVerilog |
+| `benches/` | ngspice decks of the core, test mode, start-up and the blocks, and the Icarus testbenches of the model and the self-test logic |
+| `src/lawdiv/` | edge counter, whole-chain command benches (div16, quiet, range, vce), the model bench and its Icarus runs, the logic and flow benches, self-heating device list, extracted-netlist switch, gm and fT table generator |
+| `rtl/` | self-test logic in SystemVerilog, and the real-number model of the chain in `rtl/model/` |
+| `flow/` | the OpenROAD flow set-up of the self-test logic (config.mk, constraint.sdc and the script) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tables/` | generated npn13G2 tables (do not edit) |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | design notes and the design review |
+| `doc/` | datasheet, design notes, the design review, and the figures with the scripts that make them |
