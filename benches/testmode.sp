@@ -62,8 +62,11 @@ cwire_div div_out 0 20f
 
 * self-test logic in Icarus
 * The input bridges get 1 ps delays and the output bridges 50 ps edges. The
-* 1 ns defaults would shift the two clocks against each other.
-.model to_logic adc_bridge(in_low={0.45*vddl} in_high={0.55*vddl} rise_delay=1p fall_delay=1p)
+* 1 ns defaults would shift the two clocks against each other. The input
+* bridges have one threshold: with a band between two, each rising crossing
+* went 0, x, 1, which the logic takes as two rising edges, so it counted both
+* clocks twice and finished at 462 ns instead of about 906 ns.
+.model to_logic adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=50p t_fall=50p)
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["selftest.vvp"]
 abridge_in [tclk_out div_out test_en rst_n] [tclk_d div_d test_en_d rst_n_d] to_logic

@@ -326,6 +326,14 @@ Count window past the record
    Cutting the testmode record to 912 ns left the bench's 18th counted edge outside it at tt. The
    bench's own count window moved to 160 to 800 ns.
 
+Logic counted both clocks twice
+   The testmode deck's input bridges had a band between 0.45 and 0.55 of VDDL in which they
+   report unknown. Each rising crossing then reached the logic as 0, x, 1, and Verilog takes
+   both 0 to x and x to 1 as rising edges, so the logic counted every tclk and div_out edge
+   twice. The count still came to 16 and passed, but the logic finished at 462 ns instead of
+   about 906 ns (the plot of the testmode run at tt showed it). The bridges now have one
+   threshold at half of VDDL.
+
 Transient ran twice
    A ``.tran`` card plus ``run`` in the control block simulates twice in ngspice batch mode. The
    control block of the testmode deck only sets the thread count.

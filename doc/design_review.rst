@@ -191,11 +191,13 @@ Review of the first cut
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
-     - Probes at 1, 3, 6, 10 and 15 GHz beyond each end of the band, two at a time, then
+     - A bracket of four steps around the expected edge first, then, where it does not hold,
+       probes at 1, 3, 6, 10 and 15 GHz beyond each end of the band, two at a time, and
        bisection to 100 MHz at tt and to 250 MHz at the other corners. A side with no failing
-       probe prints edges_found = 0.
+       probe prints edges_found = 0. ``make range-full`` runs the probes alone.
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
-       and several workers give the same edges, the coarser step elsewhere). Range bench (ci,
+       and several workers give the same edges, the coarser step elsewhere, edges inside, beyond
+       and at their bracket found). Range bench (ci,
        extracted): tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to
        37.88 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
