@@ -417,7 +417,17 @@ Lower locking edge interpolated in dBm
 Edges barely move with the level
    From -10 to 6 dBm the block's edges stay within 16.0 to 16.3 GHz and 30.6 to 31.6 GHz at tt,
    because the loop's lag and gain set the region, not the input. Below -10 dBm the model carries
-   the -10 to -4 dBm slope on until the region closes, so its curve there is an extrapolation.
+   the -10 to -4 dBm slope on until the region closes. At the lower edge that slope widens the
+   region towards lower levels, so the model's sensitivity curve (``make sensitivity``) sits at
+   the bottom of its -20 dBm grid over most of the band at every corner. The chain's own points
+   near the upper edges lie at -6 to -11 dBm, where the model says -4 to -15 dBm. Block runs
+   below -10 dBm would be needed for a real curve there.
+
+Sensitivity point past its bracket
+   At slow_cold the block's upper edge is 25.3 GHz at -4 dBm and 24.75 GHz at 6 dBm, so more
+   input narrows the region. The chain point at 25.3 GHz failed at 0 dBm, the top of its bracket
+   around the model's -4 dBm, and the level search, which assumes one crossing, reports no level
+   there. It stays in the record as a miss.
 
 Icarus 12 and the parameter file
    Icarus 12 could not pass a string parameter down to an instance, so the model's parameter

@@ -82,7 +82,12 @@ First review
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. The fresh-clone run of ``.ci/run`` took 29.9 minutes on 8 cores and 182 CPU-minutes (README), after merging the extracted core's parallel fingers, simulating only the first load flip-flop, running the self-heating passes once and probing the range at growing distances two at a time. A repeat of the same code took 36.1 minutes. Open. The 2-core time was not measured.
+     - CI wall time, recorded in the README. With the model bench, the logic bench and the flow
+       in, the fresh-clone run of ``.ci/run`` took 38.3 minutes on 8 cores, after the range
+       search was bracketed around its expected edges and the chain's runs were all started at
+       once with the decks above the command benches in priority (43.9 minutes before those two
+       changes). The work needs about 250 CPU-minutes under full load, over 31 minutes on 8 cores
+       in any order. Open. The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk

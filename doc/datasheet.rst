@@ -1,0 +1,392 @@
+Lawdiv divide-by-16 prescaler
+=============================
+
+Lawdiv divides the differential signal of a 24 GHz FMCW radar VCO by 16 and hands a 1.2 V CMOS
+clock near 1.5 GHz to the synthesizer's counters. It is built on IHP SG13G2. The first divider is
+a regenerative (Miller) divider around an npn13G2 Gilbert cell, fed by an input buffer with an
+on-chip 100 ohm termination. Three static ECL divide-by-2 stages and a CML-to-CMOS converter
+follow. A test mode routes a production tester's 200 MHz clock past the input buffer and the
+Miller divider into the static chain, and self-test logic on sg13g2_stdcell counts the divided
+edges and flags pass or fail.
+
+.. code-block:: text
+
+   rf_p/n --> inbuf --> miller (fin/2) --> mux --> div2 --> div2 --> div2 --> c2mos --> div_out
+                                           ^  |    12 GHz   6 GHz    3 GHz    1.5 GHz     |
+   tclk_p/n -------------------------------+  +--> c2mos (tester clock) --> selftest <----+
+   test_en, rst_n -------------------------------------------------------------^   |
+                                           (test_en also selects the mux)          +--> st_done, st_pass
+   bias --> VBN and level references for every block
+
+Every figure below names the run that made it and the netlist it used. "Extracted core" means
+that the input buffer and Miller divider were simulated as Magic extracts them from the drawn
+core (capacitance only), inside the chain, with the other blocks as schematics with estimated
+wire loads. "Model" means the real-number SystemVerilog model. The sign-off run is the CI run of
+``make signoff`` on a fresh clone (README, section Results).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - vcc
+     - supply
+     - bipolar supply, 2.97 to 3.63 V
+   * - vddl
+     - supply
+     - logic supply of the converters and the self-test logic, 1.14 to 1.26 V
+   * - gnd
+     - supply
+     - ground
+   * - rf_p, rf_n
+     - analog in
+     - VCO input, 100 ohm differential on chip, common mode set inside to VCC - 0.45 V; drive it
+       through DC blocks
+   * - tclk_p, tclk_n
+     - analog in
+     - tester clock, 100 ohm differential on chip to an internal common mode near VCC - 0.15 V
+   * - test_en
+     - CMOS in
+     - VDDL level; high selects the tester clock and releases the self-test logic
+   * - rst_n
+     - CMOS in
+     - VDDL level; low resets the self-test logic
+   * - div_out
+     - CMOS out
+     - fin/16 in normal mode, tclk/8 in test mode, rail to rail on VDDL
+   * - tclk_out
+     - CMOS out
+     - CMOS copy of the tester clock, the self-test logic's clock
+   * - st_done, st_pass
+     - CMOS out
+     - self-test verdict; st_pass is valid when st_done is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VCC
+     - 2.97
+     - 3.3
+     - 3.63
+     - V
+   * - VDDL
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - Ambient temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Input power, available from a 100 ohm differential source
+     - -4
+     - 2
+     -
+     - dBm
+   * - Tester clock (test mode), 0.4 V peak differential, 150 ps edges
+     -
+     - 200
+     -
+     - MHz
+
+The chain was simulated at 2 dBm and -4 dBm, and the block runs of the model also at -10 and
+6 dBm. No whole-chain run covers levels above 2 dBm. The corners of every figure are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.14 V, -40 C, and
+the passives and HBTs at their worst case) and fast_hot (ff, 3.63 V, 1.26 V, 125 C, best case).
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the three corners, with the mismatch seeds where a row has them. Typ is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 10 10 8 30
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, netlist
+   * - Division ratio
+     - 24.125 GHz, 2 dBm
+     - 16
+     - 16
+     - 16
+     -
+     - div16 bench, sign-off run, extracted core
+   * - Lower edge of the dividing range
+     - 2 dBm
+     - 13.6
+     - 16.25
+     - 19.29
+     - GHz
+     - range bench, sign-off run, extracted core
+   * - Upper edge of the dividing range
+     - 2 dBm
+     - 24.79
+     - 31.22
+     - 37.88
+     - GHz
+     - range bench, sign-off run, extracted core
+   * - Division at -4 dBm
+     - 24.125 GHz, 10 seeds a corner
+     - 16
+     - 16
+     - 16
+     -
+     - div16 bench, sign-off run, extracted core; 26 of 30 samples ran (see below)
+   * - Miller swing at -4 dBm, single-ended
+     - 24.125 GHz, 10 seeds a corner
+     - 101
+     - 304 to 439
+     - 657
+     - mV
+     - div16 bench, sign-off run, extracted core
+   * - Power, both supplies
+     - 24.125 GHz, 2 dBm
+     - 65.9
+     - 112.0
+     - 184.9
+     - mW
+     - div16 bench, sign-off run, extracted core
+   * - div_out frequency
+     - 24.125 GHz input
+     -
+     - 1.5077
+     -
+     - GHz
+     - div16 bench, sign-off run, extracted core
+   * - div_out duty cycle
+     - 24.125 GHz, 2 dBm
+     - 49.8
+     - 50.4
+     - 52.6
+     - %
+     - div16 bench, sign-off run, extracted core
+   * - Peak Vce of any HBT
+     - 3.63 V, -40 and 125 C, 2 dBm and test mode
+     -
+     -
+     - 1.440
+     - V
+     - vce bench, sign-off run, extracted core
+   * - Miller output with the input removed
+     - 10 seeds a corner, peak to peak
+     - 0.013
+     -
+     - 0.28
+     - mV
+     - quiet bench, sign-off run, extracted core
+   * - Bias current after start-up
+     - 1 us and 10 ms ramps, static release
+     - 94.4
+     - 137.1
+     - 197.7
+     - uA
+     - startup bench, sign-off run, schematic
+   * - Hottest HBT above ambient
+     - 24.125 GHz, 2 dBm
+     - 7.5
+     - 11.5
+     - 17.1
+     - K
+     - div16 bench, sign-off run, extracted core
+   * - Test-mode count error
+     - 200 MHz tester clock
+     - 0
+     - 0
+     - 0
+     - edges
+     - testmode deck, sign-off run, extracted core and the self-test logic
+   * - Test-mode verdict
+     - 200 MHz tester clock
+     - pass
+     - pass
+     - pass
+     -
+     - testmode deck, sign-off run
+   * - tclk_out duty cycle
+     - 200 MHz tester clock
+     - 50.0
+     - 50.0
+     - 50.5
+     - %
+     - testmode deck, sign-off run, extracted core
+   * - Division after leaving test mode
+     - running 24.125 GHz input and tester clock
+     - 16
+     - 16
+     - 16
+     -
+     - mode_exit deck, sign-off run, extracted core
+   * - Model lower edge against the chain
+     - tt, 2 dBm
+     -
+     - 160
+     -
+     - MHz
+     - model bench, sign-off run, model and extracted core
+   * - Model upper edge against the chain
+     - tt, 2 dBm
+     -
+     - 80
+     -
+     - MHz
+     - model bench, sign-off run, model and extracted core
+
+At fast_hot, mismatch samples 2, 6, 7 and 10 of the -4 dBm sensitivity row stop in ngspice's
+operating point once each HBT has its self-heating temperature, so the row has no value for
+them. The other 26 samples divide by 16. This row is open (see the README).
+
+Sensitivity
+-----------
+
+.. image:: figures/sensitivity.png
+
+The curves are the least input level at which the model divides by 16, on a 100 MHz and 0.1 dB
+grid from -20 to 10 dBm, with its locking edges taken from block runs of the extracted core with
+its mux and first divide-by-2 at -10, -4 and 6 dBm at the same corner. Between those levels the
+model interpolates linearly in dBm. Below -10 dBm it carries the lowest segment on, and that is
+an extrapolation that the block runs do not support: the edges barely move between -10 and
+6 dBm, and at the lower edge the segment even widens the region towards lower levels, so the
+curves sit at the bottom of the grid over most of the band. Read them as "divides at -10 dBm
+and below, down to an unmeasured level" there. The dots are the least dividing level of the
+transistor chain at three frequencies a corner near the upper edge, bisected to 1 dB in an 8 dB
+bracket around the model's level, and they put the chain's least level there at -6 to -11 dBm.
+The x marks a point whose bracket did not hold. The plot comes from ``make sensitivity`` (see
+Recorded runs).
+
+Division range
+--------------
+
+.. image:: figures/range.png
+
+The range bench checks every point of the required band at most 0.5 GHz apart and then finds
+each edge of the unbroken dividing range, to 100 MHz at tt and 250 MHz elsewhere. The edges lie
+well outside the band at tt and fast_hot. At slow_cold the upper edge is only about 0.2 GHz above
+the band's top, and that is the design's weak point: the Miller loop's gain at 24.6 GHz is only just
+above one there, so a few femtofarads more on the Miller outputs or about 10 mV less on the bias
+line stop it.
+
+Output waveform
+---------------
+
+.. image:: figures/div16_tt.png
+
+div_out at tt with 24.125 GHz at 2 dBm, from the div16 bench of the sign-off run (extracted core).
+
+Test mode
+---------
+
+.. image:: figures/testmode.png
+
+With test_en high the mux passes the tester clock and div_out is tclk/8. After reset, the logic
+waits 16 tclk periods, counts div_out rising edges over the next 128, and asserts st_done with
+st_pass when the count is within one edge of 16. With test_en low the logic is held in reset and
+both flags stay low. The picture is the testmode deck of the sign-off run at tt (extracted core,
+the self-test logic in Icarus through ngspice's d_cosim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Self-test logic
+     - Value
+     - Run
+   * - Cells, core area
+     - 87, 5343 um2
+     - OpenROAD flow, sign-off run
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - 2.68 ns
+     - OpenROAD flow, sign-off run
+   * - Worst hold slack
+     - 0.119 ns
+     - OpenROAD flow, sign-off run
+   * - Routing DRC, antenna and unrouted nets
+     - 0
+     - OpenROAD flow, sign-off run
+   * - Logic bench failures, reset unknowns
+     - 0, 0
+     - logic bench (Icarus, around the model), sign-off run
+
+Layout
+------
+
+.. image:: figures/core_layout.png
+
+The drawn core (input buffer and Miller divider), 272.6 um by 84.1 um, clean in the kit's KLayout
+DRC and matched in LVS.
+
+.. image:: figures/logic_layout.png
+
+The self-test logic after the stock OpenROAD flow, 110 um by 110 um.
+
+What was not simulated
+----------------------
+
+- Noise and jitter. No .noise run was made, so the datasheet gives no phase noise or jitter
+  figure.
+- Input match (S11) and the package, bond wires and pads.
+- The layout of every block but the core. The bias, mux, static chain and converters are
+  schematics with estimated wire loads, and the routed self-test logic is not extracted into
+  the analog runs.
+- Mismatch beyond the sensitivity and quiet rows (10 seeds a corner each), and the crossed
+  corners inside CI. Each block's shortest bench was run once at ss with 3.63 V and -40 C, at ff
+  with 2.97 V and 125 C, and with the passives and HBTs opposite to the MOS process
+  (``make crossed``), and every block works there.
+- The metal fill and density rules of the routed logic block, ESD, supply rejection and ageing.
+
+Recorded runs
+-------------
+
+``make sensitivity`` runs the model bench at every corner with the model's curve and the chain's
+points beside it. The run behind the plot above (extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Corner
+     - Model edges at 2 dBm (GHz)
+     - Chain edges at 2 dBm (GHz)
+     - Chain points: frequency, model level, chain level
+   * - tt
+     - 16.09 to 31.30
+     - 16.25 to 31.22
+     - 29.9 GHz, -14.7 and -10.7 dBm; 30.7 GHz, -9.5 and -9.5 dBm; 31.5 GHz, -4.3 and -6.3 dBm
+   * - slow_cold
+     - 13.49 to 24.96
+     - 13.60 to 24.85
+     - 25.0 GHz, -13.0 and -10.0 dBm; 25.2 GHz, -6.9 and -9.9 dBm; 25.3 GHz, -4.0 dBm and no
+       division at 0 dBm, the top of its bracket (a miss of the bracket, see below)
+   * - fast_hot
+     - 18.97 to 37.86
+     - 19.19 to 37.98
+     - 33.1 GHz, -14.9 and -10.9 dBm; 34.1 GHz, -12.7 and -10.7 dBm; 35.0 GHz, -10.6 and
+       -9.6 dBm
+
+The model's edges at 2 dBm lie within 80 to 220 MHz of the chain's at every corner, against the
+250 MHz that the specification asks at tt. At slow_cold the block's upper edge is 25.3 GHz at
+-4 dBm but 24.75 GHz at 6 dBm, so more input narrows the region there, and a level search that
+assumes one crossing stops at the top of its bracket.
+
+The planted lag-capacitor fault (12 fF drawn as 24 fF in the Miller loop) moves the model's
+edges at tt from 16.09 and 31.30 GHz to 14.33 and 28.35 GHz (model bench on the patched copy,
+extracted core), and the core's own row catches it at slow_cold.

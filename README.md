@@ -29,20 +29,27 @@ sits in ABBA order beside its coupling capacitors, the two feedback paths and th
 are mirrored about one axis with equal lengths, and the outputs leave on Metal4 at the bottom edge,
 beside the mux. The picture is made from the GDS by `doc/figures/plot_core_layout.py`.
 
+A real-number SystemVerilog model of the chain (`rtl/model/`) takes its locking edges from block
+runs of the extracted core with its mux and first divide-by-2 at -10, -4 and 6 dBm, made by the
+model bench at the same corner, and maps the sensitivity curve (`make sensitivity`). The self-test
+logic (`rtl/selftest.sv`) has a self-checking testbench around that model, a reset test in
+Icarus, and goes through the kit's stock OpenROAD flow (`flow/`).
+
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`, 29.9 minutes
+The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`, 38.3 minutes
 on 8 cores). Every bench behind a row simulates the extracted core inside the transistor chain, with
 each npn13G2 at a temperature set from its own dissipation in the run without mismatch (the
 test-mode decks use the kit's thermal node). The other blocks are schematics. The corners are tt
-(3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C).
+(3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C). The datasheet,
+`doc/datasheet.rst`, has the pins, operating conditions and electrical characteristics.
 
 | Specification row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
 | Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
 | Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.25 to 31.22 GHz | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 13.6 to 24.85 GHz (slow_cold), 19.29 to 37.88 GHz (fast_hot) | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 13.6 to 24.79 GHz (slow_cold), 19.29 to 37.88 GHz (fast_hot) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
 | Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 26 samples that ran; fast_hot samples 2, 6, 7 and 10 fail ngspice's operating point | open |
 | Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.440 V at worst (inbuf input pair, slow_cold devices at 3.63 V and 125 C); 1.29 to 1.30 V at -40 C | met |
@@ -53,14 +60,17 @@ test-mode decks use the kit's thermal node). The other blocks are schematics. Th
 | Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold) | met |
 | Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner, judged 12 to 19.9 ns | met |
 | Core alone, Miller output at 24.125 GHz, 2 dBm (core configuration) | 1.95 to 2.05 | 2 at every corner; DRC and LVS clean | met |
-| Model against transistors, both locking edges | within 250 MHz | model not built | open |
-| Self-test logic bench, reset test, flow | no failure, no negative slack | not built | open |
+| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 160 MHz (lower, model 16.09 against 16.25 GHz), 80 MHz (upper, 31.30 against 31.22 GHz) | met |
+| Self-test logic bench around the model | no failure | 0 failures in 9 cases | met |
+| Reset test of the self-test logic | no unknown output | 0 | met |
+| Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations | met |
 
 ### Margins
 
 | Quantity | Value | Run |
 |---|---|---|
-| Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
+| Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.79 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
+| Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run and `make sensitivity` |
 | Lag window, before drawing | 0 to 30 fF more on each Miller output, at least 60 fF more on each feedback follower node, at slow_cold and fast_hot | lagwindow bench, schematic, 25 fF lag capacitor |
 | Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
 | Wiring that extraction adds | 15 to 16 fF on each Miller output, 21 fF on each feedback follower node, 25 fF on each quad base | `make extract`, Magic |
@@ -89,21 +99,31 @@ converges with the node shunt that the other block benches have.
 
 ### CI time
 
-The fresh-clone `.ci/run` took 29.9 minutes on 8 cores (182 CPU-minutes), of which the tests took
-8 s, the core configuration about 1 minute and the chain's rows 27.6 minutes. A repeat of the same
-code took 36.1 minutes, so the 30 minutes asked are not met with any certainty. The slowest benches:
+The fresh-clone `.ci/run` of this work took 38.3 minutes on 8 cores, against the 30 minutes asked.
+The tests took 39 s, and the chain's sign-off 36 minutes, with 185 CPU-minutes in the command
+benches alone. An earlier fresh-clone run, before the scheduling change below and the narrower
+search brackets, took 43.9 minutes.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| range | 29.6 (tt), 21.5 (slow_cold), 23.9 (fast_hot) | 27, 18 and 22 transients, two at a time on each side |
-| div16 | about 1.2 a run, 33 runs with the sensitivity seeds | one a run |
-| testmode | 9.5 to 11.6 a corner | one a corner, 912 ns with the self-test logic |
-| vce | 2.6 to 3.2 a run, six runs | normal mode and test mode in each |
-| mode_exit | about 3 a corner | one a corner |
-| quiet | 0.3 a sample, 30 samples | one a sample |
+| range | 22.4 (tt), 16.6 (slow_cold), 17.1 (fast_hot) | 16, 11 and 12 transients, two at a time, in a bracket around the expected edges |
+| div16 | about 1.7 a run, 33 runs with the sensitivity seeds | one a run |
+| model | 32.8 at tt | 27 block runs and 9 chain runs, six at a time |
+| testmode | about 14 a corner | one a corner, 912 ns with the self-test logic in d_cosim |
+| vce | 3.3 to 3.8 a run, six runs | normal mode and test mode in each |
+| mode_exit | about 4.5 a corner | one a corner |
+| quiet | 0.4 to 0.7 a sample, 30 samples | one a sample |
+| flow | 2.5 | the stock OpenROAD flow, one thread |
 
-Each command bench prints its own CPU time as cpu_minutes. The testmode runs start after the
-sensitivity seeds and take the last 12 minutes.
+Each command bench prints its own CPU time as cpu_minutes. A run costs about a third more CPU time
+with eight beside it than alone. signoff starts runs in the order of the rows, so the test-mode
+decks came after the range searches and the 30 sensitivity seeds and ended the first run alone.
+The chain's sign-off now has a slot for every run, and the command benches' runs sit below the
+decks in priority, so the test-mode decks ran from the start and ended at 22 to 24 minutes. The
+range searches, whose runs follow one another, then got too small a share and ended last, at 36
+minutes. All the work together needs about 250 CPU-minutes under full load (185 in the command
+benches, about 42 in the test-mode decks and 13 in the mode_exit decks), which is over 31 minutes
+on 8 cores however it is ordered, so the 30 minutes are not met.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
