@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 # signoff starts runs in the order of the rows, and the test-mode decks come after the range
 # searches and the 30 sensitivity seeds. With a slot for every run they start at once, and the
-# command benches' runs, at a lower priority, leave them a core each.
+# command benches' runs sit below them in priority.
 CHAIN_JOBS ?= 64
 export PYTHONPATH := $(CURDIR)/src
 

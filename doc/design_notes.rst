@@ -375,6 +375,16 @@ Test-mode runs finish last
    device off for a whole 10 ns half period (1.3181 V in test mode at slow_cold, 3.63 V, 125 C,
    as before). The drawn core's sign-off now runs beside the chain's.
 
+A slot for every run
+   The fresh-clone CI run with the model bench, logic bench and flow in took 43.9 minutes. The
+   30 sensitivity seeds went through the five slots that the range searches left free, and the
+   test-mode decks started only at 17 to 19 minutes. With a slot for every run and the command
+   benches' ngspice runs at nice 10, the decks started at once and ended at 22 to 24 minutes,
+   but the range searches, whose runs follow one another, got too small a share among 60 runs
+   and ended last, at 36 minutes (38.3 minutes for the whole CI run). Giving the searches the
+   decks' priority is the next step. The whole sign-off needs about 250 CPU-minutes under full
+   load, so no order brings it under 31 minutes on 8 cores.
+
 Self-test logic doubles the testmode steps
    A 200 ns testmode run at tt took 17633 accepted and 6293 rejected steps with the self-test
    logic in d_cosim, against 9385 and 3483 without it, and twice the CPU time. The same counts
