@@ -332,11 +332,13 @@ Layout
 .. image:: figures/core_layout.png
 
 The drawn core (input buffer and Miller divider), 272.6 um by 84.1 um, clean in the kit's KLayout
-DRC and matched in LVS.
+DRC and matched in LVS (core configuration of the sign-off run). The picture is drawn from the GDS
+of ``make layout``.
 
 .. image:: figures/logic_layout.png
 
-The self-test logic after the stock OpenROAD flow, 110 um by 110 um.
+The self-test logic after the stock OpenROAD flow, 110 um by 110 um, drawn from the routed GDS of
+a flow bench run with ``signoff sim`` (the same figures as the sign-off run).
 
 What was not simulated
 ----------------------

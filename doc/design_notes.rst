@@ -439,6 +439,19 @@ Sensitivity point past its bracket
    around the model's -4 dBm, and the level search, which assumes one crossing, reports no level
    there. It stays in the record as a miss.
 
+Lag-capacitor fault missed at tt
+   The planted slip of the Miller lag capacitors (24 fF instead of 12 fF) still divided by 16 at
+   tt (div16 bench, extracted core from the patched layout), because the tt edges lie 7 GHz from
+   24.125 GHz. At slow_cold, where the loop's lag window is small, neither the chain nor the
+   core alone divides, so the fault is aimed at the core's own row there, which costs one short
+   run instead of a chain run at every corner.
+
+Block runs without the second stage
+   The model's block runs judge the first divide-by-2's output with only its wire estimate on
+   it, not the second stage's input. The edges at 2 dBm still came within 80 to 220 MHz of the
+   chain's at every corner (``make sensitivity``), and the tt lower edge is the closest to the
+   limit (160 MHz in the sign-off run).
+
 Icarus 12 and the parameter file
    Icarus 12 could not pass a string parameter down to an instance, so the model's parameter
    file path is an untyped parameter. ``$isunknown`` on a concatenation of indexed bits reported

@@ -29,7 +29,11 @@ EXPECTED = {
 
 
 def block_circuit(setup, fin, pin_dbm):
-    """Bias, core, mux and first divide-by-2 as in the chain, the idle tester port terminated."""
+    """Bias, core, mux and first divide-by-2 as in the chain, the idle tester port terminated.
+
+    The tester termination and the wire estimates are the top level's (cells/lawdiv.spice). The
+    first divide-by-2's output carries only its wire estimate, not the second stage.
+    """
     return f"""{chain.normal_drive(setup, fin, pin_dbm)}
 xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias selfheat=0
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0

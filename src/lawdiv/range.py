@@ -17,9 +17,10 @@ AT_ONCE = 2
 WORKERS = 2
 PIN_DBM = 2.0
 
-# Expected edges, from the full search (make range-full) on the extracted core in the sign-off
-# run of 2026-12-21. Each search first tries a bracket of four steps around them, and falls back
-# to the probes when the bracket does not hold, so a design change costs runs but never a wrong edge.
+# Expected edges, from the probe search (what make range-full runs) on the extracted core in the
+# sign-off run of 2026-12-21. Each search first tries a bracket of four steps around them, and falls
+# back to the probes when the bracket does not hold, so a design change costs runs. Like the probes,
+# the bracket does not check every frequency between the band and the edge.
 EXPECTED = {
     "tt": (16.25e9, 31.22e9),
     "slow_cold": (13.6e9, 24.85e9),

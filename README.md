@@ -60,17 +60,17 @@ test-mode decks use the kit's thermal node). The other blocks are schematics. Th
 | Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold) | met |
 | Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner, judged 12 to 19.9 ns | met |
 | Core alone, Miller output at 24.125 GHz, 2 dBm (core configuration) | 1.95 to 2.05 | 2 at every corner; DRC and LVS clean | met |
-| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 160 MHz (lower, model 16.09 against 16.25 GHz), 80 MHz (upper, 31.30 against 31.22 GHz) | met |
-| Self-test logic bench around the model | no failure | 0 failures in 9 cases | met |
-| Reset test of the self-test logic | no unknown output | 0 | met |
-| Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations | met |
+| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 160 MHz (lower, model 16.09 against 16.25 GHz), 80 MHz (upper, 31.30 against 31.22 GHz); model from block runs of the extracted core, against the chain with the extracted core | met |
+| Self-test logic bench around the model | no failure | 0 failures in 9 cases (RTL and model in Icarus, no netlist) | met |
+| Reset test of the self-test logic | no unknown output | 0 (RTL in Icarus) | met |
+| Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations (routed logic block, flow bench) | met |
 
 ### Margins
 
 | Quantity | Value | Run |
 |---|---|---|
 | Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.79 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
-| Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run and `make sensitivity` |
+| Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run and `make sensitivity`; model against the chain, both with the extracted core |
 | Lag window, before drawing | 0 to 30 fF more on each Miller output, at least 60 fF more on each feedback follower node, at slow_cold and fast_hot | lagwindow bench, schematic, 25 fF lag capacitor |
 | Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
 | Wiring that extraction adds | 15 to 16 fF on each Miller output, 21 fF on each feedback follower node, 25 fF on each quad base | `make extract`, Magic |
