@@ -86,7 +86,7 @@ First review
        in, the fresh-clone run of ``.ci/run`` took 38.3 minutes on 8 cores, after the range
        search was bracketed around its expected edges and the chain's runs were all started at
        once with the decks above the command benches in priority (43.9 minutes before those two
-       changes). The work needs about 250 CPU-minutes under full load, over 31 minutes on 8 cores
+       changes). A repeat run of the same benches took 33.2 minutes. The work needs about 250 CPU-minutes under full load, over 31 minutes on 8 cores
        in any order. Open. The 2-core time was not measured.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.

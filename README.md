@@ -101,7 +101,9 @@ converges with the node shunt that the other block benches have.
 
 The fresh-clone `.ci/run` of this work took 38.3 minutes on 8 cores, against the 30 minutes asked.
 The tests took 39 s, and the chain's sign-off 36 minutes, with 185 CPU-minutes in the command
-benches alone. An earlier fresh-clone run, before the scheduling change below and the narrower
+benches alone. A repeat fresh-clone run of the same circuits and benches (only comments and
+docs changed) took 33.2 minutes with the same figures, so the time moves by several minutes from
+run to run on this machine. An earlier run, before the scheduling change below and the narrower
 search brackets, took 43.9 minutes.
 
 | Bench | CPU minutes | Runs |
