@@ -3,8 +3,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 # signoff starts runs in the order of the rows, and the test-mode decks come after the range
-# searches and the 30 sensitivity seeds. With a slot for every run they start at once, and the
-# command benches' runs sit below them in priority.
+# searches and the 30 sensitivity seeds. With a slot for every run they start at once; the edge
+# searches share their priority, and the independent runs (seeds, vce, quiet) sit below them.
 CHAIN_JOBS ?= 64
 export PYTHONPATH := $(CURDIR)/src
 

@@ -39,11 +39,10 @@ vtest_en test_en 0 pwl(0 {vddl} 2.7n {vddl} 2.9n 0)
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
 
 * counter clock pins and wire, self-test clock pin, mode pin
-* Only the counter's first flip-flop is simulated. The other clock pins are
-* their capacitance in the kit's typical Liberty (3.0 fF rising, 2.3 fF for a
-* buffer input), because every flip-flop adds 34 PSP devices to each step.
-xload1 q1 qn1 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
-cpins div_out 0 9f
+* Each clock pin is its capacitance in the kit's typical Liberty (3.0 fF
+* rising, 2.3 fF for a buffer input), because every flip-flop adds 34 PSP
+* devices to each step. The converter's block bench drives four real ones.
+cpins div_out 0 12f
 cwire div_out 0 20f
 cpin_tclk tclk_out 0 3f
 cwire_tclk tclk_out 0 20f

@@ -398,6 +398,47 @@ Self-test logic doubles the testmode steps
    after test_en rose. ``xtrtol=3`` stopped the same way at slow_cold. So the deck keeps
    ngspice's trtol of 1, and a whole testmode run at tt takes 13.9 CPU minutes.
 
+Test mode with ngspice's own trtol
+   Without the XSPICE devices, and with the logic run afterwards in Icarus on the recorded
+   tclk_out, div_out, test_en and rst_n, testmode at tt and slow_cold took 8.7 CPU minutes
+   instead of 13.9 with trtol 7, and the logic passed with a count of 16 and st_done at 906.4
+   and 906.5 ns. At fast_hot the same deck stopped on 'timestep too small' 1.3 ns after test_en
+   rose, at the bias core's xq1 (trtol 7, and again with ``itl4=40``), at 8.6 ns with trtol 5,
+   and at 249 ns in the first divide-by-2's master latch with trtol 3. At 7.26 ns nothing moved
+   in the bias: VBN, base1 and xq1's thermal node were steady, and VBM sat 62 mV below its
+   level after the switch, so the stop is numerical. With trtol 1, which ngspice sets once XSPICE
+   devices are present, the deck has run through at every corner in every sign-off run, and a
+   ``option trtol=7`` after a ``stop`` at 40 ns did not change the steps that followed, so the
+   deck keeps the logic in d_cosim and ngspice's trtol of 1.
+
+A 2 ps step cap moves the edges
+   With the normal-mode runs' step cap at 2 ps instead of 1 ps, a div16 run at -4 dBm took 1.0 to
+   1.3 CPU minutes instead of 1.5 to 1.7 with the same ratio and 3 % less Miller swing (tt, 10
+   seeds, extracted core), and 5 ps was slower again. The range edges moved, though: tt 15.93
+   to 31.12 GHz and fast_hot 18.79 to 37.88 GHz, against 16.25 to 31.22 and 19.29 to 37.88 with
+   1 ps. At fast_hot, 18.79 and 19.04 GHz fail with a 0.5 ps and a 1 ps cap (the output dies at
+   5.5 ns and 7 ns) and divide with 2 ps. The caps stay at 1 ps, which gives the verdicts of
+   0.5 ps at those two points. The time at which a wave dies near an edge still moves with the
+   step, so the edges are known to about one search step.
+
+The counter's first flip-flop as its pin capacitance
+   A div16 run at tt took 61 s instead of 72 s with the counter's first flip-flop replaced by its
+   Liberty clock-pin capacitance (3.0 fF), as its three neighbours already were. Power read
+   111.97 mW instead of 112.00 mW (the flip-flop's own current on VDDL), and the Miller swing
+   was the same to 0.01 mV. The chain's benches and mode_exit now load div_out with four pin
+   capacitances and the wire; the converter's block bench still drives four simulated
+   flip-flops.
+
+Searches at the decks' priority
+   In the fresh-clone run of the last scheduling (33.2 minutes), the test-mode decks ended at
+   about 20 minutes and the range searches at 29 to 31 minutes, with the model bench at 27.5
+   minutes and the two faults after them to 32.5 minutes. The range and model searches, whose
+   runs follow one another, now run at the decks' priority (nice 0), and the independent runs
+   (div16 and its seeds, vce, quiet) at nice 19, so they fill the cores that the searches leave
+   while they bisect. Each search also starts with the expected edge and the step beyond it,
+   two runs a side, and walks on a step at a time when the edge has moved, instead of a
+   four-step bracket and its bisection (four runs a side at tt).
+
 Edge counter
 ------------
 

@@ -79,8 +79,9 @@ def test_bracket_around_the_expected_edges_needs_few_runs():
     assert 16.25e9 <= f_low <= 16.25e9 + search_range.STEP
     assert 31.22e9 - search_range.STEP <= f_high <= 31.22e9
     assert both
-    # centre and seven band points, then each side's two bracket ends and two bisection steps
-    assert len(window.asked) == 8 + 2 * (2 + 2)
+    # centre and seven band points, each side's expected edge and the step beyond, and one step
+    # of walk on the upper side, whose edge lies a step beyond the expected one
+    assert len(window.asked) == 8 + 2 * 2 + 1
 
 
 def test_edge_nearer_than_its_bracket_is_still_found():
@@ -105,3 +106,13 @@ def test_expected_edge_inside_the_band_uses_the_far_end_alone():
     assert 21.93e9 <= f_low <= 21.93e9 + search_range.CORNER_STEP
     assert 24.3e9 not in window.asked
     assert both
+
+
+def test_edge_a_few_steps_inside_its_expected_edge_is_walked_to():
+    window = Window(16.55e9, 30.85e9)
+    f_low, f_high, both = window.edges(22.5e9, 25.5e9, (16.3e9, 31.1e9))
+    assert 16.55e9 <= f_low <= 16.55e9 + search_range.STEP
+    assert 30.85e9 - search_range.STEP <= f_high <= 30.85e9
+    assert both
+    # each side's two first runs, then three steps inward on each side
+    assert len(window.asked) == 8 + 2 * 2 + 3 + 3

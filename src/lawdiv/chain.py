@@ -13,8 +13,13 @@ from . import netlist, selfheat
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# the command benches' ngspice runs, below the plain decks in priority
-NICENESS = 10
+# Priority of the command benches' ngspice runs beside the plain decks (nice 0), whose test-mode
+# runs are the longest. The edge searches run one step after another, so they share the decks'
+# priority; the independent runs (div16 and its seeds, vce, quiet) take the processor that is left,
+# which fills the cores while the searches bisect.
+SEARCH_NICENESS = 0
+BULK_NICENESS = 19
+niceness = BULK_NICENESS
 
 # settling before division is judged, and the judged output periods
 SETTLE = 3e-9
@@ -199,13 +204,12 @@ def _includes(header):
 
 
 def _loads():
-    """The counter's first flip-flop on div_out, and the clock pins of the other three and of the self-test logic.
+    """The clock pins of the counter's four flip-flops on div_out and of the self-test logic on tclk_out.
 
-    Each flip-flop costs 34 PSP evaluations at every iteration, so only the first is simulated.
-    The others are their clock-pin capacitance from the kit's typical Liberty (3.0 fF rising).
+    Each pin is its capacitance in the kit's typical Liberty (3.0 fF rising). A simulated flip-flop
+    costs 34 PSP evaluations at every iteration; the converter's block bench drives four of them.
     """
-    return """xload1 q1 qn1 div_out vddl vddl vddl 0 sg13g2_dfrbp_1
-cpins div_out 0 9f
+    return """cpins div_out 0 12f
 cwire div_out 0 20f
 ctpin tclk_out 0 3f
 ctwire tclk_out 0 20f"""
@@ -240,15 +244,14 @@ def command(main, name, *errors):
 def run(deck_text, name, minutes=60):
     """Write and run one deck in the bench folder; raise on any ngspice error.
 
-    The command benches' runs yield the processor to the plain decks (test mode above all), whose
-    single long runs would otherwise end the sign-off alone.
+    The runs go at the bench's niceness: a search sets SEARCH_NICENESS before it starts.
     """
     setup_folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     deck = setup_folder / f"{name}.sp"
     log = setup_folder / f"{name}.log"
     deck.write_text(deck_text)
     try:
-        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", str(deck)], cwd=setup_folder,
+        done = subprocess.run(["nice", "-n", str(niceness), "ngspice", "-b", str(deck)], cwd=setup_folder,
                               capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from None

@@ -116,6 +116,7 @@ def chain_edges(search):
 
 
 def main():
+    chain.niceness = chain.SEARCH_NICENESS
     setup = chain.environment()
     corner = setup["corner"] or "corner"
     fallback = search_range.EXPECTED.get(corner, (None, None))

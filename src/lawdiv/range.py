@@ -18,15 +18,16 @@ WORKERS = 2
 PIN_DBM = 2.0
 
 # Expected edges, from the probe search (what make range-full runs) on the extracted core in the
-# sign-off run of 2026-12-21. Each search first tries a bracket of four steps around them, and falls
-# back to the probes when the bracket does not hold, so a design change costs runs. Like the probes,
-# the bracket does not check every frequency between the band and the edge.
+# sign-off run of 2026-12-21. Each search first runs the expected edge and the step beyond it, and
+# when the edge has moved walks on a step at a time, at most WALK_STEPS, before it falls back to
+# the probes, so a design change costs runs. Like the probes, this does not check every frequency
+# between the band and the edge.
 EXPECTED = {
     "tt": (16.25e9, 31.22e9),
     "slow_cold": (13.6e9, 24.85e9),
     "fast_hot": (19.29e9, 37.88e9),
 }
-BRACKET_STEPS = 2
+WALK_STEPS = 4
 
 # the band that must divide, at the typical corner and at every other corner
 BANDS = {"tt": (22.5e9, 25.5e9)}
@@ -121,18 +122,35 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
         return inside, False
 
     def bracket(self, inside, expected, direction):
-        """(last dividing frequency, edge or None) from the two ends of a bracket around the expected edge."""
-        near = expected - direction * BRACKET_STEPS * self.step
-        far = expected + direction * BRACKET_STEPS * self.step
-        if (far - inside) * direction <= 0:
-            return inside, None
-        probes = [near, far] if (near - inside) * direction > 0 else [far]
-        found = dict(zip(probes, self.all_of(probes, len(probes))))
-        if near in found and not found[near]:
-            return inside, self.bisect(inside, near)
-        if not found[far]:
-            return inside, self.bisect(near if near in found else inside, far)
-        return far, None
+        """(last dividing frequency, edge or None) from the expected edge and the step beyond it.
+
+        When both divide, the search walks outward a step at a time; when the expected edge
+        fails, inward, and bisects once it meets the last dividing frequency that it already has.
+        After WALK_STEPS steps without a change it hands the last dividing frequency back to the
+        probes.
+        """
+        step = direction * self.step
+        if (expected - inside) * direction <= 0:
+            expected = inside + step
+        here, beyond = self.all_of([expected, expected + step], 2)
+        if here and not beyond:
+            return expected, expected
+        if here:
+            last = expected + step
+            for _ in range(WALK_STEPS):
+                if not self.divides(last + step):
+                    return last, last
+                last += step
+            return last, None
+        failing = expected
+        for _ in range(WALK_STEPS):
+            point = failing - step
+            if (point - inside) * direction <= 0:
+                break
+            if self.divides(point):
+                return point, point
+            failing = point
+        return inside, self.bisect(inside, failing)
 
     def bisect(self, inside, outside):
         """Between a dividing and a failing frequency, the last dividing one to the search's step."""
@@ -160,6 +178,7 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
 
 
 def main():
+    chain.niceness = chain.SEARCH_NICENESS
     setup = chain.environment()
     settle = float(os.environ.get("LAWDIV_SETTLE", chain.SETTLE))
     start = chain.nominal_start(setup, "range", chain.normal_circuit(setup, CENTRE, PIN_DBM))
