@@ -103,6 +103,13 @@ Operating conditions
      - 200
      -
      - MHz
+   * - div_out load in the chain's benches: four sg13g2_dfrbp_1 clock pins at their typical
+       Liberty capacitance (12 fF) and 20 fF of wire; the converter's block bench drives four
+       simulated flip-flops
+     -
+     - 32
+     -
+     - fF
 
 The chain was simulated at 2 dBm and -4 dBm, and the block runs of the model also at -10 and
 6 dBm. No whole-chain run covers levels above 2 dBm. The corners of every figure are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.14 V, -40 C, and
@@ -140,7 +147,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - range bench, sign-off run, extracted core
    * - Upper edge of the dividing range
      - 2 dBm
-     - 24.79
+     - 24.85
      - 31.22
      - 37.88
      - GHz

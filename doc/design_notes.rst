@@ -367,9 +367,10 @@ Test-mode runs finish last
    the same CPU time, and the fresh-clone run took 36.8 minutes against 29.9 with one job a
    core. The range searches themselves end at about 15 to 17 minutes.
 
-   So the work ahead of them was cut. The range search now tries a 0.8 GHz bracket around the
-   edges that the full search found (``make range-full`` keeps that search) and falls back to
-   the probes when the bracket does not hold. At tt that is 18 runs instead of 27, with the same
+   So the work ahead of them was cut. The range search then tried a 0.8 GHz bracket around the
+   edges that the full search found (``make range-full`` keeps that search) and fell back to
+   the probes when the bracket did not hold (since replaced by a walk from the expected edges,
+   below). At tt that was 18 runs instead of 27, with the same
    edges (16.25 and 31.22 GHz, extracted core, ``signoff sim`` of the range bench at tt). The
    vce bench's test-mode record went from 50 to 30 ns, which still turns each third-stage clock
    device off for a whole 10 ns half period (1.3181 V in test mode at slow_cold, 3.63 V, 125 C,
@@ -381,9 +382,9 @@ A slot for every run
    test-mode decks started only at 17 to 19 minutes. With a slot for every run and the command
    benches' ngspice runs at nice 10, the decks started at once and ended at 22 to 24 minutes,
    but the range searches, whose runs follow one another, got too small a share among 60 runs
-   and ended last, at 36 minutes (38.3 minutes for the whole CI run). Giving the searches the
-   decks' priority is the next step. The whole sign-off needs about 250 CPU-minutes under full
-   load, so no order brings it under 31 minutes on 8 cores.
+   and ended last, at 36 minutes (38.3 minutes for the whole CI run). The whole sign-off then
+   needed about 250 CPU-minutes under full load, so no order could bring it under 31 minutes on
+   8 cores; the CPU time itself had to come down (below).
 
 Self-test logic doubles the testmode steps
    A 200 ns testmode run at tt took 17633 accepted and 6293 rejected steps with the self-test
@@ -437,7 +438,13 @@ Searches at the decks' priority
    (div16 and its seeds, vce, quiet) at nice 19, so they fill the cores that the searches leave
    while they bisect. Each search also starts with the expected edge and the step beyond it,
    two runs a side, and walks on a step at a time when the edge has moved, instead of a
-   four-step bracket and its bisection (four runs a side at tt).
+   four-step bracket and its bisection (four runs a side at tt). Alone, the range bench at tt
+   then took 12 runs and 12.1 CPU minutes, each other corner 8 runs and 7.7, and the model
+   bench 15 block and 5 chain runs and 14.2, all with the same edges as before (``signoff
+   sim``, extracted core). With the flip-flop change the fresh-clone CI run took 25.0 minutes
+   (README, section CI time); the model bench ended at 8 minutes, the range searches at 9.5 to
+   11.5 and the test-mode decks at 17.4 to 18.9, and the seeds, vce and quiet runs filled the
+   cores to 23.1 minutes.
 
 Edge counter
 ------------

@@ -82,12 +82,11 @@ First review
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. With the model bench, the logic bench and the flow
-       in, the fresh-clone run of ``.ci/run`` took 38.3 minutes on 8 cores, after the range
-       search was bracketed around its expected edges and the chain's runs were all started at
-       once with the decks above the command benches in priority (43.9 minutes before those two
-       changes). A repeat run of the same benches took 33.2 minutes. The work needs about 250 CPU-minutes under full load, over 31 minutes on 8 cores
-       in any order. Open. The 2-core time was not measured.
+     - CI wall time, recorded in the README. The fresh-clone run of ``.ci/run`` took 25.0
+       minutes on 8 cores, after the searches started at their expected edges and walked from
+       there, ran at the decks' priority with the independent runs at nice 19, and the
+       counter's first flip-flop became its pin capacitance. The runs before those changes took
+       43.9, 38.3 and 33.2 minutes. The 2-core time was not measured. Fixed.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -196,13 +195,14 @@ Review of the first cut
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
-     - A bracket of four steps around the expected edge first, then, where it does not hold,
-       probes at 1, 3, 6, 10 and 15 GHz beyond each end of the band, two at a time, and
-       bisection to 100 MHz at tt and to 250 MHz at the other corners. A side with no failing
+     - The expected edge and the step beyond it first, then a walk of at most four steps
+       where the edge has moved, then probes at 1, 3, 6, 10 and 15 GHz beyond each end of the
+       band, two at a time, and bisection to 100 MHz at tt and to 250 MHz at the other
+       corners. A side with no failing
        probe prints edges_found = 0. ``make range-full`` runs the probes alone.
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
-       and several workers give the same edges, the coarser step elsewhere, edges inside, beyond
-       and at their bracket found). Range bench (ci,
+       and several workers give the same edges, the coarser step elsewhere, edges at, inside and
+       beyond their expected edge found). Range bench (ci,
        extracted): tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to
        37.88 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5

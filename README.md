@@ -37,8 +37,8 @@ Icarus, and goes through the kit's stock OpenROAD flow (`flow/`).
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`, 38.3 minutes
-on 8 cores). Every bench behind a row simulates the extracted core inside the transistor chain, with
+The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`, 25.0 minutes
+for the whole `.ci/run` on 8 cores). Every bench behind a row simulates the extracted core inside the transistor chain, with
 each npn13G2 at a temperature set from its own dissipation in the run without mismatch (the
 test-mode decks use the kit's thermal node). The other blocks are schematics. The corners are tt
 (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C). The datasheet,
@@ -49,7 +49,7 @@ test-mode decks use the kit's thermal node). The other blocks are schematics. Th
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
 | Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
 | Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.25 to 31.22 GHz | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 13.6 to 24.79 GHz (slow_cold), 19.29 to 37.88 GHz (fast_hot) | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 13.6 to 24.85 GHz (slow_cold), 19.29 to 37.88 GHz (fast_hot) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
 | Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 26 samples that ran; fast_hot samples 2, 6, 7 and 10 fail ngspice's operating point | open |
 | Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.440 V at worst (inbuf input pair, slow_cold devices at 3.63 V and 125 C); 1.29 to 1.30 V at -40 C | met |
@@ -69,7 +69,7 @@ test-mode decks use the kit's thermal node). The other blocks are schematics. Th
 
 | Quantity | Value | Run |
 |---|---|---|
-| Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.79 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
+| Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
 | Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run and `make sensitivity`; model against the chain, both with the extracted core |
 | Lag window, before drawing | 0 to 30 fF more on each Miller output, at least 60 fF more on each feedback follower node, at slow_cold and fast_hot | lagwindow bench, schematic, 25 fF lag capacitor |
 | Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
@@ -99,33 +99,32 @@ converges with the node shunt that the other block benches have.
 
 ### CI time
 
-The fresh-clone `.ci/run` of this work took 38.3 minutes on 8 cores, against the 30 minutes asked.
-The tests took 39 s, and the chain's sign-off 36 minutes, with 185 CPU-minutes in the command
-benches alone. A repeat fresh-clone run of the same circuits and benches (only comments and
-docs changed) took 33.2 minutes with the same figures, so the time moves by several minutes from
-run to run on this machine. An earlier run, before the scheduling change below and the narrower
-search brackets, took 43.9 minutes.
+The fresh-clone `.ci/run` of this work took 25.0 minutes on 8 cores: 36 s of tests and 24.4
+minutes of sign-off, with the drawn core's sign-off beside the chain's. The chain's runs ended in
+this order (minutes into its sign-off): model bench 8.0, range searches 9.5 to 11.5, test-mode
+decks 17.4 to 18.9, mode_exit 18.3 to 19.0, div16 and its seeds 21.9, vce 23.1, then the two
+planted faults to 24.2.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| range | 22.4 (tt), 16.6 (slow_cold), 17.1 (fast_hot) | 16, 11 and 12 transients, two at a time, in a bracket around the expected edges |
-| div16 | about 1.7 a run, 33 runs with the sensitivity seeds | one a run |
-| model | 32.8 at tt | 27 block runs and 9 chain runs, six at a time |
-| testmode | about 14 a corner | one a corner, 912 ns with the self-test logic in d_cosim |
-| vce | 3.3 to 3.8 a run, six runs | normal mode and test mode in each |
-| mode_exit | about 4.5 a corner | one a corner |
-| quiet | 0.4 to 0.7 a sample, 30 samples | one a sample |
-| flow | 2.5 | the stock OpenROAD flow, one thread |
+| range | 14.1 (tt), 10.3 (slow_cold), 10.3 (fast_hot) | 12, 8 and 8 transients, two at a time, from the expected edges |
+| div16 | 1.1 to 1.6 a run, 36.7 in the 29 runs that ended | one a run, 33 runs with the sensitivity seeds |
+| model | 18.3 at tt | 15 block runs and 5 chain runs, six at a time |
+| testmode | 17.4, 17.2 and 18.7 | one a corner, 912 ns with the self-test logic in d_cosim |
+| vce | 2.4 to 2.8 a run, six runs | normal mode and test mode in each |
+| mode_exit | 2.8 to 3.3 a corner | one a corner |
+| quiet | 0.4 to 0.6 a sample, 15.1 for 30 samples | one a sample |
+| flow | 1.7 | the stock OpenROAD flow, one thread |
 
-Each command bench prints its own CPU time as cpu_minutes. A run costs about a third more CPU time
-with eight beside it than alone. signoff starts runs in the order of the rows, so the test-mode
-decks came after the range searches and the 30 sensitivity seeds and ended the first run alone.
-The chain's sign-off now has a slot for every run, and the command benches' runs sit below the
-decks in priority, so the test-mode decks ran from the start and ended at 22 to 24 minutes. The
-range searches, whose runs follow one another, then got too small a share and ended last, at 36
-minutes. All the work together needs about 250 CPU-minutes under full load (185 in the command
-benches, about 42 in the test-mode decks and 13 in the mode_exit decks), which is over 31 minutes
-on 8 cores however it is ordered, so the 30 minutes are not met.
+Each command bench prints its own CPU time as cpu_minutes; the decks' figures are ngspice's
+transient analysis time. A run costs about a third more CPU time with eight beside it than alone
+(testmode at tt took 13.9 CPU minutes alone). The runs before three changes took 38.3 and 33.2
+minutes for the same benches; this one took 25.0 (design notes, section Simulation cost). The range and model searches start at their
+expected edges and walk a step at a time when an edge has moved, two runs a side where it has
+not. They run at the decks' priority, and the independent runs (div16 and its seeds, vce, quiet)
+at nice 19, so those fill the cores that the searches leave while they bisect. And the counter's
+first flip-flop on div_out is its Liberty pin capacitance, as the other three were, which made a
+div16 run 15 % faster.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
