@@ -20,7 +20,7 @@ PIN_DBM = 2.0
 # Expected edges, from the probe search (what make range-full runs) on the extracted core in the
 # sign-off run of 2026-12-21. Each search first runs the expected edge and the step beyond it, and
 # when the edge has moved walks on a step at a time, at most WALK_STEPS, before it falls back to
-# the probes, so a design change costs runs. Like the probes, this does not check every frequency
+# the probes or to bisection, so a design change costs runs. Like the probes, this does not check every frequency
 # between the band and the edge.
 EXPECTED = {
     "tt": (16.25e9, 31.22e9),
@@ -124,10 +124,11 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
     def bracket(self, inside, expected, direction):
         """(last dividing frequency, edge or None) from the expected edge and the step beyond it.
 
-        When both divide, the search walks outward a step at a time; when the expected edge
-        fails, inward, and bisects once it meets the last dividing frequency that it already has.
-        After WALK_STEPS steps without a change it hands the last dividing frequency back to the
-        probes.
+        When both divide, the search walks outward a step at a time, and after WALK_STEPS steps
+        without a failing point hands the last dividing frequency back to the probes. When the
+        expected edge fails, it walks inward, and after WALK_STEPS steps without a dividing point,
+        or on meeting the last dividing frequency that it already has, bisects between that one
+        and the last failing point.
         """
         step = direction * self.step
         if (expected - inside) * direction <= 0:
