@@ -90,6 +90,32 @@ Operating point with dtemp under mismatch (open)
    with the nominal dtemps (up to 17 K, so about 142 C on the hottest devices). The row stays
    open with the samples that fail.
 
+   A fourth attempt looked for where it fails (decks of the CI run's fast_hot sample 2, -4 dBm,
+   operating point only). From ngspice's own start the sample converges with every dtemp at 0
+   in 4 s. Stepping the dtemps up from that solution converged at a quarter and at half of
+   them and failed at 0.55, and with any quarter of the 96 devices at its full dtemp and the
+   rest at half it converged, so no single device is to blame. Between dtemp 0 and half, the
+   converter's input node moved from 0.98 to 0.72 V and its second stage from 0.004 to 0.16 V:
+   the solution slides along the high-gain part of the static chain and the converter. A short
+   current into one node at the operating point (a pulse that ends 10 ps into the transient, as
+   the kick does) then gave the chain a definite state, and sample 2 converged. In whole div16
+   runs (``signoff sim``, extracted core, 10 seeds a corner) it moved the failures rather than
+   removing them: 200 uA into the Miller output, with the nominal run that sets the dtemps
+   taking it too, ran all ten fast_hot samples, but raised the hottest device's dtemp from
+   11.46 to 12.36 K at tt, and 3 of 10 slow_cold samples did not divide; 50 uA there, left out
+   of the nominal run, ran slow_cold but lost fast_hot sample 7; 200 uA there lost fast_hot
+   sample 10 and the same 3 slow_cold samples; 200 uA into the first divider's clock ran
+   slow_cold but lost fast_hot sample 5, which had converged before. None of them went in.
+
+Slow start of the weakest slow_cold samples
+   The three slow_cold samples that stopped dividing with 60 mV on the Miller output at the
+   start (samples 3, 7 and 9 at -4 dBm) are the three with the least Miller swing (130, 112 and
+   101 mV in the sign-off run), and their div_out gave no whole period between 3 and 6.9 ns.
+   Their loops start late enough that another start state pushes division past the start of
+   the judged window, so at slow_cold and -4 dBm the start-up time, not only the swing, has
+   little margin. The fix is the one noted for the slow_cold loop gain (more Miller current at
+   cold).
+
 Followers slewed into the lag capacitor
    With 60 ohm in front of 30 fF, the first followers' 1 mA sinks set the falling edge. Their Vbe
    dipped 125 mV and their current fell to 0.04 mA on each falling edge (frontend bench, tt,

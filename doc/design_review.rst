@@ -191,7 +191,9 @@ Review of the first cut
      - quiet, all 30 samples run (ci). Sensitivity, tt and slow_cold run all 20 samples and
        divide by 16, and fast_hot samples 2, 6, 7 and 10 fail the operating point with their
        dtemps while they converge with dtemp at 0, 0.01 K or -0.5 K (ci, and decks of sample 2).
-       Three attempts recorded in the design notes. Open, listed.
+       Four attempts recorded in the design notes; the fourth, a short current into one node at
+       the operating point, lost one fast_hot sample or three slow_cold samples in each variant
+       (div16 bench, signoff sim, extracted) and did not go in. Open, listed.
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
