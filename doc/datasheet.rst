@@ -228,7 +228,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - pass
      - pass
      -
-     - testmode deck, sign-off run
+     - testmode deck, sign-off run, extracted core and the self-test logic
    * - tclk_out duty cycle
      - 200 MHz tester clock
      - 50.0
@@ -366,7 +366,8 @@ Recorded runs
 -------------
 
 ``make sensitivity`` runs the model bench at every corner with the model's curve and the chain's
-points beside it. The run behind the plot above (extracted core) gave:
+points beside it. The run behind the plot above (extracted core, commit 1207643, before the
+counter's first flip-flop on div_out became its pin capacitance) gave:
 
 .. list-table::
    :header-rows: 1
@@ -397,5 +398,5 @@ The model's edges at 2 dBm lie within 80 to 220 MHz of the chain's at every corn
 assumes one crossing stops at the top of its bracket.
 
 The planted lag-capacitor fault (12 fF drawn as 24 fF in the Miller loop) moves the model's
-edges at tt from 16.09 and 31.30 GHz to 14.33 and 28.35 GHz (model bench on the patched copy,
-extracted core), and the core's own row catches it at slow_cold.
+edges at tt from 16.09 and 31.30 GHz to 14.33 and 28.35 GHz (model bench at tt run with
+``signoff sim`` on the patched copy, extracted core from the patched layout), and the core's own row catches it at slow_cold.

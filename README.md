@@ -37,12 +37,13 @@ Icarus, and goes through the kit's stock OpenROAD flow (`flow/`).
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of this work (`make signoff`, 25.0 minutes
-for the whole `.ci/run` on 8 cores). Every bench behind a row simulates the extracted core inside the transistor chain, with
-each npn13G2 at a temperature set from its own dissipation in the run without mismatch (the
-test-mode decks use the kit's thermal node). The other blocks are schematics. The corners are tt
-(3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63 V, 125 C). The datasheet,
-`doc/datasheet.rst`, has the pins, operating conditions and electrical characteristics.
+The figures come from a run of `.ci/run` on a fresh clone of commit 852c558 (`make signoff`; 25.0
+minutes for the whole `.ci/run` on 8 cores). Every bench behind a row simulates the extracted core
+inside the transistor chain, with each npn13G2 at a temperature set from its own dissipation in the
+run without mismatch (the test-mode decks use the kit's thermal node). The other blocks are
+schematics. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63
+V, 125 C). The datasheet, `doc/datasheet.rst`, has the pins, operating conditions and electrical
+characteristics.
 
 | Specification row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
@@ -70,7 +71,7 @@ test-mode decks use the kit's thermal node). The other blocks are schematics. Th
 | Quantity | Value | Run |
 |---|---|---|
 | Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
-| Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run and `make sensitivity`; model against the chain, both with the extracted core |
+| Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run, and `make sensitivity` on commit 1207643; model against the chain, both with the extracted core |
 | Lag window, before drawing | 0 to 30 fF more on each Miller output, at least 60 fF more on each feedback follower node, at slow_cold and fast_hot | lagwindow bench, schematic, 25 fF lag capacitor |
 | Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
 | Wiring that extraction adds | 15 to 16 fF on each Miller output, 21 fF on each feedback follower node, 25 fF on each quad base | `make extract`, Magic |
@@ -119,12 +120,12 @@ planted faults to 24.2.
 Each command bench prints its own CPU time as cpu_minutes; the decks' figures are ngspice's
 transient analysis time. A run costs about a third more CPU time with eight beside it than alone
 (testmode at tt took 13.9 CPU minutes alone). The runs before three changes took 38.3 and 33.2
-minutes for the same benches; this one took 25.0 (design notes, section Simulation cost). The range and model searches start at their
-expected edges and walk a step at a time when an edge has moved, two runs a side where it has
-not. They run at the decks' priority, and the independent runs (div16 and its seeds, vce, quiet)
-at nice 19, so those fill the cores that the searches leave while they bisect. And the counter's
-first flip-flop on div_out is its Liberty pin capacitance, as the other three were, which made a
-div16 run 15 % faster.
+minutes for the same benches; this one took 25.0 (design notes, section Simulation cost). The range
+and model searches start at their expected edges and walk a step at a time when an edge has moved,
+two runs a side where it has not. They run at the decks' priority, and the independent runs (div16
+and its seeds, vce, quiet) at nice 19, so those fill the cores that the searches leave while they
+bisect. And the counter's first flip-flop on div_out is its Liberty pin capacitance, as the other
+three were, which made a div16 run 15 % faster.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
