@@ -14,7 +14,7 @@ vsense_dd_slow vddl vddl_slow 0
 vsense_dd_fast vddl vddl_fast 0
 vvddl_load vddl_load 0 {vddl}
 
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias
 
 * level-B sources
 * The common mode sits one Vbe below level A and the swing is PTAT, as the

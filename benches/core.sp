@@ -25,7 +25,7 @@ cbn blk_n rf_n 100p
 
 * The kit's thermal node stays off. Each npn13G2 gets a dtemp from its own dissipation in
 * the control block instead, as in the whole-chain benches.
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias selfheat=0
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
 
 * next stages, with the chain's wire estimates outside the core

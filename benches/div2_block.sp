@@ -16,7 +16,7 @@ vsense_load vcc vcc_load 0
 vvddl vddl 0 {vddl}
 
 * bias
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias
 
 * clock at level B
 * The common mode follows one Vbe below level A and the amplitude is PTAT,

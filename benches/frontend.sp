@@ -26,7 +26,7 @@ cbn blk_n rf_n 100p
 
 * HBT self-heating is off in this deck: with it on, ngspice's operating point of the whole
 * chain fails in about a quarter of the mismatch samples (NaN in the VBIC temperature limiter).
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias selfheat=0
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xin vcc 0 rf_p rf_n b_p b_n vbn vcm_in inbuf selfheat=0
 xmil vcc 0 b_p b_n m_p m_n vbn vqb vlb miller selfheat=0
 xmux vcc vddl 0 m_p m_n vcm_t vcm_t test_en c_p c_n tb_p tb_n vbn vbm mux selfheat=0

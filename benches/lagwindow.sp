@@ -35,7 +35,7 @@ xctm vcm_t 0 cap_cmim w=20u l=20u
 
 * the chain's front end, with the top level's wire estimates
 * HBT self-heating is off, as in the whole-chain decks.
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias selfheat=0
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xin vcc 0 rf_p rf_n b_p b_n vbn vcm_in inbuf selfheat=0
 xmil vcc 0 b_p b_n m_p m_n vbn vqb vlb miller selfheat=0
 xmux vcc vddl 0 m_p m_n tclk_p tclk_n test_en c_p c_n tb_p tb_n vbn vbm mux selfheat=0

@@ -19,7 +19,7 @@ vsense_vddl vddl vddl_mux 0
 vtest test_en 0 {mode*vddl}
 
 * bias
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias
 
 * Miller output at level A from a 100 ohm source
 bmiller_p miller_p 0 v={vdd}-0.15*(temper+273.15)/300.15*(1-sin(6.283185307*fmiller*time))

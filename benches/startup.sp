@@ -8,7 +8,7 @@
 vcc vcc 0 pwl(0 {rampfrom*vdd} {tramp} {vdd})
 vddl vddl 0 pwl(0 {rampfrom*vddl} {tramp} {vddl})
 
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias
 
 * one block sink on vbn, its drain current read by vmeter
 vmeter vcc sink_d 0

@@ -1,16 +1,20 @@
-* bias: PTAT unit current, VBN, the mux's switched reference VBM and the level references
-.subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm selfheat=1
+* bias: unit current (PTAT plus a Vbe share), VBN, the mux's switched reference VBM and the level references
+.subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm gref selfheat=1
 
-* PTAT core
+* core
 * Both HBTs are diode-connected, so neither sees more than one Vbe. The NMOS
-* pair copies the base of xq1 onto the top of the resistor, which then carries
-* Vt ln(8) at 50 uA a branch.
+* pair copies the base of xq1 onto rtop. xrptat then carries the PTAT share,
+* Vt ln(8 I/I8), and xrctat a Vbe share of about a quarter at 27 C. A pure
+* PTAT current left the slow_cold Miller loop with a loop gain just above one,
+* so the Vbe share gives 0.80 of the typical current at slow_cold instead of
+* 0.69, and 1.24 instead of 1.44 at fast_hot.
 xmp1 core_n pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmp2 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn1 core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn2 pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xq1 base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xrptat rtop base8 gnd rppd w=1u l=4.04u
+xrptat rtop base8 gnd rppd w=1u l=7.5u
+xrctat rtop gnd gnd rppd w=0.5u l=90u $ rppd, whose small TC keeps Vbe/R falling with temperature
 
 * eight separate unit devices average their area spread
 xq8a base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
@@ -23,14 +27,16 @@ xq8g base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 xq8h base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 
 * VBN reference diode
+* Its source and its capacitors return on their own line (gref) to the ground sense pin of
+* the core, beside the Miller tail, so VBN is referred to the ground that the core's sinks see.
 xmpbn vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
-xmnbn vbn vbn gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmnbn vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 * About 10 pF, so that no step on VBN reaches the tails. At slow_cold the
 * Miller loop stops when VBN sits 10 mV low.
-xcbn1 vbn gnd cap_cmim w=41u l=41u
-xcbn2 vbn gnd cap_cmim w=41u l=41u
-xcbn3 vbn gnd cap_cmim w=41u l=41u
-xcbn4 vbn gnd cap_cmim w=41u l=41u
+xcbn1 vbn gref cap_cmim w=41u l=41u
+xcbn2 vbn gref cap_cmim w=41u l=41u
+xcbn3 vbn gref cap_cmim w=41u l=41u
+xcbn4 vbn gref cap_cmim w=41u l=41u
 
 * VBM reference diode for the mux's switched sinks
 * A mode switch charges a 130 um sink gate. From VBN that sagged VBN 9 mV for

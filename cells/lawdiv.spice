@@ -1,7 +1,9 @@
 * lawdiv: divide-by-16 prescaler top level
 .subckt lawdiv vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out selfheat=1
 
-xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm bias selfheat={selfheat}
+* The bias cell's VBN reference (gref) returns on its own line to the core's ground sense
+* pin, beside the Miller tail. The netlists carry no wiring resistance, so it is gnd here.
+xbias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm gnd bias selfheat={selfheat}
 
 * 24 GHz path, input buffer and Miller divider drawn as one cell
 xcore vcc gnd rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat={selfheat}

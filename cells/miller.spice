@@ -49,11 +49,11 @@ xmfn fb_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=6
 * The loop needs about 10 ps more lag at fin/2 than the quad and one follower give, or
 * the fin + fin/2 product cancels the divided wave and the loop never starts above 12 GHz.
 * The 200 ohm keeps the lag linear: with 60 ohm the first followers slewed into the capacitor,
-* and their lag then spread far between corners.
+* and their lag then spread far between corners. The drawn wiring of the dl nodes (about
+* 15 fF with the second followers' bases) is the section's capacitor, because any lag
+* capacitor on top of it cut the slow_cold range below 26 GHz.
 xrdp fb_p dl_p gnd rppd w=2u l=1.25u          ; 200 ohm
 xrdn fb_n dl_n gnd rppd w=2u l=1.25u
-xcdp dl_p gnd cap_cmim w=2.8u l=2.8u          ; 12 fF, with the drawn wiring about 5 ps with the 200 ohm
-xcdn dl_n gnd cap_cmim w=2.8u l=2.8u
 
 * second followers
 * Their collectors sit a diode below VCC, since from VCC they would see two Vbe plus the swing.
@@ -69,8 +69,10 @@ xmgp fd_p vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=6
 xmgn fd_n vbn gnd gnd sg13_hv_nmos w=100u l=0.5u ng=20 ad=18p as=18p pd=60u ps=60u
 
 * crossed feedback into the quad, bases held at vqb
-xcfp fd_n lo_p cap_cmim w=14u l=14u           ; 300 fF against about 55 fF of quad input
-xcfn fd_p lo_n cap_cmim w=14u l=14u
+* The MIM's top plate faces the quad bases, so the bottom plate's own capacitance to the
+* substrate sits on the follower's output, not on the 5 kohm base node.
+xcfp lo_p fd_n cap_cmim w=14u l=14u           ; 300 fF against about 55 fF of quad input
+xcfn lo_n fd_p cap_cmim w=14u l=14u
 xrqp vqb lo_p gnd rppd w=1u l=19.2u           ; 5 kohm
 xrqn vqb lo_n gnd rppd w=1u l=19.2u
 .ends miller

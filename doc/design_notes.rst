@@ -147,7 +147,7 @@ Drawn wiring stopped the loop at slow_cold
    corner, at 23.6 and 22.5 GHz at fast_hot and at 24.6 GHz at slow_cold, but not at 25.5 GHz at
    slow_cold (core bench with ``--at fin``, extracted).
 
-Lag margin of the drawn core at slow_cold (open)
+Lag margin of the drawn core at slow_cold
    With the 12 fF lag capacitor the extracted core divides by 2 with nothing added at 23.6,
    24.125 and 24.6 GHz at slow_cold and fast_hot, but at slow_cold and 24.6 GHz 5 fF more on each
    Miller output stops it, and 15 fF more on each feedback follower node (lagwindow_core bench,
@@ -158,9 +158,62 @@ Lag margin of the drawn core at slow_cold (open)
    The same margin shows as a steep dependence on the tail currents. With the nominal VBN the
    slow_cold chain settles to 255 mV of differential Miller swing at 24.125 GHz. A current
    drawn out of VBN that lowers it by 4.4 mV leaves 162 mV, 10.6 mV lower stops the loop, and
-   12 mV higher gives 355 mV (div16 deck run to 12 ns, slow_cold, extracted core). A Vbe share
-   in the unit current, which raises it by 16 percent at slow_cold, was tried (see the bias
-   notes) and is not in this design yet.
+   12 mV higher gives 355 mV (div16 deck run to 12 ns, slow_cold, extracted core). The bias now
+   has the Vbe share of the bias notes, and the core as redrawn for its supply current has no
+   lag capacitor (see the next notes).
+
+Supply and ground of the first drawn core
+   The first drawn core fed vcc through one 0.4 um Metal3 track and its sinks' sources through a
+   0.8 um Metal1 rail, from one pin each, with single-cut via stacks. That is about 30 mA/um
+   against the kit's 2 mA/um and, by hand, 0.1 to 0.3 V between the pins and the loads and sinks.
+   The extraction carries no resistance, so no simulation showed it. vcc now runs on a strap of
+   Metal3 to TopMetal2 over the resistor row and ground on a strap of Metal1 to TopMetal1 under
+   the sinks, each with a pin at both edges and via arrays every few microns. Each collector
+   that feeds from vcc rises on 2.4 um of Metal2 from a pad of 12 cuts, each supply head of a
+   load resistor has two columns of cuts, and the bias cell's VBN diode returns on its own line
+   to a ground sense pin beside the Miller tail. The wiring bench (fast_hot, extracted currents)
+   gives 6.9 mV of worst vcc drop and 1.7 mV between any sink's source and the sense pin.
+
+Resistor under the diodes carried 2.9 mA in 0.4 um
+   The 50 ohm resistor under the second followers' diodes is 0.5 um long, so its two heads are
+   1.06 um apart and their drops could be 0.4 um wide at most. It carries the second followers'
+   whole current, and the wiring bench read 7.1 mA/um in its dcol drop at fast_hot (3.5 times
+   the limit) and 0.71 mA a cut in its Via2 array. It now sits right of the diodes, and each
+   head leaves sideways on a Metal2 tab to a 1.6 um drop.
+
+Wider loop wiring stopped the slow_cold loop
+   The first redraw gave every loop net a 1.0 to 1.2 um track and via arrays, in channels that
+   grew by half. Extraction then put 27 fF on each Miller output instead of 15.3 fF and 33 fF on
+   each feedback follower node instead of 20.6 fF, and the core stopped dividing at slow_cold
+   and 24.125 GHz (core bench, 18 mV of Miller swing). Without the lag capacitor it still
+   failed at 24.6 GHz, so the loss was gain, not lag. Inbuf, lower-pair and quad nets now share
+   channel slots along the core, which took the channels back to their old height, the Miller
+   outputs run on 0.6 um (they carry the load's current only to the first collector), the two
+   outputs, the two quad-base nets and the two emitter nets each have an empty slot between
+   them, and the Vbe share went into the bias (see the bias notes). The Miller outputs then
+   carry 21 to 23 fF.
+
+Lag capacitor on the redrawn core
+   With the Vbe share and the redrawn wiring, the 12 fF lag capacitor stopped the slow_cold loop
+   at 24.6 GHz (24 mV), 7.5 fF stopped it at 26 GHz and 4 fF divided there with only 42 mV and
+   a duty of 0.56, while with no capacitor the core divided at 26 GHz with 154 mV, and fast_hot
+   divided from 19 to 23.6 GHz with all of them (core bench with ``--at fin``, extracted, the
+   capacitor edited in both netlists). The dl nodes' own wiring and the second followers' bases
+   now form the section's capacitor, and the lag capacitor is gone. The redrawn core divides by 2
+   at tt from 19 to 28 GHz (not at 17 GHz), at slow_cold from 18 to 26 GHz and at fast_hot from
+   19 to 27 GHz (core bench).
+
+Loop wiring resistance
+   In the first redraw the quad-base nets ran 70 um from the feedback capacitors at the ends of
+   the row to the farthest quad base, through single columns of cuts where the narrow drops met
+   their tracks, and the wiring bench put 20 to 38 ohm between the loop nets' drivers and their
+   farthest loads, 0.6 to 1.3 ps with their extracted capacitance. The feedback capacitors now
+   sit over the middle of the quad with their top plates on the quad bases, so the bottom
+   plates' own capacitance loads the followers instead of the 5 kohm base nodes. Drops of loop
+   nets land on pads of 9 to 16 cuts, collector and base drops widen once past the emitter
+   plate, the quad bases and the supply collectors have pads of 12 cuts, and the capacitors'
+   plates come down through arrays of 28 cuts a level. The worst loop net is now a quad-base net
+   at 0.49 ps at fast_hot, where the metals' temperature coefficient adds about a third.
 
 Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
@@ -212,6 +265,21 @@ Idle tester port pulled the bias
    bases sat 40 to 50 mV away from their design levels. The idle port is now terminated to an AC
    ground through 100 pF, so vcm_t keeps the level that the bias cell gives it.
 
+Input pair's Vce with mismatch
+   Ten mismatch seeds at slow_cold, 3.63 V and 125 C gave a peak Vce of 1.390 to 1.531 V (sigma
+   48 mV) against 1.440 V without mismatch, and three samples exceed the row's 1.5 V (sample 2 at
+   1.531 V, sample 8 at 1.528 V and sample 5 at 1.502 V). Every sample peaks on the inbuf input
+   pair (vce bench with ``--samples 10``, extracted core). The peak follows the pair's tail node,
+   one Vbe below vcm_in. At the operating point the tail ranged from 2.057 to 2.195 V across the
+   seeds and the peak from 1.531 down to 1.390 V, while the collectors moved far less. vcm_in is
+   one copy of the unit current dropped across 13.4 um of rppd from VCC, so the unit current's
+   spread and the 10 um copy's own mismatch move it directly. The row has no samples, so it still
+   reads 1.440 V. With the Vbe share in the bias, which lowers every current at 125 C, and the
+   redrawn core, the same run gave 1.339 V without mismatch and 1.294 to 1.386 V in nine of the
+   ten samples, again on the inbuf input pair, while sample 6 failed ngspice's operating point at
+   the bias core's xq1 (vce bench with ``--samples 10``, extracted core). A vcm_in with less
+   spread (a larger copy, or one built from several matched units) would still narrow the spread.
+
 Bias
 ----
 
@@ -224,7 +292,7 @@ Reference drops high
    them carry 1.2 to 1.3 times the diode current. The reference resistors were scaled to the
    measured drops.
 
-Vbe share in the unit current (tried, not adopted yet)
+Vbe share in the unit current
    The unit current is PTAT, 0.69 of typical at slow_cold and 1.44 at fast_hot with the corner
    resistors, so the slow_cold Miller loop runs with a loop gain just above one (see the lag
    margin note) while fast_hot has swing and power to spare. A second resistor from rtop to
@@ -238,8 +306,10 @@ Vbe share in the unit current (tried, not adopted yet)
    of differential swing with VBN 21 mV low (div16 deck run to 12 ns), where it had stopped at
    10.6 mV. Two things kept it out. The quiet bench's fast_hot sample 6 then failed ngspice's
    operating point in the same way as the sensitivity samples (see the operating point note),
-   and the run took 35 minutes and 231 CPU-minutes against 29.9 and 182. It is the fix we
-   intend for the slow_cold margin, once the operating points of the mismatch samples converge.
+   and the run took 35 minutes and 231 CPU-minutes against 29.9 and 182. It went in with the
+   core redrawn for its supply current, whose wider wiring left the slow_cold loop without gain
+   on the pure PTAT current (see the Miller notes). With it all ten fast_hot quiet samples
+   converge (quiet bench, ``--samples 10``, extracted core).
 
 Tester common mode pulled the Miller references
    One resistor string gave vcm_t, vqb and vlb. A tester that holds the test pins' common mode at
@@ -364,6 +434,15 @@ Transient ran twice
    A ``.tran`` card plus ``run`` in the control block simulates twice in ngspice batch mode. The
    control block of the testmode deck only sets the thread count.
 
+vce bench drove the tester port at a quarter of the tester's level
+   The vce bench's test-mode run drove each tester pin with a 0.2 V step through 100 pF and
+   50 ohm, which gives 0.1 V peak differential at the pins, while the testmode bench drives
+   0.4 V. It now uses the testmode bench's tester clock, DC coupled from VCC - 0.15 V through
+   50 ohm a side with 150 ps edges. At slow_cold, 3.63 V and 125 C the test-mode peak moved
+   from 1.3181 to 1.3019 V, on the first divide-by-2's slave clock pair in both runs (vce
+   bench, extracted core). The normal-mode peak of 1.4404 V on the inbuf input pair still sets
+   the figure.
+
 Simulation cost
 ---------------
 
@@ -487,6 +566,20 @@ Range window against the record end
    input periods before the record, and only a stalled output counts as a failing point. Any
    other counter error stops the bench.
 
+Free-running output read as 16
+   The counter rounded each output period to whole input periods, so an output running free
+   within 3 % of fin/16 read 16 in every period and passed the division rows. It now also
+   compares the mean period over the window with the mean of the rounded periods. A locked
+   output's edges keep their phase to the input, and the two agreed to 0.0017 input periods or
+   better in every window of 3 or more periods of the div16, mode_exit and core records at the
+   three corners, and to 0.003 at the slow_cold range's upper edge (24.85 GHz). When they differ
+   by more than 0.02, the output is taken as free-running, and the ratio is the mean wherever the
+   mean lies farther from the nominal than the worst rounded period. Outputs at 16.3 and 15.7
+   input periods now read 16.3 and 15.7 (unit cases), while a locked output still reads exactly
+   16 (2 on the core bench) and one slip in 40 periods reads 17. On the design before the core
+   was redrawn for its supply current, the slow_cold range search still found 13.6 to 24.85 GHz,
+   and mode_exit still read 16 at every corner.
+
 Model and self-test logic
 -------------------------
 
@@ -519,6 +612,14 @@ Lag-capacitor fault missed at tt
    24.125 GHz. At slow_cold, where the loop's lag window is small, neither the chain nor the
    core alone divides, so the fault is aimed at the core's own row there, which costs one short
    run instead of a chain run at every corner.
+
+Lag fault gone with the lag capacitor
+   The redrawn core has no lag capacitor, so that slip no longer exists. A lag resistor drawn
+   twice as long (400 ohm) was tried in its place and the core still divided at 24.125 GHz at
+   slow_cold (163 mV) and fast_hot, so it would not be caught. The circuit fault is now the
+   Miller tail sink drawn and netlisted with 20 fingers instead of 40, half its current, which
+   stops the core at tt and slow_cold (27 and 22 mV of Miller swing, core bench, extracted
+   core of the patched schematic and layout). The model bench was not run with this fault.
 
 Block runs without the second stage
    The model's block runs judge the first divide-by-2's output with only its wire estimate on

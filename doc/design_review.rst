@@ -231,3 +231,86 @@ Review of the first cut
        core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
        (SIGNOFF PASS, ci). On the extracted core the chain divides by 16 at every corner at
        2 dBm, with 112.0 mW at tt (ci). Fixed.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+One reviewer read the netlists, the layout script, the benches, the notes, the datasheet and the
+sign-off configuration, and ran a clean-clone CI and the chain from an unequal source into a
+counter of kit flip-flops. N1 to N5 are that review's findings, N6 to N8 come from the runs and
+documents. The wiring figures come from the ``wiring`` bench of the core configuration, which
+solves the drawn wiring as a resistor network at the kit's high-corner resistances (metals at
+the corner's temperature) with the currents of the extracted core dividing at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - N1
+     - The core's supply and ground ran in one 0.4 um Metal3 track and a 0.8 um Metal1 rail
+       through single cuts from one pin each, about 30 mA/um against 2 mA/um and 0.1 to 0.3 V
+       of drop by hand, while 10.6 mV less VBN stopped the slow_cold loop.
+     - blocking
+     - vcc on a Metal3 to TopMetal2 strap over the resistor row and ground on a Metal1 to
+       TopMetal1 strap under the sinks, each pinned at both edges, with via arrays sized for
+       each drop. The bias cell's VBN diode returns on its own line (gref) to a ground sense pin
+       beside the Miller tail.
+     - wiring bench at every corner: worst vcc drop 6.94 mV (limit 10), sinks' sources within
+       1.72 mV of the sense pin (limit 2), worst wire 0.90 and worst via 0.79 of the kit's DC
+       limits, all at fast_hot. The planted single-cut riser is caught by the via row. Fixed.
+   * - N2
+     - The loop nets reached the quad bases and capacitor plates through single-cut stacks and
+       thin wires, by hand 50 to 100 ohm in front of about 63 fF.
+     - blocking
+     - Via arrays of 9 to 28 cuts at every junction of a loop net, wider pads and drops past the
+       emitter plates, the feedback capacitors over the middle of the quad with their top plates
+       on the quad bases, and the lag re-centred on the redrawn core (no lag capacitor).
+     - wiring bench: largest series resistance times extracted capacitance 0.49 ps at fast_hot,
+       0.43 ps at tt and 0.39 ps at slow_cold (limit 0.5). The redrawn core divides by 2 from 18
+       to 26 GHz at slow_cold and from 19 to 27 GHz at fast_hot (core bench). Fixed.
+   * - N3
+     - The bias unit current spreads about 7 percent at slow_cold and 10 percent less stops the
+       loop.
+     - blocking
+     - Taken by the next work (matched units in the bias core, the tail three sigmas low). The
+       Vbe share in the unit current went in here, because the redrawn wiring needed the gain.
+     - Not run yet.
+   * - N4
+     - The edge counter rounded each period and never judged the mean, so a free-running output
+       within 3 percent of fin/16 read 16.
+     - risk
+     - The counter compares the mean period with the mean of the rounded periods, and a
+       free-running output reads its mean.
+     - ``tests/test_edges.py``: free-running outputs at 16.3 and 15.7 read 16.3 and 15.7 and
+       fail the rows, a locked output with jittered edges reads exactly 16, one slip in 40
+       periods reads 17. Fixed.
+   * - N5
+     - The vce bench drove the tester port at 0.1 V peak differential against the testmode
+       bench's 0.4 V, and the 60 mV margin was judged without mismatch.
+     - risk
+     - The vce bench uses the testmode bench's tester drive. A seeded run of the worst case is
+       recorded as a margin.
+     - vce bench at slow_cold process, 3.63 V and 125 C with 10 seeds (outside CI): 1.294 to
+       1.386 V in nine samples, on the inbuf input pair, and sample 6 failed ngspice's operating
+       point. Fixed, with the seeded run recorded.
+   * - N6
+     - The model's sensitivity curve is extrapolated below -10 dBm.
+     - scope
+     - Taken by the next work.
+     - Not run yet.
+   * - N7
+     - Four fast_hot sensitivity samples stop in the operating point.
+     - blocking
+     - Taken by the next work.
+     - The row stays listed in ``signoff/pending``.
+   * - N8
+     - The PTAT unit current runs 1.44 times typical at fast_hot.
+     - margin
+     - The Vbe share (as for N3) brings it to about 1.24 times typical. The rest is taken by
+       the next work.
+     - Not run yet beyond the sign-off's power and self-heating figures.

@@ -19,6 +19,8 @@ spec.loader.exec_module(make_edges)
 
 F_IN = make_edges.F_IN
 PERIOD = 1 / F_IN
+FIRST_EDGE = make_edges.LEAD + make_edges.DELAY
+SINGLE_SCALE = ("ratios.txt", "slips.txt", "free.txt", "jitter.txt")
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +33,7 @@ def end_of(path):
 
 
 def judge(path, input_columns, output_columns, **options):
-    options.setdefault("single_scale", path.name in ("ratios.txt", "slips.txt"))
+    options.setdefault("single_scale", path.name in SINGLE_SCALE)
     start = options.pop("start", 0.0)
     stop = options.pop("stop", end_of(path))
     return edges.measure_file(path, input_columns, output_columns, start, stop, **options)
@@ -100,6 +102,7 @@ def test_swapped_input_and_output_columns(cases):
 
 def test_one_slip_in_40_reads_17(cases):
     result = judge(cases["slips.txt"], [1], [2])
+    assert result.locked
     assert result.ratio == 17
     assert result.periods >= 38
     # the mean alone would round back to 16
@@ -132,6 +135,68 @@ def test_worst_found_in_either_order(cases, column):
 def test_nominal_sets_the_worst(cases):
     # against a nominal of 14 the 17 is the worst
     assert judge(cases["slips.txt"], [1], [6], nominal=14).ratio == 17
+
+
+# lock
+
+def window(mean, first, periods):
+    """Start and stop around output periods first to first + periods of a steady output."""
+    start = max(0.0, FIRST_EDGE + mean * first - mean / 2) * PERIOD
+    return {"start": start, "stop": (FIRST_EDGE + mean * (first + periods) + mean / 2) * PERIOD}
+
+
+@pytest.mark.parametrize("column, mean", [(2, make_edges.FREE_SLOW), (3, make_edges.FREE_FAST)])
+@pytest.mark.parametrize("periods", [3, 5, 11, 40])
+def test_free_running_output_fails(cases, column, mean, periods):
+    result = judge(cases["free.txt"], [1], [column], min_periods=3, **window(mean, 0, periods))
+    assert result.periods == periods
+    # every period rounds to 16, so only the mean shows it
+    assert set(result.counts) == {16}
+    assert not result.locked
+    assert result.ratio_mean == pytest.approx(mean, abs=0.005)
+    assert result.ratio == result.ratio_mean
+    assert not 15.95 <= result.ratio <= 16.05
+
+
+@pytest.mark.parametrize("column, ratio", [(4, 14), (5, 18)])
+def test_far_period_beats_a_free_running_mean(cases, column, ratio):
+    # 16.3 with one period of 14.3, and 15.7 with one of 17.7
+    result = judge(cases["free.txt"], [1], [column])
+    assert not result.locked
+    assert result.ratio == ratio
+    assert abs(result.ratio_mean - 16) < abs(ratio - 16)
+
+
+@pytest.mark.parametrize("periods", [3, 6, 40])
+def test_locked_output_with_jitter_reads_16(cases, periods):
+    path = cases["jitter.txt"]
+    for first in range(make_edges.FREE_PERIODS - periods + 1):
+        result = judge(path, [1], [2], min_periods=3, **window(16, first, periods))
+        assert result.periods == periods
+        assert result.locked
+        assert result.ratio == 16
+        assert result.lines()[0] == "ratio = 16"
+
+
+@pytest.mark.parametrize("periods", [3, 5, 11, 40])
+def test_ratio_leaves_the_rows_with_the_mean(periods):
+    for mean in np.arange(15.5, 16.5, 0.01):
+        counts = [mean] * periods
+        time = make_edges.grid(make_edges.cycles_for(counts))
+        output = make_edges.square(time, counts)
+        result = edges.count_division(time, make_edges.sine(time), output,
+                                      min_periods=3, **window(mean, 0, periods))
+        assert result.periods == periods
+        if not 15.95 <= result.ratio_mean <= 16.05:
+            assert not 15.95 <= result.ratio <= 16.05, (mean, result)
+        if result.ratio == 16:
+            assert abs(result.ratio_mean - 16) <= edges.LOCK_TOLERANCE, (mean, result)
+
+
+def test_core_nominal_of_2_stays_exact(cases):
+    result = judge(cases["ratios.txt"], [1], [2], nominal=2)
+    assert result.locked
+    assert result.lines()[0] == "ratio = 2"
 
 
 # edges and hysteresis
@@ -245,6 +310,16 @@ def test_command_line_prints_the_figures(cases):
     assert list(figures) == ["ratio", "periods", "ratio_mean", "f_out_ghz", "duty"]
     assert float(figures["ratio"]) == 17
     assert float(figures["duty"]) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_command_line_prints_a_free_running_mean(cases):
+    path = cases["free.txt"]
+    done = run(str(path), "--single-scale", "--input-cols", "1", "--output-cols", "2",
+               "--from", "0", "--to", f"{end_of(path)!r}", "--nominal", "16")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["ratio"] == figures["ratio_mean"]
+    assert float(figures["ratio"]) == pytest.approx(make_edges.FREE_SLOW, abs=0.005)
 
 
 def test_command_line_fails_on_a_truncated_file(cases):

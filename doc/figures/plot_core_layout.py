@@ -22,6 +22,8 @@ LAYERS = [
     ((50, 0), "#16a085", 0.6, "Metal4"),
     ((67, 0), "#7f8c8d", 0.35, "Metal5"),
     ((36, 0), "#f1c40f", 0.5, "MIM"),
+    ((126, 0), "#8e44ad", 0.18, "TopMetal1"),
+    ((134, 0), "#c0392b", 0.15, "TopMetal2"),
 ]
 
 
@@ -29,12 +31,12 @@ def main(gds=ROOT / "build" / "layout" / "core.gds", out=pathlib.Path(__file__).
     library = gdstk.read_gds(str(gds))
     cell = next(c for c in library.top_level() if c.name == "core").copy("flat")
     cell.flatten()
-    figure, axes = plt.subplots(figsize=(9, 3.8), dpi=110)
+    figure, axes = plt.subplots(figsize=(9, 4.0), dpi=110)
     for (layer, datatype), colour, alpha, label in LAYERS:
         shapes = [p.points for p in cell.polygons if p.layer == layer and p.datatype == datatype]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=label))
     for text in cell.labels:
-        if text.texttype == 25 and text.layer in (30, 50):
+        if text.texttype == 25 and text.layer in (30, 50, 126) and not text.text.startswith("xmil_") and not text.text.startswith("xin_"):
             axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center")
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)

@@ -78,20 +78,22 @@ ctidle tidle 0 100p"""
 
 
 def test_circuit(setup):
-    """The chain in test mode: no RF, 200 MHz tester clock, 0.4 V peak differential, 150 ps edges."""
-    high, low = setup["vdd"] - 0.05, setup["vdd"] - 0.25
+    """The chain in test mode: no RF, and the tester clock of the testmode bench.
+
+    That is 200 MHz, 0.4 V peak differential at the pins and 150 ps edges, from 50 ohm a side
+    around VCC - 0.15 V, with the first rising edge at 1 ns.
+    """
     return f"""vcc vcc 0 {setup['vdd']}
 vddl vddl 0 {setup['vddl']}
 vten test_en 0 {setup['vddl']}
 rsp rf_p vqin 50
 rsn rf_n vqin 50
 cqin vqin 0 100p
-vtp tsrc_p 0 pulse({low} {high} 1n 150p 150p 2.35n 5n)
-vtn tsrc_n 0 pulse({high} {low} 1n 150p 150p 2.35n 5n)
-ctp tsrc_p tblk_p 100p
-ctn tsrc_n tblk_n 100p
-rtp tblk_p tclk_p 50
-rtn tblk_n tclk_n 50
+vtcm tester_cm 0 {setup['vdd'] - 0.15}
+vtp tester_p tester_cm pulse(-0.4 0.4 1n 150p 150p 2.35n 5n)
+vtn tester_n tester_cm pulse(0.4 -0.4 1n 150p 150p 2.35n 5n)
+rtp tester_p tclk_p 50
+rtn tester_n tclk_n 50
 xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
 {_loads()}"""
 

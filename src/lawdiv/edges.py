@@ -19,6 +19,16 @@ MIN_SWING_KEPT = 0.8
 MIN_PERIODS = 4
 NOMINAL = 16
 
+# Largest gap between the mean output period and the mean of the rounded periods, in input
+# periods, for an output that counts as locked. A locked output's edges keep their phase to the
+# input, so the gap is only their drift across the window shared out over its periods. In any
+# window of 3 or more periods it stayed under 0.0017 in div16 and mode_exit records and under
+# 0.0002 in core records (0.5 ps steps, extracted core, all three corners), and reached 0.003
+# at the slow_cold range's last dividing point, 24.85 GHz. A free-running output slips the same
+# part of an input period in every period, 0.3 at 16.3 or 15.7. The tolerance must stay below
+# the rows' 0.05, because inside it the worst rounded period is printed, not the mean.
+LOCK_TOLERANCE = 0.02
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -39,10 +49,12 @@ class Division:
     duty: float
     counts: tuple
     worst_start: float
+    locked: bool
 
     def lines(self):
+        figure = f"{self.ratio:.0f}" if float(self.ratio).is_integer() else f"{self.ratio:.6f}"
         return [
-            f"ratio = {self.ratio:.0f}",
+            f"ratio = {figure}",
             f"periods = {self.periods}",
             f"ratio_mean = {self.ratio_mean:.6f}",
             f"f_out_ghz = {self.f_out_ghz:.6f}",
@@ -185,9 +197,12 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
 
     Each output period is counted as the input phase advance between its two
     rising output crossings, rounded. The figure is the count farthest from
-    nominal, and on a tie the larger one. A threshold left as None is the
-    middle of the swing in the window, a hysteresis left as None is a tenth of
-    that swing.
+    nominal, and on a tie the larger one. When the mean period over the window
+    strays from the mean of those counts by more than LOCK_TOLERANCE, the
+    output is not locked to the input, and the mean itself joins the counts
+    that the figure is chosen from. A threshold left as None is the middle of
+    the swing in the window, a hysteresis left as None is a tenth of that
+    swing.
     """
     time = np.asarray(time, dtype=float)
     input_signal = np.asarray(input_signal, dtype=float)
@@ -249,6 +264,13 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
     # a tie between a short and a long period reports the long one, whatever the order
     worst = max(range(counts.size), key=lambda period: (distance[period], counts[period]))
 
+    # lock
+    ratio_mean = float((phase[-1] - phase[0]) / periods)
+    locked = abs(ratio_mean - counts.sum() / periods) <= LOCK_TOLERANCE
+    ratio = float(counts[worst])
+    if not locked and (abs(ratio_mean - nominal), ratio_mean) > (abs(ratio - nominal), ratio):
+        ratio = ratio_mean
+
     # duty from the falling crossing inside each period
     fall = np.searchsorted(output_falling, edges[:-1], side="right")
     if fall[-1] >= output_falling.size or np.any(output_falling[fall] >= edges[1:]):
@@ -258,13 +280,14 @@ def count_division(time, input_signal, output_signal, start, stop, nominal=NOMIN
 
     span = edges[-1] - edges[0]
     return Division(
-        ratio=float(counts[worst]),
+        ratio=ratio,
         periods=int(periods),
-        ratio_mean=float((phase[-1] - phase[0]) / periods),
+        ratio_mean=ratio_mean,
         f_out_ghz=float(periods / span / 1e9),
         duty=duty,
         counts=tuple(int(count) for count in counts),
         worst_start=float(edges[worst]),
+        locked=bool(locked),
     )
 
 

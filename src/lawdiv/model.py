@@ -21,10 +21,11 @@ POINT_SPAN = (-15.0, 8.0)
 LEVEL_BRACKET = 4.0
 LEVEL_STEP = 1.0
 
-# Block edges that the probes found in a model bench run at tt (extracted core), tried first
-# as brackets. Elsewhere the chain's expected edges stand in at every level.
+# Block edges that the probes found in a model bench run at tt (signoff sim, extracted core as
+# redrawn for its supply current), tried first as brackets. Elsewhere the chain's expected edges
+# stand in at every level.
 EXPECTED = {
-    "tt": {-10.0: (16.06e9, 30.63e9), -4.0: (16.31e9, 31.56e9), 6.0: (15.94e9, 31.13e9)},
+    "tt": {-10.0: (16.56e9, 29.286e9), -4.0: (16.71e9, 30.391e9), 6.0: (16.401e9, 29.904e9)},
 }
 
 
@@ -35,7 +36,7 @@ def block_circuit(setup, fin, pin_dbm):
     first divide-by-2's output carries only its wire estimate, not the second stage.
     """
     return f"""{chain.normal_drive(setup, fin, pin_dbm)}
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm bias selfheat=0
+xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
 xrtp tclk_p vcm_t 0 rppd w=4u l=0.5u
 xrtn tclk_n vcm_t 0 rppd w=4u l=0.5u

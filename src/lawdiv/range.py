@@ -17,15 +17,16 @@ AT_ONCE = 2
 WORKERS = 2
 PIN_DBM = 2.0
 
-# Expected edges, from the probe search (what make range-full runs) on the extracted core in the
-# sign-off run of 2026-12-21. Each search first runs the expected edge and the step beyond it, and
+# Expected edges, from the probe search (what make range-full runs) on the extracted core as
+# redrawn for its supply current, with the bias's Vbe share (signoff sim of the range bench with
+# LAWDIV_RANGE_FULL=1, each corner). Each search first runs the expected edge and the step beyond it, and
 # when the edge has moved walks on a step at a time, at most WALK_STEPS, before it falls back to
 # the probes or to bisection, so a design change costs runs. Like the probes, this does not check every frequency
 # between the band and the edge.
 EXPECTED = {
-    "tt": (16.25e9, 31.22e9),
-    "slow_cold": (13.6e9, 24.85e9),
-    "fast_hot": (19.29e9, 37.88e9),
+    "tt": (16.688e9, 30.094e9),
+    "slow_cold": (14.85e9, 26.35e9),
+    "fast_hot": (18.538e9, 33.1e9),
 }
 WALK_STEPS = 4
 
@@ -88,7 +89,7 @@ wrdata {name}.txt v(rf_p) v(rf_n) v(div_out)"""
             return False, str(error)
         except edges.EdgeError as error:
             raise chain.SimulationError(f"{name}.txt: {error}") from None
-        return found.ratio == nominal, f"ratio {found.ratio:.0f} over {found.periods} periods"
+        return found.ratio == nominal, f"ratio {found.ratio:g} over {found.periods} periods"
 
     def all_of(self, frequencies, workers=None):
         """Results of several frequencies, run side by side."""

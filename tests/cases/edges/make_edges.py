@@ -25,6 +25,13 @@ SLIP_AT = 22
 FIRST_AT = 10
 SECOND_AT = 30
 
+# free-running outputs, and a locked one whose edges wander, in input periods
+FREE_FAST = 15.7
+FREE_SLOW = 16.3
+FREE_PERIODS = 40
+JITTER = 0.02
+JITTER_SEED = 16
+
 
 def grid(cycles):
     return np.arange(cycles * SAMPLES_PER_CYCLE + 1) / (SAMPLES_PER_CYCLE * F_IN)
@@ -34,11 +41,17 @@ def sine(time):
     return np.sin(2 * np.pi * F_IN * time)
 
 
-def square(time, counts, delay=DELAY, low=0.0, high=CMOS_HIGH):
-    """Output that rises after each run of input periods in counts and falls halfway."""
+def square(time, counts, delay=DELAY, low=0.0, high=CMOS_HIGH, shifts=None):
+    """Output that rises after each run of input periods in counts and falls halfway.
+
+    shifts moves each rising edge and the falling edge after it, in input periods.
+    """
     counts = np.asarray(counts, dtype=float)
     rises = LEAD + delay + np.concatenate(([0.0], np.cumsum(counts)))
     falls = rises + np.concatenate((counts, [counts[-1]])) / 2
+    if shifts is not None:
+        rises = rises + shifts
+        falls = falls + shifts
     corners = []
     levels = []
     for rise, fall in zip(rises, falls):
@@ -117,6 +130,28 @@ def cases():
     time = grid(cycles_for(*odd))
     vectors = [2 * INPUT_AMPLITUDE * sine(time)] + [square(time, counts) for counts in odd]
     files["slips.txt"] = wrdata_text(time, vectors, single_scale=True)
+
+    # free-running outputs near fin/16, alone and with one period far off
+    fast = [FREE_FAST] * FREE_PERIODS
+    slow = [FREE_SLOW] * FREE_PERIODS
+    free = [
+        slow,
+        fast,
+        with_one(slow, {SLIP_AT: FREE_SLOW - 2}),
+        with_one(fast, {SLIP_AT: FREE_FAST + 2}),
+    ]
+    time = grid(cycles_for(*free))
+    vectors = [2 * INPUT_AMPLITUDE * sine(time)] + [square(time, counts) for counts in free]
+    files["free.txt"] = wrdata_text(time, vectors, single_scale=True)
+
+    # locked, each edge moved by up to JITTER either way
+    steady = [16] * FREE_PERIODS
+    shifts = np.random.default_rng(JITTER_SEED).uniform(-JITTER, JITTER, FREE_PERIODS + 1)
+    time = grid(cycles_for(steady))
+    files["jitter.txt"] = wrdata_text(time, [
+        2 * INPUT_AMPLITUDE * sine(time),
+        square(time, steady, shifts=shifts),
+    ], single_scale=True)
 
     # broken files, all made from a short divide-by-16 case
     short_case = [16] * 5
