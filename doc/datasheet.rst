@@ -20,8 +20,10 @@ edges and flags pass or fail.
 
 Every figure below names the run that made it and the netlist it used. "Extracted core" means
 that the input buffer and Miller divider were simulated as Magic extracts them from the drawn
-core (capacitance only), inside the chain, with the other blocks as schematics with estimated
-wire loads. "Model" means the real-number SystemVerilog model. The sign-off run is the CI run of
+core, inside the chain, with the other blocks as schematics with estimated wire loads. Magic's
+extraction here carries the wiring's capacitance but not its resistance, so no simulated netlist
+has a wire's or a via's resistance in it. The figures of the section Core wiring, which the
+wiring bench solves from the drawn geometry and the kit's values, stand in for it. "Model" means the real-number SystemVerilog model. The sign-off run is the CI run of
 ``make signoff`` on a fresh clone (README, section Results).
 
 Pins
@@ -42,7 +44,8 @@ Pins
      - logic supply of the converters and the self-test logic, 1.14 to 1.26 V
    * - gnd
      - supply
-     - ground
+     - ground. The bias cell's VBN reference must return on its own line to the core's ground
+       sense pin (see Core wiring)
    * - rf_p, rf_n
      - analog in
      - VCO input, 100 ohm differential on chip, common mode set inside to VCC - 0.45 V; drive it
@@ -140,16 +143,16 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - div16 bench, sign-off run, extracted core
    * - Lower edge of the dividing range
      - 2 dBm
-     - 13.6
-     - 16.25
-     - 19.29
+     - 14.85
+     - 16.69
+     - 18.54
      - GHz
      - range bench, sign-off run, extracted core
    * - Upper edge of the dividing range
      - 2 dBm
-     - 24.85
-     - 31.22
-     - 37.88
+     - 26.35
+     - 30.09
+     - 33.1
      - GHz
      - range bench, sign-off run, extracted core
    * - Division at -4 dBm
@@ -158,19 +161,19 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 16
      - 16
      -
-     - div16 bench, sign-off run, extracted core; 26 of 30 samples ran (see below)
+     - div16 bench, sign-off run, extracted core; 29 of 30 samples ran (see below)
    * - Miller swing at -4 dBm, single-ended
      - 24.125 GHz, 10 seeds a corner
-     - 101
-     - 304 to 439
-     - 657
+     - 162
+     - 279 to 352
+     - 471
      - mV
      - div16 bench, sign-off run, extracted core
    * - Power, both supplies
      - 24.125 GHz, 2 dBm
-     - 65.9
-     - 112.0
-     - 184.9
+     - 77.7
+     - 112.2
+     - 159.3
      - mW
      - div16 bench, sign-off run, extracted core
    * - div_out frequency
@@ -182,37 +185,37 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - div16 bench, sign-off run, extracted core
    * - div_out duty cycle
      - 24.125 GHz, 2 dBm
-     - 49.8
+     - 49.3
      - 50.4
-     - 52.6
+     - 52.8
      - %
      - div16 bench, sign-off run, extracted core
    * - Peak Vce of any HBT
      - 3.63 V, -40 and 125 C, 2 dBm and test mode
      -
      -
-     - 1.440
+     - 1.358
      - V
      - vce bench, sign-off run, extracted core
    * - Miller output with the input removed
      - 10 seeds a corner, peak to peak
-     - 0.013
+     - 0.033
      -
-     - 0.28
+     - 0.17
      - mV
      - quiet bench, sign-off run, extracted core
    * - Bias current after start-up
      - 1 us and 10 ms ramps, static release
-     - 94.4
-     - 137.1
-     - 197.7
+     - 110.5
+     - 137.5
+     - 171.1
      - uA
      - startup bench, sign-off run, schematic
    * - Hottest HBT above ambient
      - 24.125 GHz, 2 dBm
-     - 7.5
+     - 9.1
      - 11.5
-     - 17.1
+     - 14.1
      - K
      - div16 bench, sign-off run, extracted core
    * - Test-mode count error
@@ -246,26 +249,30 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Model lower edge against the chain
      - tt, 2 dBm
      -
-     - 160
+     - 158
      -
      - MHz
      - model bench, sign-off run, model and extracted core
    * - Model upper edge against the chain
      - tt, 2 dBm
      -
-     - 80
+     - 4
      -
      - MHz
      - model bench, sign-off run, model and extracted core
 
-At fast_hot, mismatch samples 2, 6, 7 and 10 of the -4 dBm sensitivity row stop in ngspice's
-operating point once each HBT has its self-heating temperature, so the row has no value for
-them. The other 26 samples divide by 16. This row is open (see the README).
+At fast_hot, mismatch sample 6 of the -4 dBm sensitivity row stops in ngspice's operating point
+once each HBT has its self-heating temperature, so the row has no value for it. The other 29
+samples divide by 16. This row is open (see the README).
 
 Sensitivity
 -----------
 
 .. image:: figures/sensitivity.png
+
+This plot and the recorded runs behind it (section Recorded runs) come from the design before the
+core was redrawn for its supply current and before the bias had its Vbe share. They were not run
+again on this design, whose edges at 2 dBm are those of the table above.
 
 The curves are the least input level at which the model divides by 16, on a 100 MHz and 0.1 dB
 grid from -20 to 10 dBm, with its locking edges taken from block runs of the extracted core with
@@ -287,10 +294,8 @@ Division range
 
 The range bench checks every point of the required band at most 0.5 GHz apart and then finds
 each edge of the unbroken dividing range, to 100 MHz at tt and 250 MHz elsewhere. The edges lie
-well outside the band at tt and fast_hot. At slow_cold the upper edge is only about 0.2 GHz above
-the band's top, and that is the design's weak point: the Miller loop's gain at 24.6 GHz is only just
-above one there, so a few femtofarads more on the Miller outputs or about 10 mV less on the bias
-line stop it.
+well outside the band at every corner. The closest is the slow_cold upper edge, 1.75 GHz above the
+band's top, where the Miller loop has the least gain.
 
 Output waveform
 ---------------
@@ -338,9 +343,71 @@ Layout
 
 .. image:: figures/core_layout.png
 
-The drawn core (input buffer and Miller divider), 272.6 um by 84.1 um, clean in the kit's KLayout
+The drawn core (input buffer and Miller divider), 274.1 um by 88.9 um, clean in the kit's KLayout
 DRC and matched in LVS (core configuration of the sign-off run). The picture is drawn from the GDS
 of ``make layout``.
+
+Core wiring
+-----------
+
+vcc runs on a strap of Metal3 to TopMetal2 over the resistor row and ground on a strap of Metal1
+to TopMetal1 under the current sinks, each with a pin at both side edges (TopMetal1), and every
+drop is sized for its current at fast_hot. The bias cell's VBN reference must return on its own
+line to the core's ground sense pin (Metal2, on the bottom edge 135.45 um from the left), so that
+VBN is referred to the ground that the core's sinks see. The Miller outputs leave on Metal4 at the
+bottom edge. The README gives the pins' places.
+
+The simulated netlists carry the wiring's capacitance but not its resistance. The wiring bench
+solves the drawn wiring as a resistor network at the kit's high-corner resistances, with the
+metals' temperature coefficient at the corner's temperature, fed with the mean current of every
+device terminal of the extracted core dividing at that corner. Its figures stand in for the
+missing resistance (wiring bench, core configuration of the sign-off run, drawn geometry):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 10 8
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Unit
+   * - Worst drop from the vcc pins to a device terminal
+     - 4.68
+     - 3.21
+     - 6.94
+     - 10
+     - mV
+   * - Sinks' sources against the ground sense pin
+     - 1.00
+     - 0.59
+     - 1.72
+     - 2
+     - mV
+   * - Worst wire current against the kit's DC limit
+     - 0.68
+     - 0.51
+     - 0.90
+     - 1
+     -
+   * - Worst via current against the kit's DC limit
+     - 0.60
+     - 0.45
+     - 0.79
+     - 1
+     -
+   * - Largest series resistance of a Miller loop net times its extracted capacitance (an upper
+       bound of the lag that the wiring adds)
+     - 0.43
+     - 0.39
+     - 0.49
+     - 0.5
+     - ps
+
+The series resistance runs from where the signal enters a loop net (its drivers, joined) to its
+farthest load. The bias resistors of the quad and lower-pair bases, which feed those nets through
+kilohms, are left out. Device capacitance is not in the time constant.
 
 .. image:: figures/logic_layout.png
 
@@ -356,10 +423,13 @@ What was not simulated
 - The layout of every block but the core. The bias, mux, static chain and converters are
   schematics with estimated wire loads, and the routed self-test logic is not extracted into
   the analog runs.
-- Mismatch beyond the sensitivity and quiet rows (10 seeds a corner each), and the crossed
-  corners inside CI. Each block's shortest bench was run once at ss with 3.63 V and -40 C, at ff
-  with 2.97 V and 125 C, and with the passives and HBTs opposite to the MOS process
-  (``make crossed``), and every block works there.
+- The wiring's resistance, in any simulation. The wiring bench bounds it from the drawn geometry
+  (section Core wiring).
+- Mismatch beyond the sensitivity and quiet rows (10 seeds a corner each) and one seeded peak-Vce
+  run outside CI (README, Margins), and the crossed corners inside CI. Each block's shortest bench
+  was run once at ss with 3.63 V and -40 C, at ff with 2.97 V and 125 C, and with the passives and
+  HBTs opposite to the MOS process (``make crossed``) on the design before the core was redrawn
+  for its current, and every block worked there. They were not run again.
 - The metal fill and density rules of the routed logic block, ESD, supply rejection and ageing.
 
 Recorded runs
@@ -397,6 +467,8 @@ The model's edges at 2 dBm lie within 80 to 220 MHz of the chain's at every corn
 -4 dBm but 24.75 GHz at 6 dBm, so more input narrows the region there, and a level search that
 assumes one crossing stops at the top of its bracket.
 
-The planted lag-capacitor fault (12 fF drawn as 24 fF in the Miller loop) moves the model's
-edges at tt from 16.09 and 31.30 GHz to 14.33 and 28.35 GHz (model bench at tt run with
-``signoff sim`` on the patched copy, extracted core from the patched layout), and the core's own row catches it at slow_cold.
+On that earlier design, the planted lag-capacitor fault (12 fF drawn as 24 fF in the Miller loop)
+moved the model's edges at tt from 16.09 and 31.30 GHz to 14.33 and 28.35 GHz (model bench at tt
+run with ``signoff sim`` on the patched copy, extracted core from the patched layout). The redrawn
+core has no lag capacitor, and the circuit fault is now the Miller tail sink drawn with half its
+fingers, which the core's own row catches. The model bench was not run with it.

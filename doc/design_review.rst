@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
 plan. They worked concrete cases through it by hand, and the plan was fixed where a case failed.
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
-whose report is ``build/signoff/lawdiv/report.json``. Since the core was drawn, ``ci`` runs simulate
+whose report is ``build/signoff/lawdiv/report.json``; the figures marked so come from the
+fresh-clone run of commit dbc5476. Since the core was drawn, ``ci`` runs simulate
 it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
 other result says which netlist it used.
 
@@ -28,14 +29,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 0.28 mV peak to peak in all 30 samples (ci). Met.
+       beside the Miller output. Miller output at most 0.17 mV peak to peak in all 30 samples (ci). Met.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 0.28 mV in all 30 samples (ci). Sensitivity: 26 of 30 samples ran and divide by 16 at -4 dBm, and fast_hot samples 2, 6, 7 and 10 fail ngspice's operating point with their dtemps (ci). Open, listed.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 0.17 mV in all 30 samples (ci). Sensitivity: 29 of 30 samples ran and divide by 16 at -4 dBm, and fast_hot sample 6 fails ngspice's operating point with its dtemps (ci). Open, listed.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -55,17 +56,17 @@ First review
      - An HBT select pair driven by the VDDL-level test_en would see 2.37 V.
      - blocking
      - No HBT select pair. sg13_lv transmission gates switch each data pair's HV NMOS sink.
-     - vce bench in both modes, testmode at every corner. Peak Vce 1.44 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
+     - vce bench in both modes, testmode at every corner. Peak Vce 1.358 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
    * - R6
      - The input pair's worst Vce is at the crossing and with no input, not at the peak.
      - margin
      - vcm_in = VCC - 0.45 V.
-     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.44 V with ss devices at 3.63 V and 125 C, and the worst in test mode is 1.32 V on the first divider's clock pair (ci). Met.
+     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.358 V with ss devices at 3.63 V and -40 C, and the worst in test mode is 1.26 V on the mux's follower (ci, with the testmode bench's tester drive). Met.
    * - R7
      - An off latch clock device sees Vbe + dV + re I when the pair above floats up.
      - margin
      - Rows added to the plan's Vce table, and no select pair.
-     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.32 V, on the first div2's clock pair (ci). Met.
+     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.26 V, on the mux's follower and the first div2's clock pair (ci). Met.
    * - R8
      - An AC-coupled, resistor-biased converter cannot hold a 25 MHz level.
      - blocking
@@ -76,17 +77,16 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 19.29 to 37.88 GHz there, and the hottest HBT runs 17.1 K above ambient (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.54 to 33.1 GHz there, and the hottest HBT runs 14.1 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
-     - CI wall time, recorded in the README. The fresh-clone run of ``.ci/run`` took 25.0
-       minutes on 8 cores, after the searches started at their expected edges and walked from
-       there, ran at the decks' priority with the independent runs at nice 19, and the
-       counter's first flip-flop became its pin capacitance. The runs before those changes took
-       43.9, 38.3 and 33.2 minutes. The 2-core time was not measured. Fixed.
+     - CI wall time and the sign-off's CPU time, recorded in the README. The fresh-clone run of
+       ``.ci/run`` on the redrawn core took 10.3 minutes on 8 cores, and its sign-off used 74.4
+       CPU minutes, so 2 cores would need about 40 minutes. Earlier designs took 43.9, 38.3, 33.2
+       and 25.0 minutes. The 2-core time was not measured. Fixed.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -97,7 +97,7 @@ First review
      - A level-A tester clock into the converter's level-B pair saturates it.
      - blocking
      - Fixed levels at every block boundary, and a level-B copy of the tester clock from the mux.
-     - testmode at every corner, vce bench in test mode. testmode counts 16 edges and passes at every corner, and Vce in test mode is at most 1.34 V (ci). Met.
+     - testmode at every corner, vce bench in test mode. testmode counts 16 edges and passes at every corner, and Vce in test mode is at most 1.26 V (ci). Met.
 
 Second review
 -------------
@@ -131,14 +131,14 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz, and every band point divides (ci, extracted core). Fixed.
+     - range bench at every corner. tt 16.69 to 30.09 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.54 to 33.1 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
      - blocking
      - A start-up branch that works at DC, and a 10 ms ramp and a static release beside the 1 us
        ramp, with the lowest settled current reported.
-     - startup bench at every corner. The lowest settled current of the three cases is 94.4 uA, at slow_cold (ci). With the start-up device removed, the core stays off in the ramps at tt and slow_cold (startup bench). Fixed.
+     - startup bench at every corner. The lowest settled current of the three cases is 110.5 uA, at slow_cold (ci). With the start-up device removed, the core stays off in the ramps at tt and slow_cold (startup bench). Fixed.
 
 Review of the first cut
 -----------------------
@@ -158,7 +158,8 @@ Review of the first cut
        slow_cold margin.
      - risk
      - Every follower is two Nx = 1 fingers, and the RC section is 200 ohm, which keeps the lag
-       linear. On the drawn core the lag capacitor is 12 fF, because the wiring supplies the rest.
+       linear. On the core redrawn for its current there is no lag capacitor, because the wiring
+       of the lag nodes supplies it, and the bias has a Vbe share for more loop gain at slow_cold.
      - Follower dips at tt fell from 106 to 62 mV (first) and 54 to 48 mV (second), with the
        feedback node falling at 22.5 instead of 17.9 mV/ps (frontend-level deck, schematic). Lag
        window before drawing, with 25 fF in the section: 0 to 30 fF more on the Miller outputs and
@@ -166,11 +167,11 @@ Review of the first cut
        schematic). Extraction adds 15 to 16 fF on each output and 21 fF on each feedback node. On
        the extracted core with the 12 fF section, 5 fF more on each output stops the core at
        slow_cold and 24.6 GHz, and 15 fF more on each feedback node (lagwindow_core bench,
-       extracted). The slow_cold upper range edge is 24.85 GHz (ci), and the slow_cold loop stops
-       with VBN 10.6 mV low (div16 deck with a current drawn from VBN, extracted). Far short of
-       three times what extraction adds. A Vbe share in the bias current raised the slow_cold
-       edge to 27.1 GHz in a trial sign-off run, and is not adopted yet (design notes). Open
-       risk at slow_cold.
+       extracted, the core before it was redrawn for its current). On the redrawn core the
+       12 fF capacitor stopped the slow_cold loop at 24.6 GHz and none divides at 26 GHz (core
+       bench with ``--at fin``, extracted), and the slow_cold upper range edge is 26.35 GHz (ci).
+       The lag window of the redrawn core has not been measured again. Open risk at slow_cold,
+       taken by the next work with N3.
    * - M2
      - Whole-chain decks ran with HBT self-heating off, while the inbuf followers run 22 K above
        ambient at tt and 31 K at fast_hot.
@@ -180,7 +181,7 @@ Review of the first cut
        power cost. The test-mode decks keep the kit's thermal node.
      - selfheat bench at fast_hot (schematic, no mismatch): the inbuf follower runs 15.58 K above
        ambient with the kit's thermal node and 15.57 K with dtemp, and the supply current differs
-       by 0.02 percent. The hottest device of the chain is 11.5 K above ambient at tt and 17.1 K
+       by 0.02 percent. The hottest device of the chain is 11.5 K above ambient at tt and 14.1 K
        at fast_hot (ci). Every row's bench runs with self-heating (ci). Fixed.
    * - M3
      - fast_hot sample 2 of the sensitivity and quiet rows stopped in ngspice's operating point.
@@ -189,11 +190,9 @@ Review of the first cut
        self-heating passes, and starts the sample from that solution (.nodeset on every node)
        with those dtemps. The idle mux emitters are held by 100 kOhm to VCC instead of floating.
      - quiet, all 30 samples run (ci). Sensitivity, tt and slow_cold run all 20 samples and
-       divide by 16, and fast_hot samples 2, 6, 7 and 10 fail the operating point with their
-       dtemps while they converge with dtemp at 0, 0.01 K or -0.5 K (ci, and decks of sample 2).
-       Four attempts recorded in the design notes; the fourth, a short current into one node at
-       the operating point, lost one fast_hot sample or three slow_cold samples in each variant
-       (div16 bench, signoff sim, extracted) and did not go in. Open, listed.
+       divide by 16, and fast_hot sample 6 fails the operating point at the bias core with its
+       dtemps (ci, the redrawn core with the Vbe share). Before the redraw samples 2, 6, 7 and 10
+       failed; four attempts are recorded in the design notes. Open, listed.
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
@@ -205,8 +204,8 @@ Review of the first cut
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
        and several workers give the same edges, the coarser step elsewhere, edges at, inside and
        beyond their expected edge found). Range bench (ci,
-       extracted): tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to
-       37.88 GHz, with a failing point found on both sides at every corner. Fixed.
+       extracted): tt 16.69 to 30.09 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.54 to
+       33.1 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.
@@ -230,7 +229,8 @@ Review of the first cut
      - core configuration: DRC and LVS pass, core_div2 reads 2 at every corner on the extracted
        core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
        (SIGNOFF PASS, ci). On the extracted core the chain divides by 16 at every corner at
-       2 dBm, with 112.0 mW at tt (ci). Fixed.
+       2 dBm, with 112.2 mW at tt (ci). The core redrawn for its current keeps DRC, LVS and the
+       core row clean (ci), with the wiring rows of N1 and N2. Fixed.
 
 Review of the drawn core, the model and the datasheet
 -----------------------------------------------------
@@ -260,9 +260,10 @@ the corner's temperature) with the currents of the extracted core dividing at th
        TopMetal1 strap under the sinks, each pinned at both edges, with via arrays sized for
        each drop. The bias cell's VBN diode returns on its own line (gref) to a ground sense pin
        beside the Miller tail.
-     - wiring bench at every corner: worst vcc drop 6.94 mV (limit 10), sinks' sources within
-       1.72 mV of the sense pin (limit 2), worst wire 0.90 and worst via 0.79 of the kit's DC
-       limits, all at fast_hot. The planted single-cut riser is caught by the via row. Fixed.
+     - wiring bench at every corner (ci): worst vcc drop 6.94 mV (limit 10), sinks' sources
+       within 1.72 mV of the sense pin (limit 2), worst wire 0.90 and worst via 0.79 of the kit's
+       DC limits, all at fast_hot. The planted single-cut riser is caught by the via row (ci).
+       Fixed.
    * - N2
      - The loop nets reached the quad bases and capacitor plates through single-cut stacks and
        thin wires, by hand 50 to 100 ohm in front of about 63 fF.
@@ -270,9 +271,11 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - Via arrays of 9 to 28 cuts at every junction of a loop net, wider pads and drops past the
        emitter plates, the feedback capacitors over the middle of the quad with their top plates
        on the quad bases, and the lag re-centred on the redrawn core (no lag capacitor).
-     - wiring bench: largest series resistance times extracted capacitance 0.49 ps at fast_hot,
-       0.43 ps at tt and 0.39 ps at slow_cold (limit 0.5). The redrawn core divides by 2 from 18
-       to 26 GHz at slow_cold and from 19 to 27 GHz at fast_hot (core bench). Fixed.
+     - wiring bench (ci): largest series resistance times extracted capacitance 0.49 ps at
+       fast_hot (a quad-base net, 14.6 ohm and 33.6 fF), 0.43 ps at tt and 0.39 ps at slow_cold
+       (limit 0.5). The redrawn core divides by 2 from 18 to 26 GHz at slow_cold and from 19 to
+       27 GHz at fast_hot (core bench with ``--at fin``, signoff sim), and every row of the chain
+       stays met (ci). Fixed.
    * - N3
      - The bias unit current spreads about 7 percent at slow_cold and 10 percent less stops the
        loop.
@@ -288,16 +291,17 @@ the corner's temperature) with the currents of the extracted core dividing at th
        free-running output reads its mean.
      - ``tests/test_edges.py``: free-running outputs at 16.3 and 15.7 read 16.3 and 15.7 and
        fail the rows, a locked output with jittered edges reads exactly 16, one slip in 40
-       periods reads 17. Fixed.
+       periods reads 17. Every division row reads 16 (ci). Fixed.
    * - N5
      - The vce bench drove the tester port at 0.1 V peak differential against the testmode
        bench's 0.4 V, and the 60 mV margin was judged without mismatch.
      - risk
      - The vce bench uses the testmode bench's tester drive. A seeded run of the worst case is
        recorded as a margin.
-     - vce bench at slow_cold process, 3.63 V and 125 C with 10 seeds (outside CI): 1.294 to
-       1.386 V in nine samples, on the inbuf input pair, and sample 6 failed ngspice's operating
-       point. Fixed, with the seeded run recorded.
+     - vce bench with the testmode bench's drive: 1.358 V at worst, 1.26 V in test mode (ci).
+       The same bench at slow_cold process, 3.63 V and 125 C with 10 seeds (signoff sim, outside
+       CI): 1.294 to 1.386 V in nine samples, on the inbuf input pair, and sample 6 failed
+       ngspice's operating point. Fixed, with the seeded run recorded.
    * - N6
      - The model's sensitivity curve is extrapolated below -10 dBm.
      - scope
@@ -313,4 +317,5 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - margin
      - The Vbe share (as for N3) brings it to about 1.24 times typical. The rest is taken by
        the next work.
-     - Not run yet beyond the sign-off's power and self-heating figures.
+     - Power 159.3 mW and hottest HBT 14.1 K above ambient at fast_hot, against 184.9 mW and
+       17.1 K before (ci). The rest is not run yet.

@@ -1,4 +1,4 @@
-"""Layout of the Lawdiv core (input buffer and Miller divider), written to build/layout/core.gds."""
+"""Layout of the Lawdiv core into build/layout/core.gds, with its wiring graph beside it."""
 
 import json
 import math

@@ -98,6 +98,26 @@ xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfhea
 {_loads()}"""
 
 
+def core_block(setup, tester="vcm_t vcm_t", clock_wires=True):
+    """Bias, core, mux and first divide-by-2 as in the chain, with the top level's wire estimates and the start kick.
+
+    The mux's tester inputs take `tester`. The first divide-by-2's output carries only its wire
+    estimate, not the second stage.
+    """
+    wires = """
+cwc1 clk1_p 0 10f
+cwc2 clk1_n 0 10f
+cwc3 clk2_p 0 8f
+cwc4 clk2_n 0 8f""" if clock_wires else ""
+    return f"""xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
+xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
+xmux vcc vddl 0 mil_p mil_n {tester} test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat=0
+xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat=0
+cwm1 mil_p 0 5f
+cwm2 mil_n 0 5f{wires}
+{kick(setup, "xcore")}"""
+
+
 def inner(setup, path, block, node):
     """Flat name of a node inside the core's inbuf or miller, schematic or extracted."""
     cells = netlist.read([setup["netlist"], ROOT / "cells" / "core.spice"])

@@ -36,20 +36,10 @@ def block_circuit(setup, fin, pin_dbm):
     first divide-by-2's output carries only its wire estimate, not the second stage.
     """
     return f"""{chain.normal_drive(setup, fin, pin_dbm)}
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
-xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
 xrtp tclk_p vcm_t 0 rppd w=4u l=0.5u
 xrtn tclk_n vcm_t 0 rppd w=4u l=0.5u
 xctm vcm_t 0 cap_cmim w=20u l=20u
-xmux vcc vddl 0 mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat=0
-xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat=0
-cwm1 mil_p 0 5f
-cwm2 mil_n 0 5f
-cwc1 clk1_p 0 10f
-cwc2 clk1_n 0 10f
-cwc3 clk2_p 0 8f
-cwc4 clk2_n 0 8f
-{chain.kick(setup, "xcore")}"""
+{chain.core_block(setup, tester="tclk_p tclk_n")}"""
 
 
 # at most WORKERS ngspice runs at once, over every search of the bench

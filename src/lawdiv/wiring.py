@@ -378,17 +378,7 @@ rsn src_n blk_n 50
 cbp blk_p rf_p 100p
 cbn blk_n rf_n 100p
 
-xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
-xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
-xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat=0
-xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat=0
-cwm1 mil_p 0 5f
-cwm2 mil_n 0 5f
-cwc1 clk1_p 0 10f
-cwc2 clk1_n 0 10f
-cwc3 clk2_p 0 8f
-cwc4 clk2_n 0 8f
-{chain.kick(setup, "xcore")}
+{chain.core_block(setup)}
 
 .control
 set num_threads=1

@@ -16,28 +16,52 @@ test_en, rst_n -------------------------------------------------------------^   
 bias --> VBN and level references for every block
 ```
 
-The Miller loop has two followers with an RC section between them in its feedback path. Without the
-extra lag the fin + fin/2 product cancels the divided wave and the loop never starts above about
-12 GHz. The input buffer and the Miller divider are drawn as one cell, `core`, by the short gdstk
-script `layout/core.py`, and every bench behind a row of the specification simulates the core as
-Magic extracts it, inside the transistor chain (see `doc/design_notes.rst`).
+The Miller loop has two followers with an RC section between them in its feedback path: 200 ohm
+into the wiring of the second followers' bases. Without that lag the fin + fin/2 product cancels
+the divided wave and the loop never starts above about 12 GHz. The input buffer and the Miller
+divider are drawn as one cell, `core`, by the short gdstk script `layout/core.py`, and every bench
+behind a row of the specification simulates the core as Magic extracts it, inside the transistor
+chain (see `doc/design_notes.rst`).
 
 ![core layout](doc/figures/core_layout.png)
 
-The core is 272.6 um by 84.1 um. The Miller quad is common-centroid in its row, the lower pair
-sits in ABBA order beside its coupling capacitors, the two feedback paths and the cross-connection
-are mirrored about one axis with equal lengths, and the outputs leave on Metal4 at the bottom edge,
-beside the mux. The picture is made from the GDS by `doc/figures/plot_core_layout.py`.
+The core is 274.1 um by 88.9 um. The Miller quad is common-centroid in its row, the lower pair
+sits in ABBA order beside its coupling capacitors, the two halves of the loop are mirrored about
+one axis with equal wiring, the feedback capacitors sit over the middle of the quad, and the
+outputs leave on Metal4 at the bottom edge, beside the mux. The picture is made from the GDS by
+`doc/figures/plot_core_layout.py`.
 
-A real-number SystemVerilog model of the chain (`rtl/model/`) takes its locking edges from block
-runs of the extracted core with its mux and first divide-by-2 at -10, -4 and 6 dBm, made by the
-model bench at the same corner, and maps the sensitivity curve (`make sensitivity`). The self-test
-logic (`rtl/selftest.sv`) has a self-checking testbench around that model, a reset test in
-Icarus, and goes through the kit's stock OpenROAD flow (`flow/`).
+The core is drawn for its current. vcc runs on a strap of Metal3 to TopMetal2 over the resistor
+row and ground on a strap of Metal1 to TopMetal1 under the current sinks, with via arrays every
+few microns and every drop sized for its current at fast_hot. Every junction of a Miller loop net
+has a via array of 9 to 28 cuts.
+
+### Joining the core at the top level
+
+| Pin | Where (from the cell's lower left corner) | Layer | How the top level joins it |
+|---|---|---|---|
+| vcc | both edges, 54.6 to 61.2 um up | TopMetal1 | both ends to the chip's vcc, held at one potential |
+| gnd | both edges, 0.4 to 4.0 um up | TopMetal1 | both ends to the chip's ground |
+| gnd (sense) | bottom edge, 135.45 um from the left | Metal2 | the bias cell's VBN reference (`gref`: the VBN diode's source and its capacitors) on its own line, which carries only the VBN diode's current, about twice the unit current |
+| out_p, out_n | bottom edge, 191.4 and 196.6 um from the left | Metal4 | straight to the mux |
+
+The wiring figures below assume both supply pins of a net at one potential, so the top level's
+own drop between the two ends and in the sense line (keep the sense line under 1 ohm, about 0.3 mV) comes on top.
+
+### The extraction's limit
+
+Magic's extraction here carries the wiring's capacitance and not its resistance, so no simulated
+netlist holds a wire's or a via's resistance. The `wiring` bench of the core configuration stands
+in for it. It simulates the extracted core dividing at the corner, takes every device terminal's
+mean current, and solves the drawn wiring, which `layout/core.py` writes as a resistor graph
+beside the GDS, at the kit's high-corner resistances with the metals' temperature coefficient of
+the process specification at the corner's temperature. It prints each figure as a solved network
+or an upper bound, and what it leaves out (the metal inside the kit's PCells, the substrate taps,
+AC current densities, the vias' temperature coefficient).
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of commit 852c558 (`make signoff`; 25.0
+The figures come from a run of `.ci/run` on a fresh clone of commit dbc5476 (`make signoff`; 10.3
 minutes for the whole `.ci/run` on 8 cores). Every bench behind a row simulates the extracted core
 inside the transistor chain, with each npn13G2 at a temperature set from its own dissipation in the
 run without mismatch (the test-mode decks use the kit's thermal node). The other blocks are
@@ -49,83 +73,84 @@ characteristics.
 |---|---|---|---|
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
 | Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
-| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.25 to 31.22 GHz | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 13.6 to 24.85 GHz (slow_cold), 19.29 to 37.88 GHz (fast_hot) | met |
+| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.69 to 30.09 GHz | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 14.85 to 26.35 GHz (slow_cold), 18.54 to 33.1 GHz (fast_hot) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
-| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 26 samples that ran; fast_hot samples 2, 6, 7 and 10 fail ngspice's operating point | open |
-| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.440 V at worst (inbuf input pair, slow_cold devices at 3.63 V and 125 C); 1.29 to 1.30 V at -40 C | met |
+| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in the 29 samples that ran; fast_hot sample 6 fails ngspice's operating point | open |
+| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.358 V at worst (inbuf input pair, slow_cold devices at 3.63 V and -40 C) | met |
 | Test mode count | within 1 edge | 16 edges, error 0 at every corner | met |
 | Test mode pass flag | 1 | 1 at every corner | met |
-| Power at tt | at most 165 mW | 112.0 mW | met |
-| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 0.28 mV (fast_hot sample 8) | met |
-| Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 94.4 uA at worst (slow_cold) | met |
+| Power at tt | at most 165 mW | 112.2 mW | met |
+| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 0.17 mV (fast_hot sample 7) | met |
+| Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 110.5 uA at worst (slow_cold) | met |
 | Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner, judged 12 to 19.9 ns | met |
 | Core alone, Miller output at 24.125 GHz, 2 dBm (core configuration) | 1.95 to 2.05 | 2 at every corner; DRC and LVS clean | met |
-| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 160 MHz (lower, model 16.09 against 16.25 GHz), 80 MHz (upper, 31.30 against 31.22 GHz); model from block runs of the extracted core, against the chain with the extracted core | met |
-| Self-test logic bench around the model | no failure | 0 failures in 9 cases (RTL and model in Icarus, no netlist) | met |
+| Worst vcc drop in the core's wiring (the project's own row) | at most 10 mV | 6.94 mV (fast_hot), 4.68 mV (tt) | met |
+| Sinks' sources against the ground sense pin (the project's own row) | at most 2 mV | 1.72 mV (fast_hot) | met |
+| Current density of any wire and any via against the kit's DC limits (the project's own rows) | at most 1 | 0.90 (wire) and 0.79 (via), fast_hot | met |
+| Loop nets' series resistance times extracted capacitance (the project's own row) | at most 0.5 ps | 0.49 ps (quad base, fast_hot), 0.43 ps (tt) | met |
+| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 158 MHz (lower, model 16.53 against 16.69 GHz), 4 MHz (upper, 30.09 against 30.09 GHz); model from block runs of the extracted core, against the chain with the extracted core | met |
+| Self-test logic bench around the model | no failure | 0 failures (RTL and model in Icarus, no netlist) | met |
 | Reset test of the self-test logic | no unknown output | 0 (RTL in Icarus) | met |
 | Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations (routed logic block, flow bench) | met |
+
+Every planted fault is caught: the straight slave-to-master feedback in a divide-by-2 (div16_typ),
+the self-test reset without test_en (logic bench), a feedback capacitor on the wrong quad base
+(LVS), the Miller tail sink drawn with half its fingers (core_div2) and a vcc riser landing on its
+strap through one cut (wiring via density).
 
 ### Margins
 
 | Quantity | Value | Run |
 |---|---|---|
-| Range edges at 2 dBm | tt 16.25 to 31.22 GHz, slow_cold 13.6 to 24.85 GHz, fast_hot 19.29 to 37.88 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
-| Model edges at 2 dBm against the chain | 80 to 220 MHz at the three corners (tt 160 and 80 MHz in the sign-off run) | model bench, sign-off run, and `make sensitivity` on commit 1207643; model against the chain, both with the extracted core |
-| Lag window, before drawing | 0 to 30 fF more on each Miller output, at least 60 fF more on each feedback follower node, at slow_cold and fast_hot | lagwindow bench, schematic, 25 fF lag capacitor |
-| Lag window, drawn core | under 5 fF more on each Miller output and 10 fF more on each feedback follower node at slow_cold and 24.6 GHz; fast_hot takes 30 fF | lagwindow_core bench, extracted, 12 fF lag capacitor |
-| Wiring that extraction adds | 15 to 16 fF on each Miller output, 21 fF on each feedback follower node, 25 fF on each quad base | `make extract`, Magic |
-| Miller bias at slow_cold | 255 mV differential swing with the nominal VBN; 162 mV with VBN 4.4 mV low; the loop stops with VBN 10.6 mV low | div16 deck run to 12 ns with a current drawn from VBN, extracted |
-| Sensitivity | every sample that ran divides by 16 at -4 dBm; the Miller swing at slow_cold is 101 to 224 mV single-ended | div16 bench, sign-off run |
-| Peak Vce | 1.440 V against 1.5 V at slow_cold and 125 C, on the inbuf input pair; 1.32 V at worst in test mode | vce bench, sign-off run |
-| Power at tt | 112.0 mW against 165 mW; 65.9 mW at slow_cold and 184.9 mW at fast_hot | div16 bench, sign-off run |
-| Hottest HBT above ambient | 11.5 K at tt, 7.5 K at slow_cold and 17.1 K at fast_hot | div16 bench (printed as hot_rise_k) |
+| Range edges at 2 dBm | tt 16.69 to 30.09 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.54 to 33.1 GHz; a failing point was found on both sides at every corner | range bench, sign-off run |
+| Core alone at 2 dBm | divides by 2 from 19 to 28 GHz at tt (not at 17 GHz), from 18 to 26 GHz at slow_cold and from 19 to 27 GHz at fast_hot | core bench with `--at fin`, signoff sim, extracted |
+| Model edges at 2 dBm against the chain | 158 and 4 MHz at tt | model bench, sign-off run |
+| Wiring that extraction adds to the loop | 24 to 25 fF on each Miller output, 28 fF on each first-follower node, 39 fF on each second-follower node, 31 to 34 fF on each quad-base net, 12 fF on each lag node | `make extract`, Magic, commit dbc5476 |
+| Loop wiring's series resistance | 15.2 and 14.6 ohm on the quad-base nets, 11.6 ohm on the second-follower nodes, at most 23.4 ohm (lower-pair bases) at fast_hot | wiring bench, sign-off run |
+| Supply wiring at fast_hot | 6.94 mV worst vcc drop (diode collector), 3.15 mV worst ground rise (Miller tail), 1.72 mV between the sinks' sources and the sense pin | wiring bench, sign-off run |
+| Supply wiring before the redraw | about 30 mA/um in one 0.4 um Metal3 vcc track and 0.1 to 0.3 V of drop, by hand; the first redraw read 14.8 mV of vcc drop, 2.74 mV on the sinks, 3.5 times the wire limit and 1.3 ps | design review, and the wiring bench at fast_hot on the first redraw |
+| Miller swing at slow_cold | 197 mV single-ended at 2 dBm, 162 to 225 mV at -4 dBm with the seeds | div16 bench, sign-off run |
+| Sensitivity | every sample that ran divides by 16 at -4 dBm | div16 bench, sign-off run |
+| Peak Vce | 1.358 V against 1.5 V at slow_cold and -40 C, on the inbuf input pair; 1.26 V at worst in test mode | vce bench, sign-off run |
+| Peak Vce with mismatch | 1.294 to 1.386 V in 9 of 10 seeds on the inbuf input pair, at slow_cold devices, 3.63 V and 125 C; sample 6 failed ngspice's operating point | vce bench with `--samples 10`, signoff sim, commit dbc5476's design |
+| Power | 112.2 mW at tt against 165 mW; 77.7 mW at slow_cold and 159.3 mW at fast_hot | div16 bench, sign-off run |
+| Hottest HBT above ambient | 11.5 K at tt, 9.1 K at slow_cold and 14.1 K at fast_hot | div16 bench (printed as hot_rise_k) |
 
-The slow_cold Miller loop is the design's weak point. Its loop gain at 24.125 GHz is only just
-above one there, so a few femtofarads more on the Miller outputs or 10 mV less on VBN stop it.
-The design notes keep this as an open item. The fix is more Miller current at cold without more
-swing at 125 C, where the followers' Vce is highest. A bias current with a Vbe share beside the PTAT
-share did that in a trial sign-off run (slow_cold range up to 27.1 GHz, peak Vce 1.36 V), but a
-fast_hot quiet sample then failed its operating point and the run took 35 minutes, so it is not in
-this design yet.
+The unit current of the bias now has a Vbe share beside its PTAT share, which gives 0.80 of the
+typical current at slow_cold and 1.24 at fast_hot instead of 0.69 and 1.44. The core's wider
+wiring needed that gain at slow_cold, and it also brought the slow_cold upper edge from 24.85 to
+26.35 GHz and the fast_hot power from 184.9 to 159.3 mW. The open item is the sensitivity row's
+fast_hot sample 6, whose operating point fails at the bias core. The bias current's own mismatch
+spread has not been measured yet.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
-125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with each
-block's shortest bench (`make crossed`, with `benches/crossed.toml`) on this design. Every block
-works there: the bias starts (108 to 170 uA), the drawn core divides by 2 (Miller swing 242 to
-462 mV, extracted), the mux passes both inputs with at most 1.5 mV of the tester clock in normal mode, the
-three divide-by-2 stages divide, and the converter swings rail to rail with 48.9 to 54.6 percent
-duty at 2 GHz. The converter bench first failed its operating point at ss, 3.63 V and -40 C, and
-converges with the node shunt that the other block benches have.
+125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with
+each block's shortest bench (`make crossed`, with `benches/crossed.toml`) on the design before the
+core was redrawn for its current and before the Vbe share. Every block worked there. They were
+not run again on this design.
 
 ### CI time
 
-The fresh-clone `.ci/run` of this work took 25.0 minutes on 8 cores: 36 s of tests and 24.4
-minutes of sign-off, with the drawn core's sign-off beside the chain's. The chain's runs ended in
-this order (minutes into its sign-off): model bench 8.0, range searches 9.5 to 11.5, test-mode
-decks 17.4 to 18.9, mode_exit 18.3 to 19.0, div16 and its seeds 21.9, vce 23.1, then the two
-planted faults to 24.2.
+The fresh-clone `.ci/run` of commit dbc5476 took 10.3 minutes on 8 cores: 16 s of tests and
+595 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 74.4 CPU
+minutes (printed by `.ci/run`).
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| range | 14.1 (tt), 10.3 (slow_cold), 10.3 (fast_hot) | 12, 8 and 8 transients, two at a time, from the expected edges |
-| div16 | 1.1 to 1.6 a run, 36.7 in the 29 runs that ended | one a run, 33 runs with the sensitivity seeds |
-| model | 18.3 at tt | 15 block runs and 5 chain runs, six at a time |
-| testmode | 17.4, 17.2 and 18.7 | one a corner, 912 ns with the self-test logic in d_cosim |
-| vce | 2.4 to 2.8 a run, six runs | normal mode and test mode in each |
-| mode_exit | 2.8 to 3.3 a corner | one a corner |
-| quiet | 0.4 to 0.6 a sample, 15.1 for 30 samples | one a sample |
-| flow | 1.7 | the stock OpenROAD flow, one thread |
+| range | 5.8 (tt), 3.9 (slow_cold), 3.9 (fast_hot) | 12, 8 and 8 transients, two at a time, from the expected edges |
+| div16 | 0.53 to 0.61 a run, 17.9 in all | one a run, 32 runs with the sensitivity seeds |
+| model | 6.6 at tt | 15 block runs and 5 chain runs, six at a time |
+| testmode | 6.6, 6.1 and 5.9 | one a corner, 912 ns with the self-test logic in d_cosim |
+| vce | 0.9 to 1.1 a run, six runs | normal mode and test mode in each |
+| mode_exit | 1.2 to 1.4 a corner | one a corner |
+| quiet | 0.16 to 0.27 a sample, 6.0 for 30 samples | one a sample |
+| wiring | 0.27 to 0.32 a corner | one simulation of the core a corner, then the resistor networks |
+| flow | 1.1 | the stock OpenROAD flow, one thread |
 
 Each command bench prints its own CPU time as cpu_minutes; the decks' figures are ngspice's
-transient analysis time. A run costs about a third more CPU time with eight beside it than alone
-(testmode at tt took 13.9 CPU minutes alone). The runs before three changes took 38.3 and 33.2
-minutes for the same benches; this one took 25.0 (design notes, section Simulation cost). The range
-and model searches start at their expected edges and walk a step at a time when an edge has moved,
-two runs a side where it has not. They run at the decks' priority, and the independent runs (div16
-and its seeds, vce, quiet) at nice 19, so those fill the cores that the searches leave while they
-bisect. And the counter's first flip-flop on div_out is its Liberty pin capacitance, as the other
-three were, which made a div16 run 15 % faster.
+transient analysis time. The range and model searches start at their expected edges, which
+come from a probe search of this design, and walk a step at a time when an edge has moved.
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
@@ -136,7 +161,8 @@ The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of th
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain.
 `signoff run signoff/lawdiv.toml` runs every bench at the specification's corners and holds each
 figure to the locked limits in `signoff/lawdiv.limits.toml`. `signoff run signoff/core.toml` checks
-the drawn core (DRC, LVS, extraction) and holds its own row to `signoff/core.limits.toml`. Its last line is the verdict, and only
+the drawn core (DRC, LVS, extraction), holds its own row to `signoff/core.limits.toml`, and holds
+the wiring bench's figures to the project's own rows there. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items, `signoff/pending`, which CI prints.
 
@@ -171,9 +197,9 @@ The layout needs KLayout (for the kit's PCells) and gdstk, which `requirements.t
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the drawn `core` (inbuf and miller), and the top level `lawdiv.spice` |
-| `layout/` | the core's gdstk script, its PCell helper, and the configuration that make extract uses |
+| `layout/` | the core's gdstk script (which also writes the wiring's resistor graph), its PCell helper, and the configuration that make extract uses |
 | `benches/` | ngspice decks of the core, test mode, start-up and the blocks, and the Icarus testbenches of the model and the self-test logic |
-| `src/lawdiv/` | edge counter, whole-chain command benches (div16, quiet, range, vce), the model bench and its Icarus runs, the logic and flow benches, self-heating device list, extracted-netlist switch, gm and fT table generator |
+| `src/lawdiv/` | edge counter, whole-chain command benches (div16, quiet, range, vce), the model bench and its Icarus runs, the logic and flow benches, the core's wiring bench, self-heating device list, extracted-netlist switch, gm and fT table generator |
 | `rtl/` | self-test logic in SystemVerilog, and the real-number model of the chain in `rtl/model/` |
 | `flow/` | the OpenROAD flow set-up of the self-test logic (config.mk, constraint.sdc and the script) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
