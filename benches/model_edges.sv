@@ -19,7 +19,7 @@ module model_edges;
   localparam int SENSITIVITY_FIRST_MHZ = 15000;
   localparam int SENSITIVITY_LAST_MHZ = 35000;
   localparam int SENSITIVITY_STEP_MHZ = 100;
-  localparam int LEVEL_FIRST = -200;
+  localparam int LEVEL_FIRST = -300;
   localparam int LEVEL_LAST = 100;
 
   logic rf = 1'b0;

@@ -107,6 +107,21 @@ Operating point with dtemp under mismatch (open)
    sample 10 and the same 3 slow_cold samples; 200 uA into the first divider's clock ran
    slow_cold but lost fast_hot sample 5, which had converged before. None of them went in.
 
+   On the core redrawn for its current, with the Vbe share, fast_hot sample 6 alone fails. A bias
+   built from matched units (see the bias notes) changed the draws, and fast_hot samples 1, 6 and
+   8 failed, each with every node NaN from the first iteration and a bias core device named
+   (div16 bench, signoff sim). The attempts on sample 1 of that bias all failed the same way:
+   ngspice's transient operating point with a 20 ns supply ramp (optran 0 0 0 100p 60n 20n, and
+   1 1 1 with the usual steps first), the transient started with uic from the nominal solution
+   of every node, internal ones included, the operating point without the nodeset and with 100
+   gmin and source steps, and every dtemp at 0, 0.5 and 0.9 of its value, so the self-heating
+   passes are not the cause on this design. A DC sweep of the temperature from 27 C reaches the
+   sample's solution at 125 C, yet the transient's operating point fails even with that solution
+   as its nodeset. A gmin of 1 nS instead of 1 pS ran samples 1, 6 and 8, but then the quiet
+   bench's fast_hot sample 10 failed, which runs with 0.1 nS and 10 nS and not with 1 pS or
+   1 nS. The outcome flips with the solver's settings, so no setting was adopted. A supply ramp
+   from zero converges, but the bias's start-up takes microseconds, far longer than a run.
+
 Slow start of the weakest slow_cold samples
    The three slow_cold samples that stopped dividing with 60 mV on the Miller output at the
    start (samples 3, 7 and 9 at -4 dBm) are the three with the least Miller swing (130, 112 and
@@ -215,6 +230,18 @@ Loop wiring resistance
    plates come down through arrays of 28 cuts a level. The worst loop net is now a quad-base net
    at 0.49 ps at fast_hot, where the metals' temperature coefficient adds about a third.
 
+Margin of the redrawn core at slow_cold
+   With the Miller tail sink at 36 of its 40 fingers, 10 percent of its current and more than
+   three sigmas of the unit current's spread, the slow_cold chain divides by 16 at 24.6 GHz and
+   2 dBm and at 24.125 GHz and -4 dBm, and the upper range edge at 6 dBm is 26.35 GHz (div16 and
+   range benches, signoff sim, extracted core). 15 fF more on each Miller output still divides at
+   24.125 GHz and -4 dBm but not at 24.6 GHz and 2 dBm. The core alone takes 12.5 fF there and
+   not 15 fF, 15 fF at 23.6 GHz and not 25 fF, and 30 fF at fast_hot at both ends of the band,
+   while each second-follower node takes at least 30 fF at both corners (lagwindow_core bench,
+   extracted). A lag resistor of 150 instead of 200 ohm, a Miller tail 20 percent larger with
+   208 ohm loads, and both together did not divide with 15 fF at slow_cold and 24.6 GHz (core
+   bench, both netlists edited). Not fixed. The row stays open.
+
 Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
    ratio 2 for a Miller output that was decaying from 20 to 14 mV with a duty of 0.79, which is
@@ -310,6 +337,20 @@ Vbe share in the unit current
    core redrawn for its supply current, whose wider wiring left the slow_cold loop without gain
    on the pure PTAT current (see the Miller notes). With it all ten fast_hot quiet samples
    converge (quiet bench, ``--samples 10``, extracted core).
+
+Unit current spread from single devices (open)
+   The unit current's spread sets how much loop margin the slow_cold Miller tail has, and a copy
+   of the Miller tail on VBN spreads 5.1 percent (sigma over mean) over 30 mismatch seeds at
+   slow_cold, with one HBT on the unit side of the core, one NMOS a side in the copy pair and one
+   VBN diode (bias_spread bench, schematic, power-up by a supply ramp). Four VBN diodes fed by
+   four PMOS copies gave 3.4 percent, four unit-side HBTs with 32 on the eightfold side 3.1
+   percent, and four NMOS a side in the copy pair 2.6 percent. The MOS devices average by total
+   area, the HBTs, whose kit mismatch is a fixed area spread per instance, by their count. At
+   fast_hot that bias spread 3.6 percent over 10 seeds. With it, though, the quiet bench's
+   fast_hot sample 10 and the sensitivity row's fast_hot samples 1, 6 and 8 stopped in ngspice's
+   operating point (see the operating point note), where the single-unit bias runs every quiet
+   sample and all sensitivity samples but one. The single-unit bias stays in this design until
+   the operating points converge.
 
 Tester common mode pulled the Miller references
    One resistor string gave vcm_t, vqb and vlb. A tester that holds the test pins' common mode at
@@ -445,6 +486,13 @@ vce bench drove the tester port at a quarter of the tester's level
 
 Simulation cost
 ---------------
+
+Fault builds collided in the kit's PCell files
+   A sign-off's layout fault build failed with "No such file or directory:
+   /tmp/bondpad_code_pre.py" while another layout was built at the same time. The kit's PCell
+   library writes its preprocessed modules under fixed names in the temporary folder and removes
+   them after loading, so two KLayout runs at once remove each other's files. layout/core.py now
+   runs KLayout with a temporary folder of its own, and three layouts built at once succeed.
 
 Extracted fingers read the bias low
    Magic lists each 5 um finger of the core's current sources as its own MOSFET, 240 in all.

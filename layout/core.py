@@ -6,6 +6,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -259,8 +260,11 @@ def pcell_library(variants):
     spec = BUILD / "pcells.json"
     out = BUILD / "pcells.gds"
     spec.write_text(json.dumps(variants, indent=1, sort_keys=True))
-    subprocess.run(["klayout", "-zz", "-rd", f"spec_file={spec}", "-rd", f"out_file={out}",
-                    "-r", str(ROOT / "layout" / "pcells.py")], check=True)
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder, so two layouts built at once (the sign-off's fault builds) would trip over each other.
+    with tempfile.TemporaryDirectory() as private:
+        subprocess.run(["klayout", "-zz", "-rd", f"spec_file={spec}", "-rd", f"out_file={out}",
+                        "-r", str(ROOT / "layout" / "pcells.py")], check=True, env=dict(os.environ, TMPDIR=private))
     return {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
 
 

@@ -32,16 +32,19 @@ def test_block_edges_beyond_the_probes_fail():
         model.block_edges(Window(1e9, 60e9), (16.3e9, 31.3e9))
 
 
-def test_sensitivity_points_spread_over_the_span():
-    curve = [(15e9 + k * 1e8, level) for k, level in enumerate([None, 9.0, 7.5, 2.0, -12.0, -20.0, -14.5, 3.0, None])]
-    points = model.sensitivity_points(curve, count=3)
-    assert [level for _, level in points] == [7.5, -12.0, 3.0]
-    assert points[0][0] < points[1][0] < points[2][0]
+def test_sensitivity_points_at_the_centre_and_inside_both_ends():
+    levels = [None] * 10 + [-3.0 + 0.1 * k for k in range(100)] + [None] * 10
+    curve = [(15e9 + k * 1e8, level) for k, level in enumerate(levels)]
+    points = model.sensitivity_points(curve)
+    assert [fin for fin, _ in points] == pytest.approx([16.5e9, 24.1e9, 25.4e9])
+    assert [level for _, level in points] == pytest.approx([-2.5, 5.1, 6.4])
 
 
-def test_sensitivity_points_refused_when_too_few():
+def test_sensitivity_points_refused_when_the_curve_is_empty_or_narrow():
     with pytest.raises(chain.SimulationError):
-        model.sensitivity_points([(20e9, -20.0), (21e9, 2.0), (22e9, None)], count=3)
+        model.sensitivity_points([(20e9, None), (21e9, None)])
+    with pytest.raises(chain.SimulationError):
+        model.sensitivity_points([(24.1e9, -10.0), (24.2e9, -11.0)])
 
 
 def test_written_parameters_read_back_by_the_model(tmp_path):

@@ -49,7 +49,7 @@ def test_sensitivity_map():
     levels = {round(fin / 1e6): level for fin, level in model_sim.sensitivity(EXAMPLE)}
     assert levels[16000] == pytest.approx(3.0)
     assert levels[24100] == pytest.approx(-18.8)
-    assert levels[25000] == pytest.approx(-20.0)
+    assert levels[25000] == pytest.approx(-20.9)
     assert levels[15000] is None and levels[34000] is None
 
 

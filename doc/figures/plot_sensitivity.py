@@ -43,7 +43,7 @@ def main(build, output):
                 axes.plot(fin, model, "x", color=COLOURS[corner], markersize=6)
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("least dividing level (dBm)")
-    axes.set_ylim(-21, 11)
+    axes.set_ylim(-31, 11)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7, loc="upper center")
     axes.set_title("make sensitivity: model curves, chain points (dots; x where not bracketed), extracted core",

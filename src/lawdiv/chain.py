@@ -47,6 +47,47 @@ def environment():
     }
 
 
+def weakened_tail(setup, scale):
+    """A copy of the netlist whose Miller tail sink has `scale` of its fingers, made the bench's netlist.
+
+    The tail is found in the extracted core (a sink on xmil_tail) or in the schematic miller
+    (xmt), and must be there exactly once. Width, finger count and junctions scale together, so
+    the sink carries that share of its current at the same VBN.
+    """
+    def scaled(match):
+        words = []
+        for word in match.group(2).split():
+            name, _, value = word.partition("=")
+            if name.lower() == "ng":
+                fingers = int(value) * scale
+                if abs(fingers - round(fingers)) > 1e-9:
+                    raise SimulationError(f"{int(value)} fingers cannot be scaled by {scale:g}")
+                word = f"ng={round(fingers)}"
+            elif name.lower() in ("w", "ad", "as", "pd", "ps"):
+                word = f"{name}={netlist.value(value, {}) * scale:.6g}"
+            words.append(word)
+        return f"{match.group(1)} {' '.join(words)}"
+
+    text = setup["netlist"].read_text()
+    extracted = re.compile(r"^(x\S+ (?:\S+ vbn xmil_tail|xmil_tail vbn \S+) \S+ sg13_hv_nmos)(.*)$", re.I | re.M)
+    schematic = re.compile(r"^(xmt tail vbn gnd \S+ sg13_hv_nmos)(.*)$", re.I | re.M)
+    miller = re.search(r"^\.subckt miller\b.*?^\.ends", text, re.I | re.M | re.S)
+    if extracted.search(text):
+        count = len(extracted.findall(text))
+        text = extracted.sub(scaled, text)
+    elif miller:
+        count = len(schematic.findall(miller.group(0)))
+        text = text[:miller.start()] + schematic.sub(scaled, miller.group(0)) + text[miller.end():]
+    else:
+        count = 0
+    if count != 1:
+        raise SimulationError(f"{setup['netlist']}: {count} Miller tail sinks, expected one")
+    path = setup["folder"] / "weakened_tail.spice"
+    path.write_text(text)
+    os.environ["SIGNOFF_NETLIST"] = str(path)
+    setup["netlist"] = path
+
+
 def source_peak(pin_dbm):
     """Open-circuit peak of the 100 ohm differential source for an available power."""
     return math.sqrt(8 * 100 * 10 ** (pin_dbm / 10) * 1e-3)

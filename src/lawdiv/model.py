@@ -1,4 +1,4 @@
-"""Model against transistors: block runs at three levels, the model's edges at 2 dBm, the chain's edges."""
+"""Model against transistors: block runs at six levels, the model's edges at 2 dBm, the chain's edges."""
 
 import concurrent.futures
 import math
@@ -8,16 +8,18 @@ import threading
 from . import chain, model_sim
 from . import range as search_range
 
-LEVELS = (-10.0, -4.0, 6.0)
+# down to a level where the core no longer divides, so that the model's sensitivity curve lies
+# between measured levels
+LEVELS = (-25.0, -20.0, -15.0, -10.0, -4.0, 6.0)
 PIN_DBM = 2.0
 # the levels that the 2 dBm edges are interpolated between, searched to the finer step
 AROUND_PIN = (-4.0, 6.0)
 CENTRE = search_range.CENTRE
 WORKERS = 6
 
-# transistor points of the sensitivity curve, bisected to 1 dB in an 8 dB bracket
-POINT_COUNT = 3
-POINT_SPAN = (-15.0, 8.0)
+# transistor points of the sensitivity curve at 24.125 GHz and inside both ends of the model's
+# curve, bisected to 1 dB in an 8 dB bracket
+EDGE_INSET = 0.5e9
 LEVEL_BRACKET = 4.0
 LEVEL_STEP = 1.0
 
@@ -25,7 +27,8 @@ LEVEL_STEP = 1.0
 # redrawn for its supply current), tried first as brackets. Elsewhere the chain's expected edges
 # stand in at every level.
 EXPECTED = {
-    "tt": {-10.0: (16.56e9, 29.286e9), -4.0: (16.71e9, 30.391e9), 6.0: (16.401e9, 29.904e9)},
+    "tt": {-15.0: (16.688e9, 24.436e9), -10.0: (16.56e9, 29.286e9), -4.0: (16.71e9, 30.391e9),
+           6.0: (16.401e9, 29.904e9)},
 }
 
 
@@ -86,7 +89,7 @@ def write_parameters(path, corner, found):
     lines = [f"# Lawdiv model parameters, written by the model bench (src/lawdiv/model.py) from block runs",
              "# of the extracted core with its mux and first divide-by-2; do not edit",
              f"corner {corner}"]
-    for level in LEVELS:
+    for level in sorted(found):
         low, high = found[level]
         lines.append(f"level {level:g} {low / 1e9:.3f} {high / 1e9:.3f}")
     path.write_text("\n".join(lines) + "\n")
@@ -151,13 +154,21 @@ def main():
         sensitivity(setup, params, chain_start)
 
 
-def sensitivity_points(curve, count=POINT_COUNT):
-    """Frequencies of the model's curve where its least level lies inside the searched span, spread out."""
-    inside = [(fin, level) for fin, level in curve if level is not None and POINT_SPAN[0] < level < POINT_SPAN[1]]
-    if len(inside) < count:
-        raise chain.SimulationError(f"the model's curve has {len(inside)} points between "
-                                    f"{POINT_SPAN[0]} and {POINT_SPAN[1]} dBm, fewer than {count}")
-    return [inside[round(k * (len(inside) - 1) / (count - 1))] for k in range(count)]
+def sensitivity_points(curve):
+    """Points of the model's curve near its lower end, at 24.125 GHz and near its upper end."""
+    defined = [(fin, level) for fin, level in curve if level is not None]
+    if not defined:
+        raise chain.SimulationError("the model's curve divides nowhere")
+    wanted = (defined[0][0] + EDGE_INSET, CENTRE, defined[-1][0] - EDGE_INSET)
+    points = []
+    for fin in wanted:
+        point = min(defined, key=lambda item: abs(item[0] - fin))
+        if abs(point[0] - fin) > EDGE_INSET / 2:
+            raise chain.SimulationError(f"the model's curve has no point near {fin / 1e9:.3f} GHz")
+        points.append(point)
+    if len(set(points)) < len(points):
+        raise chain.SimulationError("the model's curve is too narrow for three points")
+    return points
 
 
 def least_level(setup, start, fin, model_level):

@@ -28,6 +28,8 @@ EXPECTED = {
     "slow_cold": (14.85e9, 26.35e9),
     "fast_hot": (18.538e9, 33.1e9),
 }
+# the same at other levels, for the margin rows
+EXPECTED_AT = {6.0: {"slow_cold": (14.6e9, 26.35e9)}}
 WALK_STEPS = 4
 
 # the band that must divide, at the typical corner and at every other corner
@@ -44,10 +46,11 @@ def band_points(low, high, spacing=0.5e9):
 class Search:
     """Division at 2 dBm against frequency, with the independent runs side by side."""
 
-    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP, name="range", slots=None):
+    def __init__(self, setup, settle, workers=WORKERS, start=None, step=STEP, name="range", slots=None,
+                 pin_dbm=PIN_DBM):
         self.setup = setup
         self.name = name
-        self.pin_dbm = PIN_DBM
+        self.pin_dbm = pin_dbm
         self.slots = slots or threading.BoundedSemaphore(workers)
         self.step = step
         self.settle = settle
@@ -183,10 +186,13 @@ def main():
     chain.niceness = chain.SEARCH_NICENESS
     setup = chain.environment()
     settle = float(os.environ.get("LAWDIV_SETTLE", chain.SETTLE))
-    start = chain.nominal_start(setup, "range", chain.normal_circuit(setup, CENTRE, PIN_DBM))
-    search = Search(setup, settle, start=start, step=STEP if setup["corner"] == "tt" else CORNER_STEP)
+    pin_dbm = float(os.environ.get("SIGNOFF_PIN_DBM", PIN_DBM))
+    start = chain.nominal_start(setup, "range", chain.normal_circuit(setup, CENTRE, pin_dbm))
+    search = Search(setup, settle, start=start, step=STEP if setup["corner"] == "tt" else CORNER_STEP,
+                    pin_dbm=pin_dbm)
     full = os.environ.get("LAWDIV_RANGE_FULL") == "1"
-    expected = (None, None) if full else EXPECTED.get(setup["corner"], (None, None))
+    known = EXPECTED if pin_dbm == PIN_DBM else EXPECTED_AT.get(pin_dbm, {})
+    expected = (None, None) if full else known.get(setup["corner"], (None, None))
     found = search.edges(*BANDS.get(setup["corner"], CORNER_BAND), expected)
 
     print(f"runs = {len(search.results)}")
