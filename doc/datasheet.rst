@@ -270,22 +270,15 @@ Sensitivity
 
 .. image:: figures/sensitivity.png
 
-This plot and the recorded runs behind it (section Recorded runs) come from the design before the
-core was redrawn for its supply current and before the bias had its Vbe share. They were not run
-again on this design, whose edges at 2 dBm are those of the table above.
-
 The curves are the least input level at which the model divides by 16, on a 100 MHz and 0.1 dB
-grid from -20 to 10 dBm, with its locking edges taken from block runs of the extracted core with
-its mux and first divide-by-2 at -10, -4 and 6 dBm at the same corner. Between those levels the
-model interpolates linearly in dBm. Below -10 dBm it carries the lowest segment on, and that is
-an extrapolation that the block runs do not support: the edges barely move between -10 and
-6 dBm, and at the lower edge the segment even widens the region towards lower levels, so the
-curves sit at the bottom of the grid over most of the band. Read them as "divides at -10 dBm
-and below, down to an unmeasured level" there. The dots are the least dividing level of the
-transistor chain at three frequencies a corner near the upper edge, bisected to 1 dB in an 8 dB
-bracket around the model's level, and they put the chain's least level there at -6 to -11 dBm.
-The x marks a point whose bracket did not hold. The plot comes from ``make sensitivity`` (see
-Recorded runs).
+grid from -30 to 10 dBm. The model takes its locking edges from block runs of the extracted core
+with its mux and first divide-by-2 at -25, -20, -15, -10, -4 and 6 dBm at the same corner, and
+interpolates linearly in dBm between them. The core stops dividing at 24.125 GHz below -15 dBm at
+tt and below -10 dBm at slow_cold and fast_hot, and those levels are measured, so every point of
+the curves lies between two measured levels. The dots are the least dividing level of the
+transistor chain near the lower end of each curve, at 24.125 GHz and near its upper end,
+bisected to 1 dB in an 8 dB bracket around the model's level. The x marks a point whose bracket
+did not hold. The plot comes from ``make sensitivity`` (see Recorded runs).
 
 Division range
 --------------
@@ -296,6 +289,53 @@ The range bench checks every point of the required band at most 0.5 GHz apart an
 each edge of the unbroken dividing range, to 100 MHz at tt and 250 MHz elsewhere. The edges lie
 well outside the band at every corner. The closest is the slow_cold upper edge, 1.75 GHz above the
 band's top, where the Miller loop has the least gain.
+
+Margins
+-------
+
+The rows of the specification are judged at the corners alone. These figures show how far the
+design is from each edge at its weakest corner and at its hottest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Quantity
+     - Value
+     - Run, netlist
+   * - Power at 24.125 GHz and 2 dBm
+     - 112.2 mW at tt, 77.7 mW at slow_cold, 159.3 mW at fast_hot
+     - div16 bench, sign-off run, extracted core
+   * - Hottest HBT above ambient
+     - 11.5 K at tt, 9.1 K at slow_cold, 14.1 K at fast_hot
+     - div16 bench, sign-off run, extracted core
+   * - Peak Vce at 3.63 V, -40 and 125 C
+     - tt 1.351 and 1.306 V, slow_cold 1.358 and 1.339 V, fast_hot 1.346 and 1.284 V, on the
+       inbuf input pair; 1.26 V at worst in test mode
+     - vce bench, sign-off run, extracted core
+   * - Upper range edge at slow_cold
+     - 26.35 GHz at 2 dBm and at 6 dBm (lower edge 14.85 and 14.6 GHz)
+     - range bench, sign-off run, extracted core
+   * - Miller tail sink at 33 of 40 fingers, slow_cold
+     - divides by 16 at 24.6 GHz and 2 dBm (135 mV single-ended Miller swing) and at 24.125 GHz
+       and -4 dBm (153 mV, and in all ten mismatch seeds)
+     - div16 bench, signoff sim, extracted core
+   * - 15 fF more on each Miller output, slow_cold
+     - divides at 24.125 GHz and -4 dBm; does not divide at 24.6 GHz and 2 dBm
+     - div16 bench, sign-off run, extracted core
+   * - Lag window of the core alone
+     - on each Miller output 12.5 fF more (not 15 fF) at slow_cold and 24.6 GHz, 15 fF (not
+       25 fF) at slow_cold and 23.6 GHz, 30 fF at fast_hot at both ends; on each second-follower
+       node at least 30 fF at both corners and both ends
+     - lagwindow_core bench, signoff sim, extracted core
+   * - Unit current spread at slow_cold
+     - 5.1 percent (sigma over mean, 30 seeds) of a Miller-tail copy on VBN
+     - bias_spread bench, signoff sim, schematic
+
+Three sigmas of the unit current's spread are 15.3 percent, so the tail at 33 of its 40 fingers
+(17.5 percent low) is beyond them. Extra capacitance on the Miller outputs is the margin that
+falls short: extraction puts 24 to 25 fF of wiring there, and at slow_cold and 24.6 GHz the loop
+takes 12.5 fF more and not 15 fF.
 
 Output waveform
 ---------------
@@ -436,8 +476,8 @@ Recorded runs
 -------------
 
 ``make sensitivity`` runs the model bench at every corner with the model's curve and the chain's
-points beside it. The run behind the plot above (extracted core, commit 1207643, before the
-counter's first flip-flop on div_out became its pin capacitance) gave:
+points beside it. The run behind the plot above (extracted core, the design of commit b378d97,
+whose circuits and layout are this datasheet's) gave:
 
 .. list-table::
    :header-rows: 1
@@ -448,27 +488,29 @@ counter's first flip-flop on div_out became its pin capacitance) gave:
      - Chain edges at 2 dBm (GHz)
      - Chain points: frequency, model level, chain level
    * - tt
-     - 16.09 to 31.30
-     - 16.25 to 31.22
-     - 29.9 GHz, -14.7 and -10.7 dBm; 30.7 GHz, -9.5 and -9.5 dBm; 31.5 GHz, -4.3 and -6.3 dBm
+     - 16.53 to 30.09
+     - 16.69 to 30.09
+     - 17.0 GHz, -15.4 and -15.4 dBm; 24.1 GHz, -15.4 and -14.4 dBm; 29.8 GHz, -7.2 and -8.2 dBm
    * - slow_cold
-     - 13.49 to 24.96
-     - 13.60 to 24.85
-     - 25.0 GHz, -13.0 and -10.0 dBm; 25.2 GHz, -6.9 and -9.9 dBm; 25.3 GHz, -4.0 dBm and no
-       division at 0 dBm, the top of its bracket (a miss of the bracket, see below)
+     - 14.71 to 26.51
+     - 14.85 to 26.45
+     - 15.5 GHz, -10.5 dBm and still dividing at -14.5 dBm, the bottom of its bracket (a miss);
+       24.1 GHz, -11.9 and -13.9 dBm; 26.2 GHz, -10.1 and -10.1 dBm
    * - fast_hot
-     - 18.97 to 37.86
-     - 19.19 to 37.98
-     - 33.1 GHz, -14.9 and -10.9 dBm; 34.1 GHz, -12.7 and -10.7 dBm; 35.0 GHz, -10.6 and
-       -9.6 dBm
+     - 18.28 to 33.08
+     - 18.44 to 33.10
+     - 18.8 GHz, -10.4 and -13.4 dBm; 24.1 GHz, -14.8 and -13.8 dBm; 32.6 GHz, -5.2 and -6.2 dBm
 
-The model's edges at 2 dBm lie within 80 to 220 MHz of the chain's at every corner, against the
-250 MHz that the specification asks at tt. At slow_cold the block's upper edge is 25.3 GHz at
--4 dBm but 24.75 GHz at 6 dBm, so more input narrows the region there, and a level search that
-assumes one crossing stops at the top of its bracket.
+The model's edges at 2 dBm lie within 20 to 158 MHz of the chain's at every corner, against the
+250 MHz that the specification asks at tt. The chain's least level lies within 3 dB of the
+model's at every point that was bracketed. Near the lower end at slow_cold the chain still
+divides 4 dB below the model. The block run at -15 dBm does not divide at 24.125 GHz there, and
+the model takes such a level as having no region at all, while the chain at -14.5 dBm divides at
+15.5 GHz. The block searches start from 24.125 GHz, so a region away from it is not measured.
 
-On that earlier design, the planted lag-capacitor fault (12 fF drawn as 24 fF in the Miller loop)
-moved the model's edges at tt from 16.09 and 31.30 GHz to 14.33 and 28.35 GHz (model bench at tt
-run with ``signoff sim`` on the patched copy, extracted core from the patched layout). The redrawn
-core has no lag capacitor, and the circuit fault is now the Miller tail sink drawn with half its
-fingers, which the core's own row catches. The model bench was not run with it.
+On an earlier design, before the core was redrawn for its current, the planted lag-capacitor
+fault (12 fF drawn as 24 fF in the Miller loop) moved the model's edges at tt from 16.09 and
+31.30 GHz to 14.33 and 28.35 GHz (model bench at tt run with ``signoff sim`` on the patched copy,
+extracted core from the patched layout). The redrawn core has no lag capacitor, and the circuit
+fault is now the Miller tail sink drawn with half its fingers, which the core's own row catches.
+The model bench was not run with it.

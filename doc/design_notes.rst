@@ -231,11 +231,15 @@ Loop wiring resistance
    at 0.49 ps at fast_hot, where the metals' temperature coefficient adds about a third.
 
 Margin of the redrawn core at slow_cold
-   With the Miller tail sink at 36 of its 40 fingers, 10 percent of its current and more than
-   three sigmas of the unit current's spread, the slow_cold chain divides by 16 at 24.6 GHz and
-   2 dBm and at 24.125 GHz and -4 dBm, and the upper range edge at 6 dBm is 26.35 GHz (div16 and
-   range benches, signoff sim, extracted core). 15 fF more on each Miller output still divides at
-   24.125 GHz and -4 dBm but not at 24.6 GHz and 2 dBm. The core alone takes 12.5 fF there and
+   Before the redraw the slow_cold loop ran with a loop gain just above one: an upper edge of
+   24.85 GHz, and 5 fF more on each Miller output or 10.6 mV less VBN stopped it. With the Miller
+   tail sink at 33 of its 40 fingers, 17.5 percent of its current and more than three sigmas of
+   the unit current's 5.1 percent spread (see the bias notes), the slow_cold chain divides by 16
+   at 24.6 GHz and 2 dBm with 135 mV of single-ended swing and at 24.125 GHz and -4 dBm with
+   153 mV, and its ten mismatch samples at -4 dBm divide too (div16 bench, signoff sim, extracted
+   core). At 36 of 40 fingers, the first setting of the row, it swung 160 mV. The upper range
+   edge is 26.35 GHz at 2 dBm and at 6 dBm (range bench, sign-off run). 15 fF more on each
+   Miller output still divides at 24.125 GHz and -4 dBm but not at 24.6 GHz and 2 dBm. The core alone takes 12.5 fF there and
    not 15 fF, 15 fF at 23.6 GHz and not 25 fF, and 30 fF at fast_hot at both ends of the band,
    while each second-follower node takes at least 30 fF at both corners (lagwindow_core bench,
    extracted). A lag resistor of 150 instead of 200 ohm, a Miller tail 20 percent larger with

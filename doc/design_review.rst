@@ -280,9 +280,15 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - The bias unit current spreads about 7 percent at slow_cold and 10 percent less stops the
        loop.
      - blocking
-     - Taken by the next work (matched units in the bias core, the tail three sigmas low). The
-       Vbe share in the unit current went in here, because the redrawn wiring needed the gain.
-     - Not run yet.
+     - The Vbe share in the unit current (0.80 of typical at slow_cold instead of 0.69), rows
+       at slow_cold with the Miller tail sink at 33 of 40 fingers and with 15 fF more on each
+       Miller output, and the range at 2 and 6 dBm. A bias of matched units was built and taken
+       out again (see N7).
+     - bias_spread bench (signoff sim, 30 seeds, schematic): 5.1 percent with single devices,
+       2.6 percent with matched units. div16 bench (signoff sim, extracted core): the tail at
+       33 of 40 fingers divides at 24.6 GHz, 2 dBm and at 24.125 GHz, -4 dBm. Range edge
+       26.35 GHz at 2 and 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
+       (ci, three attempts recorded), so that row stays in ``signoff/pending``. Open.
    * - N4
      - The edge counter rounded each period and never judged the mean, so a free-running output
        within 3 percent of fin/16 read 16.
@@ -305,17 +311,24 @@ the corner's temperature) with the currents of the extracted core dividing at th
    * - N6
      - The model's sensitivity curve is extrapolated below -10 dBm.
      - scope
-     - Taken by the next work.
-     - Not run yet.
+     - Block runs of the core at -25, -20, -15, -10, -4 and 6 dBm, down to levels where the core
+       no longer divides at each corner, and chain points near both ends and at 24.125 GHz.
+     - ``make sensitivity`` (model and extracted core): every point of the curve lies between
+       two measured levels; the chain is within 3 dB of the model wherever bracketed, and one
+       slow_cold point at 15.5 GHz still divides at the bottom of its bracket. model_low and
+       model_high met, 158 and 4 MHz (ci). Fixed, with the miss recorded.
    * - N7
      - Four fast_hot sensitivity samples stop in the operating point.
      - blocking
-     - Taken by the next work.
-     - The row stays listed in ``signoff/pending``.
+     - The redrawn core with the Vbe share leaves one (fast_hot sample 6). A supply ramp, uic
+       from the nominal solution, no nodeset, scaled dtemps, a DC temperature sweep as nodeset
+       and a wider gmin were tried on it; the matched-unit bias stopped samples 1, 6 and 8.
+     - div16 bench (ci): 29 of 30 samples divide by 16 at -4 dBm. The row stays in
+       ``signoff/pending`` with the attempts. Open.
    * - N8
      - The PTAT unit current runs 1.44 times typical at fast_hot.
      - margin
-     - The Vbe share (as for N3) brings it to about 1.24 times typical. The rest is taken by
-       the next work.
-     - Power 159.3 mW and hottest HBT 14.1 K above ambient at fast_hot, against 184.9 mW and
-       17.1 K before (ci). The rest is not run yet.
+     - The Vbe share (as for N3) brings it to about 1.24 times typical, and a design budget of
+       120 mW at tt is a row.
+     - Power 112.2 mW at tt, 159.3 mW and hottest HBT 14.1 K above ambient at fast_hot, against
+       184.9 mW and 17.1 K before (ci). Fixed.

@@ -61,8 +61,10 @@ AC current densities, the vias' temperature coefficient).
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of commit dbc5476 (`make signoff`; 10.3
-minutes for the whole `.ci/run` on 8 cores). Every bench behind a row simulates the extracted core
+The figures come from a run of `.ci/run` on a fresh clone of commit 0b17c2e (`make signoff`; 11.7
+minutes for the whole `.ci/run` on 8 cores), except where a row names another run. The circuits
+and layout are those of that commit; later commits changed the tail margin rows and the
+documents. Every bench behind a row simulates the extracted core
 inside the transistor chain, with each npn13G2 at a temperature set from its own dissipation in the
 run without mismatch (the test-mode decks use the kit's thermal node). The other blocks are
 schematics. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63
@@ -93,6 +95,11 @@ characteristics.
 | Self-test logic bench around the model | no failure | 0 failures (RTL and model in Icarus, no netlist) | met |
 | Reset test of the self-test logic | no unknown output | 0 (RTL in Icarus) | met |
 | Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations (routed logic block, flow bench) | met |
+| slow_cold, Miller tail sink at 33 of 40 fingers (17.5 % low), 24.6 GHz at 2 dBm and 24.125 GHz at -4 dBm (the project's own rows) | 15.95 to 16.05 | 16 and 16 (div16 bench, signoff sim at slow_cold; at 36 of 40 fingers also 16 and 16 in the sign-off run) | met |
+| slow_cold, 15 fF more on each Miller output, 24.6 GHz at 2 dBm (the project's own row) | 15.95 to 16.05 | no division (18 mV of swing left) | open |
+| slow_cold, 15 fF more on each Miller output, 24.125 GHz at -4 dBm (the project's own row) | 15.95 to 16.05 | 16 | met |
+| slow_cold upper range edge at 2 dBm and at 6 dBm (the project's own rows) | at least 26 and 25.5 GHz | 26.35 and 26.35 GHz (lower edge 14.6 GHz at 6 dBm) | met |
+| Power at tt, the design's own budget (the project's own row) | at most 120 mW | 112.2 mW | met |
 
 Every planted fault is caught: the straight slave-to-master feedback in a divide-by-2 (div16_typ),
 the self-test reset without test_en (logic bench), a feedback capacitor on the wrong quad base
@@ -111,18 +118,23 @@ strap through one cut (wiring via density).
 | Supply wiring at fast_hot | 6.94 mV worst vcc drop (diode collector), 3.15 mV worst ground rise (Miller tail), 1.72 mV between the sinks' sources and the sense pin | wiring bench, sign-off run |
 | Supply wiring before the redraw | about 30 mA/um in one 0.4 um Metal3 vcc track and 0.1 to 0.3 V of drop, by hand; the first redraw read 14.8 mV of vcc drop, 2.74 mV on the sinks, 3.5 times the wire limit and 1.3 ps | design review, and the wiring bench at fast_hot on the first redraw |
 | Miller swing at slow_cold | 197 mV single-ended at 2 dBm, 162 to 225 mV at -4 dBm with the seeds | div16 bench, sign-off run |
-| Sensitivity | every sample that ran divides by 16 at -4 dBm | div16 bench, sign-off run |
-| Peak Vce | 1.358 V against 1.5 V at slow_cold and -40 C, on the inbuf input pair; 1.26 V at worst in test mode | vce bench, sign-off run |
+| Sensitivity | every sample that ran divides by 16 at -4 dBm; fast_hot sample 6 stops in ngspice's operating point | div16 bench, sign-off run |
+| Sensitivity curve (model) | least dividing level from -30 to 10 dBm over block runs at -25, -20, -15, -10, -4 and 6 dBm; model edges at 2 dBm tt 16.53 to 30.09, slow_cold 14.71 to 26.51, fast_hot 18.28 to 33.08 GHz; chain points within 3 dB of the model wherever bracketed, one slow_cold point at 15.5 GHz not bracketed | `make sensitivity`, model and extracted core, commit b378d97's design (datasheet, Sensitivity) |
+| Unit current spread at slow_cold | 5.1 % (sigma over mean, 30 seeds) of a Miller-tail copy on VBN; the bias built from matched units gave 2.6 %, but with it four chain samples stopped in the operating point, so it is not in this design; the aim of 3 % is not met | bias_spread bench with `--samples 30`, signoff sim, schematic |
+| Miller tail low at slow_cold | divides at 24.6 GHz and 2 dBm with the tail sink at 33 of 40 fingers (135 mV single-ended swing) and at 24.125 GHz and -4 dBm (153 mV, and all ten seeds); before the redraw 10.6 mV less VBN stopped the loop | div16 bench, signoff sim at slow_cold, extracted core |
+| Lag window of the core alone | Miller outputs: 12.5 fF more divides at slow_cold and 24.6 GHz, 15 fF does not; 15 fF at 23.6 GHz, 25 fF does not; 30 fF at fast_hot at 23.6 and 24.6 GHz. Second-follower (fd) nodes: at least 30 fF at both corners and both ends. The aim of 15 fF on the outputs is met except at slow_cold and 24.6 GHz | lagwindow_core bench, signoff sim, extracted core |
+| Peak Vce at 3.63 V | tt 1.351 V (-40 C) and 1.306 V (125 C), slow_cold 1.358 and 1.339 V, fast_hot 1.346 and 1.284 V, against 1.5 V, on the inbuf input pair; 1.26 V at worst in test mode | vce bench, sign-off run |
 | Peak Vce with mismatch | 1.294 to 1.386 V in 9 of 10 seeds on the inbuf input pair, at slow_cold devices, 3.63 V and 125 C; sample 6 failed ngspice's operating point | vce bench with `--samples 10`, signoff sim, commit dbc5476's design |
-| Power | 112.2 mW at tt against 165 mW; 77.7 mW at slow_cold and 159.3 mW at fast_hot | div16 bench, sign-off run |
+| Power | 112.2 mW at tt against 165 mW and the design's own 120 mW; 77.7 mW at slow_cold and 159.3 mW at fast_hot | div16 bench, sign-off run |
 | Hottest HBT above ambient | 11.5 K at tt, 9.1 K at slow_cold and 14.1 K at fast_hot | div16 bench (printed as hot_rise_k) |
 
 The unit current of the bias now has a Vbe share beside its PTAT share, which gives 0.80 of the
 typical current at slow_cold and 1.24 at fast_hot instead of 0.69 and 1.44. The core's wider
 wiring needed that gain at slow_cold, and it also brought the slow_cold upper edge from 24.85 to
-26.35 GHz and the fast_hot power from 184.9 to 159.3 mW. The open item is the sensitivity row's
-fast_hot sample 6, whose operating point fails at the bias core. The bias current's own mismatch
-spread has not been measured yet.
+26.35 GHz and the fast_hot power from 184.9 to 159.3 mW. The open items are the sensitivity
+row's fast_hot sample 6, whose operating point fails at the bias core, and the 15 fF margin on
+the Miller outputs at slow_cold and 24.6 GHz, which the core alone misses between 12.5 and 15 fF
+(`signoff/pending` lists the attempts on both).
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
 125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with
@@ -132,20 +144,20 @@ not run again on this design.
 
 ### CI time
 
-The fresh-clone `.ci/run` of commit dbc5476 took 10.3 minutes on 8 cores: 16 s of tests and
-595 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 74.4 CPU
+The fresh-clone `.ci/run` of commit 0b17c2e took 11.7 minutes on 8 cores: 17 s of tests and
+686 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 86.3 CPU
 minutes (printed by `.ci/run`).
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| range | 5.8 (tt), 3.9 (slow_cold), 3.9 (fast_hot) | 12, 8 and 8 transients, two at a time, from the expected edges |
-| div16 | 0.53 to 0.61 a run, 17.9 in all | one a run, 32 runs with the sensitivity seeds |
-| model | 6.6 at tt | 15 block runs and 5 chain runs, six at a time |
-| testmode | 6.6, 6.1 and 5.9 | one a corner, 912 ns with the self-test logic in d_cosim |
-| vce | 0.9 to 1.1 a run, six runs | normal mode and test mode in each |
-| mode_exit | 1.2 to 1.4 a corner | one a corner |
-| quiet | 0.16 to 0.27 a sample, 6.0 for 30 samples | one a sample |
-| wiring | 0.27 to 0.32 a corner | one simulation of the core a corner, then the resistor networks |
+| range | 6.2 (tt), 4.2 (slow_cold), 4.2 (fast_hot), 4.1 (slow_cold at 6 dBm) | 12, 8, 8 and 8 transients, two at a time, from the expected edges |
+| div16 | 0.53 to 0.64 a run, 20.8 in all | one a run, 36 runs with the sensitivity seeds and the margin rows |
+| model | 8.8 at tt | block runs at six levels and chain runs, six at a time |
+| testmode | 7.5 (tt), 6.7 (slow_cold) and 6.4 (fast_hot) | one a corner, 912 ns with the self-test logic in d_cosim |
+| vce | 0.97 to 1.15 a run, six runs | normal mode and test mode in each |
+| mode_exit | 1.3 to 1.5 a corner | one a corner |
+| quiet | 0.17 to 0.28 a sample, 6.4 for 30 samples | one a sample |
+| wiring | 0.28 to 0.34 a corner | one simulation of the core a corner, then the resistor networks |
 | flow | 1.1 | the stock OpenROAD flow, one thread |
 
 Each command bench prints its own CPU time as cpu_minutes; the decks' figures are ngspice's
@@ -154,7 +166,8 @@ come from a probe search of this design, and walk a step at a time when an edge 
 
 ![div16 waveform](doc/figures/div16_tt.png)
 
-The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of that sign-off run.
+The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of the sign-off run of
+commit dbc5476, whose circuits and layout are those of commit 0b17c2e.
 
 ## Sign-off
 
