@@ -122,6 +122,17 @@ Operating point with dtemp under mismatch (open)
    1 nS. The outcome flips with the solver's settings, so no setting was adopted. A supply ramp
    from zero converges, but the bias's start-up takes microseconds, far longer than a run.
 
+   On the single-unit bias of this design, with the sample's own deck at fast_hot and -4 dBm
+   (ngspice alone, op and transient): without the nodeset, sample 6 converges and divides by 16
+   (159.2 mW, 421 mV of swing), but then sample 10 fails in the same way (div16 bench, signoff
+   sim, 10 seeds). KLU runs sample 10 without the nodeset and not sample 6, with or without it.
+   ngspice's transient operating point alone as the power-up (optran 0 0 0 with 10 ns steps
+   over 20 us and a 2 us supply ramp, 50 ns over 20 us with 5 us, and 10 ns over 10 us with no
+   ramp) fails in both samples with every node NaN, and so does the plain operating point of
+   sample 6 without its dtemps. Each run's warning names the 2 kohm base resistor of the Miller
+   lower pair, whose voltage has already left the model's 9.9e9 V range, so the NaN starts
+   elsewhere in the first iteration. None of these went in.
+
 Slow start of the weakest slow_cold samples
    The three slow_cold samples that stopped dividing with 60 mV on the Miller output at the
    start (samples 3, 7 and 9 at -4 dBm) are the three with the least Miller swing (130, 112 and

@@ -322,7 +322,9 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - blocking
      - The redrawn core with the Vbe share leaves one (fast_hot sample 6). A supply ramp, uic
        from the nominal solution, no nodeset, scaled dtemps, a DC temperature sweep as nodeset
-       and a wider gmin were tried on it; the matched-unit bias stopped samples 1, 6 and 8.
+       and a wider gmin were tried on it, then no nodeset (sample 6 runs, sample 10 stops),
+       KLU and a power-up by ngspice's transient operating point; the matched-unit bias stopped
+       samples 1, 6 and 8.
      - div16 bench (ci): 29 of 30 samples divide by 16 at -4 dBm. The row stays in
        ``signoff/pending`` with the attempts. Open.
    * - N8
