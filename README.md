@@ -95,7 +95,7 @@ characteristics.
 | Self-test logic bench around the model | no failure | 0 failures (RTL and model in Icarus, no netlist) | met |
 | Reset test of the self-test logic | no unknown output | 0 (RTL in Icarus) | met |
 | Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations (routed logic block, flow bench) | met |
-| slow_cold, Miller tail sink at 33 of 40 fingers (17.5 % low), 24.6 GHz at 2 dBm and 24.125 GHz at -4 dBm (the project's own rows) | 15.95 to 16.05 | 16 and 16 (div16 bench, signoff sim at slow_cold; at 36 of 40 fingers also 16 and 16 in the sign-off run) | met |
+| slow_cold, Miller tail sink at 33 of 40 fingers (17.5 % low), 24.6 GHz at 2 dBm and 24.125 GHz at -4 dBm (the project's own rows) | 15.95 to 16.05 | 16 and 16 (div16 bench, fresh-clone run of commit 7399f42; at 36 of 40 fingers also 16 and 16 in the run of 0b17c2e) | met |
 | slow_cold, 15 fF more on each Miller output, 24.6 GHz at 2 dBm (the project's own row) | 15.95 to 16.05 | no division (18 mV of swing left) | open |
 | slow_cold, 15 fF more on each Miller output, 24.125 GHz at -4 dBm (the project's own row) | 15.95 to 16.05 | 16 | met |
 | slow_cold upper range edge at 2 dBm and at 6 dBm (the project's own rows) | at least 26 and 25.5 GHz | 26.35 and 26.35 GHz (lower edge 14.6 GHz at 6 dBm) | met |
@@ -146,7 +146,9 @@ not run again on this design.
 
 The fresh-clone `.ci/run` of commit 0b17c2e took 11.7 minutes on 8 cores: 17 s of tests and
 686 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 86.3 CPU
-minutes (printed by `.ci/run`).
+minutes (printed by `.ci/run`). The fresh-clone run of commit 7399f42, which set the tail rows at
+33 of 40 fingers, took 11.0 minutes (642 s of sign-off, 80.6 CPU minutes) with the same
+verdicts.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
