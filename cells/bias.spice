@@ -13,8 +13,8 @@ xmp2 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11
 xmn1 core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmn2 pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xq1 base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xrptat rtop base8 gnd rppd w=1u l=7.5u
-xrctat rtop gnd gnd rppd w=0.5u l=90u $ rppd, whose small TC keeps Vbe/R falling with temperature
+xrptat rtop base8 gnd rppd w=1u l=7.5u                       $ about 2 kohm: with xrctat, a unit current of 137.5 uA at tt (startup bench)
+xrctat rtop gnd gnd rppd w=0.5u l=90u $ about 46 kohm of rppd, a quarter of the branch at 27 C; its small TC keeps Vbe/R falling with temperature
 
 * eight separate unit devices average their area spread
 xq8a base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
@@ -31,8 +31,8 @@ xq8h base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 * the core, beside the Miller tail, so VBN is referred to the ground that the core's sinks see.
 xmpbn vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
 xmnbn vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-* About 10 pF, so that no step on VBN reaches the tails. At slow_cold the
-* Miller loop stops when VBN sits 10 mV low.
+* About 10 pF, so that no step on VBN reaches the tails. The slow_cold Miller loop
+* has the least margin on VBN of any block.
 xcbn1 vbn gref cap_cmim w=41u l=41u
 xcbn2 vbn gref cap_cmim w=41u l=41u
 xcbn3 vbn gref cap_cmim w=41u l=41u

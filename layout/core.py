@@ -92,19 +92,24 @@ SPACING_CHECK = 0.3
 # load only as far as the first collector, and stay narrow for their capacitance.
 TRACK = {"ch1": {"vbn": 0.4, "i_tail": 2.0, "m_tail": 1.6, "buf_p": 1.6, "buf_n": 1.6, "em_n": 1.4, "em_p": 1.4,
                  "fb_p": 1.0, "fb_n": 1.0, "fd_p": 1.0, "fd_n": 1.0},
-         "ch2": {"out_p": 0.6, "out_n": 0.6, "rf_p": 0.4, "rf_n": 0.4, "lb_p": 0.8, "lb_n": 0.8,
-                 "i_col_p": 1.6, "i_col_n": 1.6, "lo_p": 1.6, "lo_n": 1.6, "vcm_in": 0.4, "m_tail": 1.6,
+         "ch2": {"out_p": 0.6, "out_n": 0.6, "rf_p": 0.6, "rf_n": 0.8, "lb_p": 0.8, "lb_n": 0.8,
+                 "i_col_p": 1.6, "i_col_n": 1.6, "lo_p": 1.6, "lo_n": 1.6, "vcm_in": 1.6, "m_tail": 1.6,
                  "fd_p": 2.0, "fd_n": 2.0, "buf_p": 0.8, "buf_n": 0.8, "fb_p": 1.0, "fb_n": 1.0,
                  "dl_p": 0.8, "dl_n": 0.8, "dtop": 1.6, "dcol": 1.6, "gnd": 0.8},
          "ch3": {}}
 LOOP = {"out_p", "out_n", "fb_p", "fb_n", "dl_p", "dl_n", "fd_p", "fd_n", "lo_p", "lo_n", "lb_p", "lb_n",
         "em_p", "em_n", "m_tail"} | {f"de{k}" for k in ("1a", "1b", "2a", "2b")}
+# The input nets carry 24 GHz to the input pair's bases and through the 51 ohm terminations,
+# whose common point is vcm_in, so their wiring adds to the 100 ohm termination. They take
+# their slots' full width and land on arrays as the loop nets do.
+INPUT = {"rf_p", "rf_n", "vcm_in"}
 # a collector or base drop is at most 0.9 um wide, and 0.7 um where it passes the emitter plate
 SIDE_DROP = 0.9
 PLATE_DROP = 0.7
 LANDING = 1.2
 # landing pads (across, along the track) of the loop nets where their drops meet a track
-LANDED = dict.fromkeys(("out_p", "out_n", "fb_p", "fb_n", "dl_p", "dl_n", "lb_p", "lb_n", "em_p", "em_n"),
+LANDED = dict.fromkeys(("out_p", "out_n", "fb_p", "fb_n", "dl_p", "dl_n", "lb_p", "lb_n", "em_p", "em_n",
+                        "rf_p", "rf_n", "vcm_in"),
                        (LANDING, LANDING)) | dict.fromkeys(("lo_p", "lo_n"), (1.2, 1.6)) | \
     dict.fromkeys(("fd_p", "fd_n"), (1.2, 2.0)) | \
     {"m_tail": (0.9, 0.9)}
@@ -838,7 +843,7 @@ for name, (transistor, resistor_name) in DIRECT.items():
 def drop_width(net_name, device, terminal_name, channel_name):
     """Drop width from the terminal's current, and within 0.9 um beside an emitter."""
     track = track_width(channel_name, NETS[net_name]["tracks"][channel_name], net_name)
-    width = max(track, 0.7) if net_name in LOOP else track
+    width = max(track, 0.7) if net_name in LOOP | INPUT else track
     kind = device[2]
     if kind == "q" and terminal_name in ("c", "b"):
         passes_plate = (terminal_name == "c") == (channel_name == "ch1")

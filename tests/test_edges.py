@@ -301,23 +301,23 @@ def run(*arguments):
                           capture_output=True, text=True, env=environment, timeout=60)
 
 
-def test_command_line_prints_the_figures(cases):
-    path = cases["slips.txt"]
+def figures_of(path):
+    """The figures that the command line prints for a whole single-scale case."""
     done = run(str(path), "--single-scale", "--input-cols", "1", "--output-cols", "2",
                "--from", "0", "--to", f"{end_of(path)!r}", "--nominal", "16")
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+def test_command_line_prints_the_figures(cases):
+    figures = figures_of(cases["slips.txt"])
     assert list(figures) == ["ratio", "periods", "ratio_mean", "f_out_ghz", "duty"]
     assert float(figures["ratio"]) == 17
     assert float(figures["duty"]) == pytest.approx(0.5, abs=1e-3)
 
 
 def test_command_line_prints_a_free_running_mean(cases):
-    path = cases["free.txt"]
-    done = run(str(path), "--single-scale", "--input-cols", "1", "--output-cols", "2",
-               "--from", "0", "--to", f"{end_of(path)!r}", "--nominal", "16")
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    figures = figures_of(cases["free.txt"])
     assert figures["ratio"] == figures["ratio_mean"]
     assert float(figures["ratio"]) == pytest.approx(make_edges.FREE_SLOW, abs=0.005)
 

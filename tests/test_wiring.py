@@ -113,6 +113,13 @@ def test_ladder_series_resistance(kit):
     assert load == "xq2 b"
 
 
+def test_two_point_resistance_of_a_wire_and_of_a_ladder(kit):
+    assert wiring.two_point(net_of("single_wire.json", kit), "pin", "load") == pytest.approx(M2 * 10 / 0.5)
+    assert wiring.two_point(net_of("ladder.json", kit), "b0", "a0") == pytest.approx(11 / 15 * M2 * 10)
+    with pytest.raises(wiring.WiringError):
+        wiring.two_point(net_of("ladder.json", kit), "b0", "nowhere")
+
+
 def test_drivers_act_in_parallel_and_the_farthest_load_counts(kit):
     net = net_of("tiny.json", kit, "xf_mid")
     ohms, load = wiring.series_resistance(net)

@@ -101,8 +101,8 @@ xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfhea
 {kick(setup, "xchip.xcore")}"""
 
 
-def normal_drive(setup, fin, pin_dbm):
-    """Supplies, test_en low, the 100 ohm source with bench-side DC blocks, and the idle tester port."""
+def rf_drive(setup, fin, pin_dbm):
+    """Supplies, test_en low, and the 100 ohm source with bench-side DC blocks."""
     vpeak = source_peak(pin_dbm)
     return f"""vcc vcc 0 {setup['vdd']}
 vddl vddl 0 {setup['vddl']}
@@ -112,7 +112,12 @@ vsn src_n 0 dc 0 sin(0 {-vpeak / 2} {fin} 0)
 rsp src_p blk_p 50
 rsn src_n blk_n 50
 cbp blk_p rf_p 100p
-cbn blk_n rf_n 100p
+cbn blk_n rf_n 100p"""
+
+
+def normal_drive(setup, fin, pin_dbm):
+    """The RF drive and the idle tester port."""
+    return f"""{rf_drive(setup, fin, pin_dbm)}
 rtp tclk_p tidle 50
 rtn tclk_n tidle 50
 ctidle tidle 0 100p"""

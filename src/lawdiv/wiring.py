@@ -357,7 +357,6 @@ def sensed_netlist(text, cell="core"):
 
 def current_deck(setup, sensed, sources, deck_name):
     """The core dividing with its mux and first divide-by-2, as benches/core.sp, measuring every sense source."""
-    vpeak = chain.source_peak(PIN_DBM)
     branches = " ".join(f"v.xcore.{source}#branch" for _, _, source in sources)
     measures = "\n".join(f"meas tran i{source[1:]} avg v.xcore.{source}#branch from={WINDOW[0]:g} to={WINDOW[1]:g}"
                          for _, _, source in sources)
@@ -368,15 +367,7 @@ def current_deck(setup, sensed, sources, deck_name):
 {cells}
 .options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
 
-vcc vcc 0 {setup['vdd']}
-vddl vddl 0 {setup['vddl']}
-vten test_en 0 0
-vsp src_p 0 dc 0 sin(0 {vpeak / 2} {FIN} 0)
-vsn src_n 0 dc 0 sin(0 {-vpeak / 2} {FIN} 0)
-rsp src_p blk_p 50
-rsn src_n blk_n 50
-cbp blk_p rf_p 100p
-cbn blk_n rf_n 100p
+{chain.rf_drive(setup, FIN, PIN_DBM)}
 
 {chain.core_block(setup)}
 
@@ -725,6 +716,48 @@ def series_resistance(net):
     return ohms[worst], worst
 
 
+def two_point(net, a, b):
+    """Resistance of the net's wiring between nodes a and b, with every path in parallel."""
+    nodes = net.nodes()
+    for node in (a, b):
+        if node not in nodes:
+            raise WiringError(f"net {net.name}: no node {node}")
+    connected(net, [a])
+    matrix, index = _laplacian(net, nodes)
+    keep = [index[node] for node in nodes if node != a]
+    impedance = np.linalg.inv(matrix[np.ix_(keep, keep)])
+    spot = keep.index(index[b])
+    return float(impedance[spot, spot])
+
+
+def terminal_node(net, device):
+    """The node where the named device meets the net, which must be exactly one."""
+    found = list(dict.fromkeys(terminal.node for terminal in net.terminals if terminal.device == device))
+    if len(found) != 1:
+        raise WiringError(f"net {net.name}: {len(found)} terminals of {device}, expected one")
+    return found[0]
+
+
+# The input's 100 ohm termination: each input pin through its rf net to its 51 ohm resistor,
+# and the two resistors' common point on vcm_in.
+TERMINATION = (("rf_p", "xin.xrtp"), ("rf_n", "xin.xrtn"))
+
+
+def termination(wiring):
+    """Wiring resistance in series with the input's differential termination, and its parts."""
+    parts = {}
+    for name, device in TERMINATION:
+        net = wiring.nets.get(name)
+        if net is None or len(net.pins) != 1:
+            raise WiringError(f"the graph has no net {name} with one pin")
+        parts[name] = two_point(net, net.pins[0], terminal_node(net, device))
+    common = wiring.nets.get("vcm_in")
+    if common is None:
+        raise WiringError("the graph has no net vcm_in")
+    parts["vcm_in"] = two_point(common, *(terminal_node(common, device) for _, device in TERMINATION))
+    return sum(parts.values()), parts
+
+
 # figures
 
 @dataclasses.dataclass
@@ -875,6 +908,10 @@ def main(argv=None):
     print(f"  largest sum of one device's terminal currents {abs(kcl_amps) * 1e6:.3g} uA ({kcl.name})")
     result = figures(wiring, schematic, currents.amps, capacitance, kit)
     print("\n".join(result.lines))
+    ohms, parts = termination(wiring)
+    print("termination_wiring_ohm, solved network: in series with the two 51 ohm input terminations, "
+          + ", ".join(f"{name} {value:.2f}" for name, value in parts.items()))
+    print(f"termination_wiring_ohm = {ohms:.3f}")
     print("\n".join(LEFT_OUT))
 
 
