@@ -23,8 +23,9 @@ that the input buffer and Miller divider were simulated as Magic extracts them f
 core, inside the chain, with the other blocks as schematics with estimated wire loads. Magic's
 extraction here carries the wiring's capacitance but not its resistance, so no simulated netlist
 has a wire's or a via's resistance in it. The figures of the section Core wiring, which the
-wiring bench solves from the drawn geometry and the kit's values, stand in for it. "Model" means the real-number SystemVerilog model. The sign-off run is the CI run of
-``make signoff`` on a fresh clone (README, section Results).
+wiring bench solves from the drawn geometry and the kit's values, stand in for it. "Model" means
+the real-number SystemVerilog model. The sign-off run is the CI run of ``make signoff`` on a
+fresh clone (README, section Results).
 
 Pins
 ----
@@ -48,7 +49,8 @@ Pins
        sense pin (see Core wiring)
    * - rf_p, rf_n
      - analog in
-     - VCO input, 100 ohm differential on chip, common mode set inside to VCC - 0.45 V; drive it
+     - VCO input, 100 ohm differential on chip (two 51 ohm resistors, with the wiring's
+       resistance in series, see Core wiring), common mode set inside to VCC - 0.45 V; drive it
        through DC blocks
    * - tclk_p, tclk_n
      - analog in
@@ -144,7 +146,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Lower edge of the dividing range
      - 2 dBm
      - 14.85
-     - 16.69
+     - 16.59
      - 18.54
      - GHz
      - range bench, sign-off run, extracted core
@@ -164,9 +166,9 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - div16 bench, sign-off run, extracted core; 29 of 30 samples ran (see below)
    * - Miller swing at -4 dBm, single-ended
      - 24.125 GHz, 10 seeds a corner
-     - 162
+     - 163
      - 279 to 352
-     - 471
+     - 470
      - mV
      - div16 bench, sign-off run, extracted core
    * - Power, both supplies
@@ -194,14 +196,14 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 3.63 V, -40 and 125 C, 2 dBm and test mode
      -
      -
-     - 1.358
+     - 1.362
      - V
      - vce bench, sign-off run, extracted core
    * - Miller output with the input removed
      - 10 seeds a corner, peak to peak
      - 0.033
      -
-     - 0.17
+     - 0.16
      - mV
      - quiet bench, sign-off run, extracted core
    * - Bias current after start-up
@@ -310,16 +312,17 @@ design is from each edge at its weakest corner and at its hottest.
      - 11.5 K at tt, 9.1 K at slow_cold, 14.1 K at fast_hot
      - div16 bench, sign-off run, extracted core
    * - Peak Vce at 3.63 V, -40 and 125 C
-     - tt 1.351 and 1.306 V, slow_cold 1.358 and 1.339 V, fast_hot 1.346 and 1.284 V, on the
+     - tt 1.355 and 1.310 V, slow_cold 1.362 and 1.343 V, fast_hot 1.349 and 1.287 V, on the
        inbuf input pair; 1.26 V at worst in test mode
      - vce bench, sign-off run, extracted core
    * - Upper range edge at slow_cold
      - 26.35 GHz at 2 dBm and at 6 dBm (lower edge 14.85 and 14.6 GHz)
      - range bench, sign-off run, extracted core
    * - Miller tail sink at 33 of 40 fingers, slow_cold
-     - divides by 16 at 24.6 GHz and 2 dBm (135 mV single-ended Miller swing) and at 24.125 GHz
-       and -4 dBm (153 mV, and in all ten mismatch seeds)
-     - div16 bench, signoff sim, extracted core
+     - divides by 16 at 24.6 GHz and 2 dBm (137 mV single-ended Miller swing) and at 24.125 GHz
+       and -4 dBm (154 mV); before the input nets were widened, also in all ten mismatch seeds at
+       -4 dBm (signoff sim)
+     - div16 bench, sign-off run, extracted core
    * - 15 fF more on each Miller output, slow_cold
      - divides at 24.125 GHz and -4 dBm; does not divide at 24.6 GHz and 2 dBm
      - div16 bench, sign-off run, extracted core
@@ -327,7 +330,7 @@ design is from each edge at its weakest corner and at its hottest.
      - on each Miller output 12.5 fF more (not 15 fF) at slow_cold and 24.6 GHz, 15 fF (not
        25 fF) at slow_cold and 23.6 GHz, 30 fF at fast_hot at both ends; on each second-follower
        node at least 30 fF at both corners and both ends
-     - lagwindow_core bench, signoff sim, extracted core
+     - lagwindow_core bench, signoff sim, extracted core before the input nets were widened
    * - Unit current spread at slow_cold
      - 5.1 percent (sigma over mean, 30 seeds) of a Miller-tail copy on VBN
      - bias_spread bench, signoff sim, schematic
@@ -383,7 +386,7 @@ Layout
 
 .. image:: figures/core_layout.png
 
-The drawn core (input buffer and Miller divider), 274.1 um by 88.9 um, clean in the kit's KLayout
+The drawn core (input buffer and Miller divider), 274.7 um by 88.9 um, clean in the kit's KLayout
 DRC and matched in LVS (core configuration of the sign-off run). The picture is drawn from the GDS
 of ``make layout``.
 
@@ -444,10 +447,19 @@ missing resistance (wiring bench, core configuration of the sign-off run, drawn 
      - 0.49
      - 0.5
      - ps
+   * - Wiring in series with the 100 ohm input termination (pins to the two 51 ohm resistors,
+       and between them on vcm_in)
+     - 26.4
+     - 23.5
+     - 30.6
+     - none
+     - ohm
 
 The series resistance runs from where the signal enters a loop net (its drivers, joined) to its
 farthest load. The bias resistors of the quad and lower-pair bases, which feed those nets through
-kilohms, are left out. Device capacitance is not in the time constant.
+kilohms, are left out. Device capacitance is not in the time constant. The input termination
+is 102 ohm of rppd with the wiring above in series, up to about 128 ohm at tt with the wiring at
+the kit's high corner. The input match is not simulated.
 
 .. image:: figures/logic_layout.png
 
@@ -477,7 +489,7 @@ Recorded runs
 
 ``make sensitivity`` runs the model bench at every corner with the model's curve and the chain's
 points beside it. The run behind the plot above (extracted core, the design of commit b378d97,
-whose circuits and layout are this datasheet's) gave:
+whose circuits are this datasheet's, before the input nets of the core were widened) gave:
 
 .. list-table::
    :header-rows: 1

@@ -241,6 +241,28 @@ Loop wiring resistance
    plates come down through arrays of 28 cuts a level. The worst loop net is now a quad-base net
    at 0.49 ps at fast_hot, where the metals' temperature coefficient adds about a third.
 
+Input wiring in series with the termination
+   The redrawn core kept the input nets as they were: rf_p and rf_n on 0.4 um Metal3 tracks
+   with 0.4 um Metal2 drops landing through one Via2 cut each, and the terminations' common
+   point vcm_in the same. The differential current of the 100 ohm termination crosses four of
+   those single cuts, and the wiring put 111 ohm in series with the two 51 ohm resistors at the
+   kit's high corner and 27 C, 120 ohm at 125 C (the wiring bench's two-point resistance on the
+   wiring graph of commit 7b9a2ad). Magic's extraction carries no resistance, so no simulation
+   saw it, and it would have left the input far from 100 ohm. The input nets now take their
+   slots' full width (0.6 um, 0.8 um and 1.6 um), drops of at least 0.7 um and landing pads of
+   6 and 12 cuts as the loop nets do, and the wiring bench prints the figure: 26.4 ohm at tt,
+   23.5 ohm at slow_cold and 30.6 ohm at fast_hot (sign-off run of cfb79e4, drawn geometry).
+   That is still about a quarter of the resistors, mostly in the drops from the resistors' heads
+   to the tracks and their via arrays. DRC and LVS are clean on the new layout. The input match
+   (S11) is not simulated.
+
+Tail margin row below three sigmas
+   The row that weakens the Miller tail was first set at 36 of 40 fingers, 10 percent, and its
+   text called that more than three sigmas of the unit current. That held for the bias built
+   from matched units (2.6 percent), which was taken out again; for the single-unit bias in the
+   design, 5.1 percent, three sigmas are 15.3 percent. The row now takes 33 of 40 fingers,
+   17.5 percent, and it is met (div16 bench, fresh-clone runs of 7399f42 and cfb79e4).
+
 Margin of the redrawn core at slow_cold
    Before the redraw the slow_cold loop ran with a loop gain just above one: an upper edge of
    24.85 GHz, and 5 fF more on each Miller output or 10.6 mV less VBN stopped it. With the Miller
@@ -250,8 +272,8 @@ Margin of the redrawn core at slow_cold
    153 mV, and its ten mismatch samples at -4 dBm divide too (div16 bench, signoff sim, extracted
    core). At 36 of 40 fingers, the first setting of the row, it swung 160 mV. The upper range
    edge is 26.35 GHz at 2 dBm and at 6 dBm (range bench, sign-off run). 15 fF more on each
-   Miller output still divides at 24.125 GHz and -4 dBm but not at 24.6 GHz and 2 dBm. The core alone takes 12.5 fF there and
-   not 15 fF, 15 fF at 23.6 GHz and not 25 fF, and 30 fF at fast_hot at both ends of the band,
+   Miller output still divides at 24.125 GHz and -4 dBm but not at 24.6 GHz and 2 dBm. The core
+   alone takes 12.5 fF there and not 15 fF, 15 fF at 23.6 GHz and not 25 fF, and 30 fF at fast_hot at both ends of the band,
    while each second-follower node takes at least 30 fF at both corners (lagwindow_core bench,
    extracted). A lag resistor of 150 instead of 200 ohm, a Miller tail 20 percent larger with
    208 ohm loads, and both together did not divide with 15 fF at slow_cold and 24.6 GHz (core

@@ -270,12 +270,15 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - blocking
      - Via arrays of 9 to 28 cuts at every junction of a loop net, wider pads and drops past the
        emitter plates, the feedback capacitors over the middle of the quad with their top plates
-       on the quad bases, and the lag re-centred on the redrawn core (no lag capacitor).
+       on the quad bases, and the lag re-centred on the redrawn core (no lag capacitor). The
+       input nets, which had the same single cuts in series with the 100 ohm termination, now
+       land on arrays of 6 to 12 cuts.
      - wiring bench (ci): largest series resistance times extracted capacitance 0.49 ps at
        fast_hot (a quad-base net, 14.6 ohm and 33.6 fF), 0.43 ps at tt and 0.39 ps at slow_cold
        (limit 0.5). The redrawn core divides by 2 from 18 to 26 GHz at slow_cold and from 19 to
        27 GHz at fast_hot (core bench with ``--at fin``, signoff sim), and every row of the chain
-       stays met (ci). Fixed.
+       stays met (ci). Wiring in series with the input termination 111 ohm before and 26.4 ohm
+       after at tt (wiring bench, ci). Fixed.
    * - N3
      - The bias unit current spreads about 7 percent at slow_cold and 10 percent less stops the
        loop.
