@@ -2,35 +2,80 @@
 .subckt bias vcc vddl gnd vbn vqb vlb vcm_in vcm_t vbm gref selfheat=1
 
 * core
-* Both HBTs are diode-connected, so neither sees more than one Vbe. The NMOS
-* pair copies the base of xq1 onto rtop. xrptat then carries the PTAT share,
+* Both HBT sides are diode-connected, so neither sees more than one Vbe. The NMOS
+* pair copies base1 onto rtop. xrptat then carries the PTAT share,
 * Vt ln(8 I/I8), and xrctat a Vbe share of about a quarter at 27 C. A pure
 * PTAT current left the slow_cold Miller loop with a loop gain just above one,
 * so the Vbe share gives 0.80 of the typical current at slow_cold instead of
 * 0.69, and 1.24 instead of 1.44 at fast_hot.
+* Every device whose mismatch reaches the unit current is built from separate
+* matched units. The kit draws each npn13G2's area spread once per instance, so
+* the HBT sides average by their count (4 and 32); the MOS copy pair averages by
+* its total area (four units a side), and VBN by its four diodes.
 xmp1 core_n pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 xmp2 pgate pgate vcc vcc sg13_hv_pmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xmn1 core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xmn2 pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
-xq1 base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xmn1a core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn1b core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn1c core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn1d core_n core_n base1 gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn2a pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn2b pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn2c pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmn2d pgate core_n rtop gnd sg13_hv_nmos w=10u l=2u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xq1a base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq1b base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq1c base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq1d base1 base1 gnd gnd npn13G2 Nx=1 selft={selfheat}
 xrptat rtop base8 gnd rppd w=1u l=7.5u                       $ about 2 kohm: with xrctat, a unit current of 137.5 uA at tt (startup bench)
 xrctat rtop gnd gnd rppd w=0.5u l=90u $ about 46 kohm of rppd, a quarter of the branch at 27 C; its small TC keeps Vbe/R falling with temperature
 
-* eight separate unit devices average their area spread
-xq8a base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8b base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8c base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8d base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8e base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8f base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8g base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
-xq8h base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+* 32 units on the eightfold side
+xq8_01 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_02 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_03 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_04 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_05 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_06 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_07 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_08 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_09 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_10 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_11 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_12 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_13 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_14 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_15 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_16 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_17 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_18 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_19 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_20 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_21 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_22 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_23 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_24 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_25 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_26 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_27 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_28 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_29 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_30 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_31 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
+xq8_32 base8 base8 gnd gnd npn13G2 Nx=1 selft={selfheat}
 
-* VBN reference diode
-* Its source and its capacitors return on their own line (gref) to the ground sense pin of
-* the core, beside the Miller tail, so VBN is referred to the ground that the core's sinks see.
-xmpbn vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
-xmnbn vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+* VBN reference diodes
+* Four diodes, each fed by its own PMOS copy of the unit current, so VBN averages four
+* mismatches at the current density of one. Their sources and capacitors return on
+* their own line (gref) to the ground sense pin of the core, beside the Miller tail, so
+* VBN is referred to the ground that the core's sinks see.
+xmpbna vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
+xmpbnb vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
+xmpbnc vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
+xmpbnd vbn pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u
+xmnbna vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmnbnb vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmnbnc vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
+xmnbnd vbn vbn gref gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u
 * About 10 pF, so that no step on VBN reaches the tails. The slow_cold Miller loop
 * has the least margin on VBN of any block.
 xcbn1 vbn gref cap_cmim w=41u l=41u
@@ -42,8 +87,8 @@ xcbn4 vbn gref cap_cmim w=41u l=41u
 * A mode switch charges a 130 um sink gate. From VBN that sagged VBN 9 mV for
 * tens of ns, and the slow_cold Miller loop died after test mode. The switched
 * sinks now take their own copy of the unit current.
-xmpbm vbm pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u $ same as xmpbn, one unit current
-xmnbm vbm vbm gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u $ same as xmnbn, so VBM equals VBN
+xmpbm vbm pgate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 ad=6p as=6p pd=22.4u ps=22.4u $ as one xmpbn, one unit current
+xmnbm vbm vbm gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 ad=3p as=3p pd=11.2u ps=11.2u $ as one xmnbn, so VBM equals VBN
 xcbm vbm gnd cap_cmim w=41u l=41u $ about 1.4 pF against about 0.2 pF of sink gate, so a switch sags only the mux tail
 
 * level references

@@ -133,6 +133,30 @@ Operating point with dtemp under mismatch (open)
    lower pair, whose voltage has already left the model's 9.9e9 V range, so the NaN starts
    elsewhere in the first iteration. None of these went in.
 
+Every sample from one held start
+   What ran every sample was not a solver setting but holding the start. Each run now takes
+   the nominal solution, the same circuit's operating point without mismatch after its dtemp
+   passes, as ``.ic`` on every node instead of ``.nodeset``: ngspice then solves the operating
+   point with every node held there, which leaves only the devices' inner nodes to converge,
+   and releases the nodes as the transient starts. The mismatch sample settles to its own
+   state from there. With the bias built from matched units, all ten samples at each corner
+   divide by 16 at -4 dBm (div16 bench with ``--samples 10``, signoff sim, extracted core), and
+   the ten fast_hot quiet samples run (quiet bench). A settling sample shows in the quiet row:
+   one output's peak to peak over 8 to 10 ns reaches 1.32 mV in fast_hot sample 8, against
+   0.16 mV before, because its common mode still drifts about 0.7 mV/ns as the bias settles,
+   while its differential output moves 0.21 mV. The quiet bench prints both.
+
+   A power-up was tried first: the supplies ramped from zero in 10 ns with the other sources
+   still, 8 us of transient with uic (the 100 pF bench-side DC blocks on the input pins take
+   about 0.7 us to charge through vcm_in), and the run held at the power-up's last voltages.
+   It ran fast_hot sample 6, but stopped two or three other fast_hot samples in the power-up
+   itself (timestep too small at about 120 to 140 ns, as the bias passed VBN = 0.70 V, with
+   the bias core's xq1, the bench's DC-block node or a core HBT named), with and without a
+   0.5 pF capacitor across xq1, with 200 ns and 1 us supply ramps, and with longer or shorter
+   steps. Taking out blocks of the chain placed the trouble where the first divider meets the
+   mux: with either alone the sample powered up. It also doubled each run's time. It did not
+   go in.
+
 Slow start of the weakest slow_cold samples
    The three slow_cold samples that stopped dividing with 60 mV on the Miller output at the
    start (samples 3, 7 and 9 at -4 dBm) are the three with the least Miller swing (130, 112 and
@@ -279,6 +303,22 @@ Margin of the redrawn core at slow_cold
    208 ohm loads, and both together did not divide with 15 fF at slow_cold and 24.6 GHz (core
    bench, both netlists edited). Not fixed. The row stays open.
 
+More attempts at 15 fF on the Miller outputs (open)
+   On the chain with the matched-unit bias and the held start (div16 bench, slow_cold,
+   24.6 GHz, 2 dBm, extracted core): the tail sink at 48 instead of 40 fingers, drawn, with the
+   tracks that its current needed, did not divide (18 to 22 mV); the loop decays from its 20 mV
+   start kick over 14 ns, while with 12.5 fF it swings 290 mV differential, and a 200 uA kick
+   instead of 60 uA starts it at 15 fF too. Near this edge the loop has two stable states, and
+   the small-signal loop gain is what starts it from noise, so the kick stays as it is. Loads
+   of 250, 208 and 200 ohm with tails of 60, 58 and 60 fingers (netlist edits) did not divide
+   either. The lower pair at half its current density did: twin fingers or Nx = 2 in the netlist
+   divide with 162 mV at 15 fF (not at 20 fF), and with the quad doubled as well at 20 fF. Drawn
+   as four fingers a side, though, the 60 um pair put 10 fF more on each quad emitter node,
+   13 fF more on each lower-pair base and 28 fF more on the tail, and the loop then stopped even
+   at -4 dBm and 24.125 GHz. Its wiring also needed wider tracks for the loop's 0.5 ps wiring
+   bound. It was taken out; an Nx = 2 lower pair in the same four places would need the kit's
+   npn13G2 drawn at Nx = 2 in the layout script. The row stays open.
+
 Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
    ratio 2 for a Miller output that was decaying from 20 to 14 mV with a duty of 0.79, which is
@@ -375,7 +415,7 @@ Vbe share in the unit current
    on the pure PTAT current (see the Miller notes). With it all ten fast_hot quiet samples
    converge (quiet bench, ``--samples 10``, extracted core).
 
-Unit current spread from single devices (open)
+Unit current spread from single devices
    The unit current's spread sets how much loop margin the slow_cold Miller tail has, and a copy
    of the Miller tail on VBN spreads 5.1 percent (sigma over mean) over 30 mismatch seeds at
    slow_cold, with one HBT on the unit side of the core, one NMOS a side in the copy pair and one
@@ -386,8 +426,13 @@ Unit current spread from single devices (open)
    fast_hot that bias spread 3.6 percent over 10 seeds. With it, though, the quiet bench's
    fast_hot sample 10 and the sensitivity row's fast_hot samples 1, 6 and 8 stopped in ngspice's
    operating point (see the operating point note), where the single-unit bias runs every quiet
-   sample and all sensitivity samples but one. The single-unit bias stays in this design until
-   the operating points converge.
+   sample and all sensitivity samples but one, so the single-unit bias stayed in at first.
+   Once every run held its start (see the note on the held start), the matched units went in:
+   four unit-side HBTs, 32 on the eightfold side, four NMOS a side in the copy pair and four VBN
+   diodes, each fed by its own PMOS copy. The unit current now spreads 2.57 percent over 30
+   seeds at slow_cold (bias_spread bench, schematic), within the 3 percent aim, its typical
+   value is 135.9 uA (137.5 before), 109.9 uA at slow_cold and 168.3 uA at fast_hot (startup
+   bench), and the bias starts in 90 ns at slow_cold instead of 113 ns.
 
 Tester common mode pulled the Miller references
    One resistor string gave vcm_t, vqb and vlb. A tester that holds the test pins' common mode at

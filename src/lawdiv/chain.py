@@ -190,8 +190,9 @@ class Start:
         self.dtemps = dtemps
         self.hot_rise_k = hot_rise_k
 
-    def nodeset(self):
-        return "\n".join(".nodeset " + " ".join(self.nodes[k:k + 8]) for k in range(0, len(self.nodes), 8))
+    def initial(self):
+        """.ic lines that hold every node at the nominal solution until the transient starts."""
+        return "\n".join(".ic " + " ".join(self.nodes[k:k + 8]) for k in range(0, len(self.nodes), 8))
 
     def alters(self):
         lines = [f"alter @{device}[dtemp] = {rise:.6g}" for device, rise in self.dtemps.items()]
@@ -201,17 +202,19 @@ class Start:
 def simulate(setup, name, circuit, analysis, minutes=60, start=None):
     """Run circuit with its analysis, from the nominal operating point and with its self-heating.
 
-    The mismatch samples' operating points do not all converge from ngspice's
-    own start, and a sample's later self-heating passes failed where its
-    first converged. So the same circuit without mismatch is solved first,
-    with its dtemp passes, and the run takes that solution as .nodeset and
-    those dtemps. A caller that runs one circuit at several frequencies
-    passes the start that it already has.
+    Every run starts from one definite state: the operating point of the same circuit without
+    mismatch, after its dtemp passes. The run holds every node at that solution (.ic), solves
+    its devices' inner nodes around it, and releases the nodes as its transient starts; a
+    mismatch sample then settles to its own state, its fast nodes in the first nanoseconds and
+    its bias nodes more slowly. As .nodeset, the same solution only guided ngspice's own operating point, which
+    stopped in some samples at every solver setting tried, and never in the same ones. The run
+    takes the nominal dtemps too. A caller that runs one circuit at several frequencies passes
+    the start that it already has.
     """
     start = start or nominal_start(setup, name, circuit)
     deck = f"""* {name}
 {_includes(setup['header'])}
-{start.nodeset()}
+{start.initial()}
 {circuit}
 
 .control
