@@ -147,14 +147,14 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 2 dBm
      - 14.85
      - 16.59
-     - 18.54
+     - 18.29
      - GHz
      - range bench, sign-off run, extracted core
    * - Upper edge of the dividing range
      - 2 dBm
      - 26.35
-     - 30.09
-     - 33.1
+     - 29.99
+     - 32.6
      - GHz
      - range bench, sign-off run, extracted core
    * - Division at -4 dBm
@@ -163,19 +163,19 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 16
      - 16
      -
-     - div16 bench, sign-off run, extracted core; 29 of 30 samples ran (see below)
+     - div16 bench, sign-off run, extracted core; all 30 samples
    * - Miller swing at -4 dBm, single-ended
      - 24.125 GHz, 10 seeds a corner
-     - 163
-     - 279 to 352
-     - 470
+     - 189
+     - 295 to 327
+     - 434
      - mV
      - div16 bench, sign-off run, extracted core
    * - Power, both supplies
      - 24.125 GHz, 2 dBm
-     - 77.7
-     - 112.2
-     - 159.3
+     - 78.2
+     - 111.9
+     - 158.0
      - mW
      - div16 bench, sign-off run, extracted core
    * - div_out frequency
@@ -196,28 +196,28 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 3.63 V, -40 and 125 C, 2 dBm and test mode
      -
      -
-     - 1.362
+     - 1.359
      - V
      - vce bench, sign-off run, extracted core
    * - Miller output with the input removed
      - 10 seeds a corner, peak to peak
-     - 0.033
+     - 0.014
      -
-     - 0.16
+     - 1.32
      - mV
      - quiet bench, sign-off run, extracted core
    * - Bias current after start-up
      - 1 us and 10 ms ramps, static release
-     - 110.5
-     - 137.5
-     - 171.1
+     - 109.9
+     - 135.9
+     - 168.3
      - uA
      - startup bench, sign-off run, schematic
    * - Hottest HBT above ambient
      - 24.125 GHz, 2 dBm
      - 9.1
-     - 11.5
-     - 14.1
+     - 11.4
+     - 13.9
      - K
      - div16 bench, sign-off run, extracted core
    * - Test-mode count error
@@ -263,9 +263,10 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - MHz
      - model bench, sign-off run, model and extracted core
 
-At fast_hot, mismatch sample 6 of the -4 dBm sensitivity row stops in ngspice's operating point
-once each HBT has its self-heating temperature, so the row has no value for it. The other 29
-samples divide by 16. This row is open (see the README).
+Every mismatch sample starts from the same circuit's solution without mismatch, held on every
+node until the transient starts. A sample then settles to its own state, so the Miller output
+with the input removed also holds the common mode's last drift, up to 1.32 mV of one output's
+peak to peak, while its differential output moves at most 0.23 mV.
 
 Sensitivity
 -----------
@@ -306,25 +307,24 @@ design is from each edge at its weakest corner and at its hottest.
      - Value
      - Run, netlist
    * - Power at 24.125 GHz and 2 dBm
-     - 112.2 mW at tt, 77.7 mW at slow_cold, 159.3 mW at fast_hot
+     - 111.9 mW at tt, 78.2 mW at slow_cold, 158.0 mW at fast_hot
      - div16 bench, sign-off run, extracted core
    * - Hottest HBT above ambient
-     - 11.5 K at tt, 9.1 K at slow_cold, 14.1 K at fast_hot
+     - 11.4 K at tt, 9.1 K at slow_cold, 13.9 K at fast_hot
      - div16 bench, sign-off run, extracted core
    * - Peak Vce at 3.63 V, -40 and 125 C
-     - tt 1.355 and 1.310 V, slow_cold 1.362 and 1.343 V, fast_hot 1.349 and 1.287 V, on the
+     - tt 1.351 and 1.302 V, slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, on the
        inbuf input pair; 1.26 V at worst in test mode
      - vce bench, sign-off run, extracted core
    * - Upper range edge at slow_cold
      - 26.35 GHz at 2 dBm and at 6 dBm (lower edge 14.85 and 14.6 GHz)
      - range bench, sign-off run, extracted core
-   * - Miller tail sink at 33 of 40 fingers, slow_cold
-     - divides by 16 at 24.6 GHz and 2 dBm (137 mV single-ended Miller swing) and at 24.125 GHz
-       and -4 dBm (154 mV); before the input nets were widened, also in all ten mismatch seeds at
-       -4 dBm (signoff sim)
+   * - Miller tail sink at 35 of 40 fingers, slow_cold
+     - divides by 16 at 24.6 GHz and 2 dBm (153 mV single-ended Miller swing) and at 24.125 GHz
+       and -4 dBm (170 mV)
      - div16 bench, sign-off run, extracted core
    * - 15 fF more on each Miller output, slow_cold
-     - divides at 24.125 GHz and -4 dBm; does not divide at 24.6 GHz and 2 dBm
+     - divides at 24.125 GHz and -4 dBm (133 mV); does not divide at 24.6 GHz and 2 dBm (19 mV)
      - div16 bench, sign-off run, extracted core
    * - Lag window of the core alone
      - on each Miller output 12.5 fF more (not 15 fF) at slow_cold and 24.6 GHz, 15 fF (not
@@ -332,11 +332,13 @@ design is from each edge at its weakest corner and at its hottest.
        node at least 30 fF at both corners and both ends
      - lagwindow_core bench, signoff sim, extracted core before the input nets were widened
    * - Unit current spread at slow_cold
-     - 5.1 percent (sigma over mean, 30 seeds) of a Miller-tail copy on VBN
+     - 2.57 percent (sigma over mean, 30 seeds) of a Miller-tail copy on VBN, with the bias
+       core, its copy pair and the VBN diode built from matched units (5.1 percent with single
+       devices)
      - bias_spread bench, signoff sim, schematic
 
-Three sigmas of the unit current's spread are 15.3 percent, so the tail at 33 of its 40 fingers
-(17.5 percent low) is beyond them. Extra capacitance on the Miller outputs is the margin that
+Three sigmas of the unit current's spread are 7.7 percent, so the tail at 35 of its 40 fingers
+(12.5 percent low) is beyond them. Extra capacitance on the Miller outputs is the margin that
 falls short: extraction puts 24 to 25 fF of wiring there, and at slow_cold and 24.6 GHz the loop
 takes 12.5 fF more and not 15 fF.
 
@@ -417,27 +419,27 @@ missing resistance (wiring bench, core configuration of the sign-off run, drawn 
      - Limit
      - Unit
    * - Worst drop from the vcc pins to a device terminal
-     - 4.68
-     - 3.21
-     - 6.94
+     - 4.63
+     - 3.20
+     - 6.82
      - 10
      - mV
    * - Sinks' sources against the ground sense pin
-     - 1.00
+     - 0.99
      - 0.59
-     - 1.72
+     - 1.69
      - 2
      - mV
    * - Worst wire current against the kit's DC limit
-     - 0.68
+     - 0.67
      - 0.51
-     - 0.90
+     - 0.88
      - 1
      -
    * - Worst via current against the kit's DC limit
-     - 0.60
+     - 0.59
      - 0.45
-     - 0.79
+     - 0.78
      - 1
      -
    * - Largest series resistance of a Miller loop net times its extracted capacitance (an upper
@@ -489,7 +491,8 @@ Recorded runs
 
 ``make sensitivity`` runs the model bench at every corner with the model's curve and the chain's
 points beside it. The run behind the plot above (extracted core, the design of commit b378d97,
-whose circuits are this datasheet's, before the input nets of the core were widened) gave:
+before the input nets of the core were widened and with the bias core of single devices, whose
+unit current was within 1.2 percent of this datasheet's at every corner) gave:
 
 .. list-table::
    :header-rows: 1

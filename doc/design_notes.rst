@@ -75,7 +75,7 @@ Operating point of fast_hot sample 2
    corners ran and divided by 16 (div16 bench, schematic), as did the ten fast_hot quiet samples
    (quiet bench, extracted). The nominal run takes the same path.
 
-Operating point with dtemp under mismatch (open)
+Operating point with dtemp under mismatch
    With the extracted core in the chain, four mismatch samples of the sensitivity row (tt sample 5
    and fast_hot samples 1, 5 and 6 at -4 dBm) converged in the nominal run and in their first
    self-heating pass, and then failed a later operating point with NaN everywhere (div16 bench,
@@ -284,8 +284,11 @@ Tail margin row below three sigmas
    The row that weakens the Miller tail was first set at 36 of 40 fingers, 10 percent, and its
    text called that more than three sigmas of the unit current. That held for the bias built
    from matched units (2.6 percent), which was taken out again; for the single-unit bias in the
-   design, 5.1 percent, three sigmas are 15.3 percent. The row now takes 33 of 40 fingers,
-   17.5 percent, and it is met (div16 bench, fresh-clone runs of 7399f42 and cfb79e4).
+   design, 5.1 percent, three sigmas are 15.3 percent. The row then took 33 of 40 fingers,
+   17.5 percent, and it was met (div16 bench, fresh-clone runs of 7399f42 and cfb79e4). With
+   the matched units back in the bias (2.57 percent, see the bias notes) it takes 35 of 40
+   fingers, 12.5 percent, more than three sigmas and more than 10 percent, and it is met
+   (fresh-clone run of 120b430).
 
 Margin of the redrawn core at slow_cold
    Before the redraw the slow_cold loop ran with a loop gain just above one: an upper edge of
@@ -381,8 +384,9 @@ Input pair's Vce with mismatch
    reads 1.440 V. With the Vbe share in the bias, which lowers every current at 125 C, and the
    redrawn core, the same run gave 1.339 V without mismatch and 1.294 to 1.386 V in nine of the
    ten samples, again on the inbuf input pair, while sample 6 failed ngspice's operating point at
-   the bias core's xq1 (vce bench with ``--samples 10``, extracted core). A vcm_in with less
-   spread (a larger copy, or one built from several matched units) would still narrow the spread.
+   the bias core's xq1 (vce bench with ``--samples 10``, extracted core). With the bias built
+   from matched units and the held start, all ten samples run, from 1.331 to 1.346 V (vce bench
+   with ``--samples 10``, extracted core of commit 120b430).
 
 Bias
 ----
@@ -770,3 +774,19 @@ Flow and the density rules
    The stock flow runs without metal fill, and the kit's KLayout deck then reports 15 density
    and fill errors over the whole die (``make drc`` of the flow, run once). The flow row counts
    routing DRC, antenna violations and unrouted nets, and the density rules were not run in CI.
+
+Quadrature output
+-----------------
+
+Swing and power of the quadrature buffers (open)
+   The quadrature mode is not built yet, because two of its rows cannot both be met. A CML
+   buffer whose tail current I switches fully into its collector loads Rc, with the 100 ohm
+   differential load between its outputs, swings I Rc 100 / (2 Rc + 100) peak differential,
+   which stays below 50 ohm times I even with current-source loads. 300 mV peak differential
+   then needs more than 6 mA a buffer, and the two buffers take more than 39.6 mW from 3.3 V
+   in their tails alone, against the 20 mW row and the 5 mA that the architecture plans for
+   the block. Read as 300 mV peak to peak, it still needs 3 mA a buffer, 19.8 mW for the tails
+   before any level shift or bias. The swing must hold at slow_cold, where the unit current is
+   0.80 of typical, so the typical current is a quarter higher again. This is arithmetic, not
+   a simulation. Which of the two rows stands, or a lower swing into a higher-impedance LO
+   port, has to be decided before the block is drawn up.

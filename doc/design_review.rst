@@ -6,7 +6,7 @@ plan. They worked concrete cases through it by hand, and the plan was fixed wher
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
 whose report is ``build/signoff/lawdiv/report.json``; the figures marked so come from the
-fresh-clone run of commit dbc5476. Since the core was drawn, ``ci`` runs simulate
+fresh-clone run of commit 120b430. Since the core was drawn, ``ci`` runs simulate
 it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
 other result says which netlist it used.
 
@@ -29,14 +29,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 0.17 mV peak to peak in all 30 samples (ci). Met.
+       beside the Miller output. Miller output at most 1.32 mV peak to peak in all 30 samples, most of it the common mode still settling from the held start, and at most 0.23 mV differential (ci). Met.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 0.17 mV in all 30 samples (ci). Sensitivity: 29 of 30 samples ran and divide by 16 at -4 dBm, and fast_hot sample 6 fails ngspice's operating point with its dtemps (ci). Open, listed.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.32 mV in all 30 samples (ci). Sensitivity: all 30 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -77,16 +77,18 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.54 to 33.1 GHz there, and the hottest HBT runs 14.1 K above ambient (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.29 to 32.6 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
      - CI wall time and the sign-off's CPU time, recorded in the README. The fresh-clone run of
-       ``.ci/run`` on the redrawn core took 10.3 minutes on 8 cores, and its sign-off used 74.4
-       CPU minutes, so 2 cores would need about 40 minutes. Earlier designs took 43.9, 38.3, 33.2
-       and 25.0 minutes. The 2-core time was not measured. Fixed.
+       ``.ci/run`` of commit 120b430 took 23.5 minutes on 8 cores, with a design run of about ten
+       ngspice processes beside it for its first 9 minutes, and its sign-off used 158.6 CPU
+       minutes. The matched-unit bias adds 27 HBTs to every chain run. Runs of the redrawn core
+       before it took 10.3 to 11.7 minutes and 74.4 to 86.3 CPU minutes, and earlier designs
+       43.9, 38.3, 33.2 and 25.0 minutes. The 2-core time was not measured. Fixed.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -131,14 +133,14 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 16.69 to 30.09 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.54 to 33.1 GHz, and every band point divides (ci, extracted core). Fixed.
+     - range bench at every corner. tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to 32.6 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
      - blocking
      - A start-up branch that works at DC, and a 10 ms ramp and a static release beside the 1 us
        ramp, with the lowest settled current reported.
-     - startup bench at every corner. The lowest settled current of the three cases is 110.5 uA, at slow_cold (ci). With the start-up device removed, the core stays off in the ramps at tt and slow_cold (startup bench). Fixed.
+     - startup bench at every corner. The lowest settled current of the three cases is 109.9 uA, at slow_cold (ci). With the start-up device removed, the core stays off in the ramps at tt and slow_cold (startup bench). Fixed.
 
 Review of the first cut
 -----------------------
@@ -181,18 +183,19 @@ Review of the first cut
        power cost. The test-mode decks keep the kit's thermal node.
      - selfheat bench at fast_hot (schematic, no mismatch): the inbuf follower runs 15.58 K above
        ambient with the kit's thermal node and 15.57 K with dtemp, and the supply current differs
-       by 0.02 percent. The hottest device of the chain is 11.5 K above ambient at tt and 14.1 K
+       by 0.02 percent. The hottest device of the chain is 11.4 K above ambient at tt and 13.9 K
        at fast_hot (ci). Every row's bench runs with self-heating (ci). Fixed.
    * - M3
      - fast_hot sample 2 of the sensitivity and quiet rows stopped in ngspice's operating point.
      - blocking
      - Every run first solves the same circuit without mismatch at the same corner, with its
-       self-heating passes, and starts the sample from that solution (.nodeset on every node)
-       with those dtemps. The idle mux emitters are held by 100 kOhm to VCC instead of floating.
-     - quiet, all 30 samples run (ci). Sensitivity, tt and slow_cold run all 20 samples and
-       divide by 16, and fast_hot sample 6 fails the operating point at the bias core with its
-       dtemps (ci, the redrawn core with the Vbe share). Before the redraw samples 2, 6, 7 and 10
-       failed; four attempts are recorded in the design notes. Open, listed.
+       self-heating passes, and starts the sample from that solution with those dtemps, now
+       held on every node (.ic) until the transient starts, where a .nodeset had only guided
+       ngspice's own operating point. The idle mux emitters are held by 100 kOhm to VCC
+       instead of floating.
+     - quiet and sensitivity, all 30 samples of each run, and all sensitivity samples divide by
+       16 (ci). With the .nodeset, samples had failed at every solver setting tried (N7 and the
+       design notes). Fixed.
    * - M4
      - The range bench stopped at the ends of its search bracket at tt and slow_cold.
      - blocking
@@ -204,8 +207,8 @@ Review of the first cut
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
        and several workers give the same edges, the coarser step elsewhere, edges at, inside and
        beyond their expected edge found). Range bench (ci,
-       extracted): tt 16.69 to 30.09 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.54 to
-       33.1 GHz, with a failing point found on both sides at every corner. Fixed.
+       extracted): tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to
+       32.6 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.
@@ -229,7 +232,7 @@ Review of the first cut
      - core configuration: DRC and LVS pass, core_div2 reads 2 at every corner on the extracted
        core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
        (SIGNOFF PASS, ci). On the extracted core the chain divides by 16 at every corner at
-       2 dBm, with 112.2 mW at tt (ci). The core redrawn for its current keeps DRC, LVS and the
+       2 dBm, with 111.9 mW at tt (ci). The core redrawn for its current keeps DRC, LVS and the
        core row clean (ci), with the wiring rows of N1 and N2. Fixed.
 
 Review of the drawn core, the model and the datasheet
@@ -260,8 +263,8 @@ the corner's temperature) with the currents of the extracted core dividing at th
        TopMetal1 strap under the sinks, each pinned at both edges, with via arrays sized for
        each drop. The bias cell's VBN diode returns on its own line (gref) to a ground sense pin
        beside the Miller tail.
-     - wiring bench at every corner (ci): worst vcc drop 6.94 mV (limit 10), sinks' sources
-       within 1.72 mV of the sense pin (limit 2), worst wire 0.90 and worst via 0.79 of the kit's
+     - wiring bench at every corner (ci): worst vcc drop 6.82 mV (limit 10), sinks' sources
+       within 1.69 mV of the sense pin (limit 2), worst wire 0.88 and worst via 0.78 of the kit's
        DC limits, all at fast_hot. The planted single-cut riser is caught by the via row (ci).
        Fixed.
    * - N2
@@ -283,15 +286,16 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - The bias unit current spreads about 7 percent at slow_cold and 10 percent less stops the
        loop.
      - blocking
-     - The Vbe share in the unit current (0.80 of typical at slow_cold instead of 0.69), rows
-       at slow_cold with the Miller tail sink at 33 of 40 fingers and with 15 fF more on each
-       Miller output, and the range at 2 and 6 dBm. A bias of matched units was built and taken
-       out again (see N7).
+     - The Vbe share in the unit current (0.80 of typical at slow_cold instead of 0.69), the
+       bias core, copy pair and VBN diode built from matched units, rows at slow_cold with the
+       Miller tail sink at 35 of 40 fingers (12.5 percent low) and with 15 fF more on each
+       Miller output, and the range at 2 and 6 dBm.
      - bias_spread bench (signoff sim, 30 seeds, schematic): 5.1 percent with single devices,
-       2.6 percent with matched units. div16 bench (signoff sim, extracted core): the tail at
-       33 of 40 fingers divides at 24.6 GHz, 2 dBm and at 24.125 GHz, -4 dBm. Range edge
-       26.35 GHz at 2 and 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
-       (ci, three attempts recorded), so that row stays in ``signoff/pending``. Open.
+       2.57 percent with the matched units in the design. div16 bench (ci): the tail at 35 of 40
+       fingers divides at 24.6 GHz, 2 dBm (153 mV) and at 24.125 GHz, -4 dBm (170 mV). Range
+       edge 26.35 GHz at 2 and 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
+       (ci, nine attempts recorded, best figure 12.5 fF), so that row stays in
+       ``signoff/pending``. Open.
    * - N4
      - The edge counter rounded each period and never judged the mean, so a free-running output
        within 3 percent of fin/16 read 16.
@@ -307,10 +311,10 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - risk
      - The vce bench uses the testmode bench's tester drive. A seeded run of the worst case is
        recorded as a margin.
-     - vce bench with the testmode bench's drive: 1.358 V at worst, 1.26 V in test mode (ci).
+     - vce bench with the testmode bench's drive: 1.359 V at worst, 1.26 V in test mode (ci).
        The same bench at slow_cold process, 3.63 V and 125 C with 10 seeds (signoff sim, outside
-       CI): 1.294 to 1.386 V in nine samples, on the inbuf input pair, and sample 6 failed
-       ngspice's operating point. Fixed, with the seeded run recorded.
+       CI): 1.331 to 1.346 V in all ten samples, and 1.225 to 1.264 V in test mode. Fixed, with
+       the seeded run recorded.
    * - N6
      - The model's sensitivity curve is extrapolated below -10 dBm.
      - scope
@@ -323,17 +327,16 @@ the corner's temperature) with the currents of the extracted core dividing at th
    * - N7
      - Four fast_hot sensitivity samples stop in the operating point.
      - blocking
-     - The redrawn core with the Vbe share leaves one (fast_hot sample 6). A supply ramp, uic
-       from the nominal solution, no nodeset, scaled dtemps, a DC temperature sweep as nodeset
-       and a wider gmin were tried on it, then no nodeset (sample 6 runs, sample 10 stops),
-       KLU and a power-up by ngspice's transient operating point; the matched-unit bias stopped
-       samples 1, 6 and 8.
-     - div16 bench (ci): 29 of 30 samples divide by 16 at -4 dBm. The row stays in
-       ``signoff/pending`` with the attempts. Open.
+     - Every chain run holds the nominal solution on every node (.ic) through its operating
+       point and releases it as the transient starts, the same start for every sample. Solver
+       settings, a supply ramp, uic from the nominal solution and a transient power-up from
+       zero had each stopped some other sample.
+     - div16 bench (ci): all 30 samples divide by 16 at -4 dBm, and all 30 quiet samples run.
+       Fixed.
    * - N8
      - The PTAT unit current runs 1.44 times typical at fast_hot.
      - margin
      - The Vbe share (as for N3) brings it to about 1.24 times typical, and a design budget of
        120 mW at tt is a row.
-     - Power 112.2 mW at tt, 159.3 mW and hottest HBT 14.1 K above ambient at fast_hot, against
+     - Power 111.9 mW at tt, 158.0 mW and hottest HBT 13.9 K above ambient at fast_hot, against
        184.9 mW and 17.1 K before (ci). Fixed.
