@@ -27,9 +27,9 @@ rsource_p source_p clk_p 50
 rsource_n source_n clk_n 50
 
 * divider chain
-xdiv1 vcc1 0 clk_p clk_n out1_p out1_n vbn div2 tail=23 follower=8
-xdiv2 vcc2 0 out1_p out1_n out2_p out2_n vbn div2 tail=14 follower=5
-xdiv3 vcc3 0 out2_p out2_n out3_p out3_n vbn div2 tail=9 follower=3
+xdiv1 vcc1 0 clk_p clk_n out1_p out1_n vbn div1_master_p div1_master_n div2 tail=23 follower=8
+xdiv2 vcc2 0 out1_p out1_n out2_p out2_n vbn div2_master_p div2_master_n div2 tail=14 follower=5
+xdiv3 vcc3 0 out2_p out2_n out3_p out3_n vbn div3_master_p div3_master_n div2 tail=9 follower=3
 cwire1_p out1_p 0 5f $ wire estimate
 cwire1_n out1_n 0 5f $ wire estimate
 cwire2_p out2_p 0 5f $ wire estimate

@@ -71,10 +71,10 @@ module faulty_chain #(
     divide_by #(.RATIO(FAULT == DIVIDE_BY_7 ? 7 : 9)) stages (.in(clk1), .out(clk4));
   end else begin : stages
     if (FAULT == FREE_FIRST_STAGE) free_running_div2 div1 (.in(clk1), .out(clk2));
-    else div2_model div1 (.in(clk1), .out(clk2));
+    else div2_model div1 (.in(clk1), .phase_deg(90.0), .out(clk2), .slave());
     if (FAULT == STOPPED) assign clk3 = 1'b0;
-    else div2_model div2 (.in(clk2), .out(clk3));
-    div2_model div3 (.in(clk3), .out(clk4));
+    else div2_model div2 (.in(clk2), .phase_deg(90.0), .out(clk3), .slave());
+    div2_model div3 (.in(clk3), .phase_deg(90.0), .out(clk4), .slave());
   end
 
   c2mos_model converter (.in(clk4), .out(div_out), .volts());
@@ -109,10 +109,13 @@ module logic_tb;
       .pin_dbm(quiet_dbm),
       .tclk(tclk),
       .test_en(test_en),
+      .iq_en(1'b0),
       .div_out(div_outs[0]),
       .tclk_out(tclk_out),
       .div_out_v(div_out_v),
-      .tclk_out_v(tclk_out_v)
+      .tclk_out_v(tclk_out_v),
+      .i(),
+      .q()
   );
 
   faulty_chain #(.FAULT(NO_MUX_CLOCK)) no_mux_clock (.tclk(tclk), .test_en(test_en), .div_out(div_outs[1]));

@@ -9,6 +9,7 @@
 .include ../cells/latch.spice
 .include ../cells/div2.spice
 .include ../cells/c2mos.spice
+.include ../cells/iqbuf.spice
 .include ../cells/lawdiv.spice
 
 .options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200
@@ -36,7 +37,16 @@ rtester_n tester_n tclk_n 50
 * By then the Miller loop has divided for more than 2 ns on its idle mux pair.
 vtest_en test_en 0 pwl(0 {vddl} 2.7n {vddl} 2.9n 0)
 
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out iq_en i_p i_n q_p q_n lawdiv
+
+* quadrature mode off, its outputs into the IQ mixer's LO ports
+viq_en iq_en 0 0
+rlo_i i_p i_n 100
+clo_ip i_p 0 50f
+clo_in i_n 0 50f
+rlo_q q_p q_n 100
+clo_qp q_p 0 50f
+clo_qn q_n 0 50f
 
 * counter clock pins and wire, self-test clock pin, mode pin
 * Each clock pin is its capacitance in the kit's typical Liberty (3.0 fF

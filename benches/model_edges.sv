@@ -35,10 +35,13 @@ module model_edges;
       .pin_dbm(pin_dbm),
       .tclk(1'b0),
       .test_en(1'b0),
+      .iq_en(1'b0),
       .div_out(div_out),
       .tclk_out(tclk_out),
       .div_out_v(div_out_v),
-      .tclk_out_v(tclk_out_v)
+      .tclk_out_v(tclk_out_v),
+      .i(),
+      .q()
   );
 
   // input clock

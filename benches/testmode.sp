@@ -9,6 +9,7 @@
 .include ../cells/latch.spice
 .include ../cells/div2.spice
 .include ../cells/c2mos.spice
+.include ../cells/iqbuf.spice
 .include ../cells/lawdiv.spice
 
 * supplies
@@ -39,7 +40,16 @@ rtester_n tester_n tclk_n 50
 vtest_en test_en 0 pwl(0 0 6n 0 6.2n {vddl})
 vrst_n rst_n 0 pwl(0 0 13.5n 0 13.7n {vddl})
 
-xchip vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv
+xchip vcc vddl gnd rf_p rf_n tclk_p tclk_n test_en div_out tclk_out iq_en i_p i_n q_p q_n lawdiv
+
+* quadrature mode off, its outputs into the IQ mixer's LO ports
+viq_en iq_en 0 0
+rlo_i i_p i_n 100
+clo_ip i_p 0 50f
+clo_in i_n 0 50f
+rlo_q q_p q_n 100
+clo_qp q_p 0 50f
+clo_qn q_n 0 50f
 
 * start kicks
 * A noiseless deck leaves every latch of the static chain at its balanced

@@ -17,6 +17,7 @@ edges and flags pass or fail.
    test_en, rst_n -------------------------------------------------------------^   |
                                            (test_en also selects the mux)          +--> st_done, st_pass
    bias --> VBN and level references for every block
+   first div2's master and slave --> iqbuf (iq_en) --> i_p/n, q_p/n at fin/4
 
 Every figure below names the run that made it and the netlist it used. "Extracted core" means
 that the input buffer and Miller divider were simulated as Magic extracts them from the drawn
@@ -70,6 +71,13 @@ Pins
    * - st_done, st_pass
      - CMOS out
      - self-test verdict; st_pass is valid when st_done is high
+   * - iq_en
+     - CMOS in
+     - VDDL level; high turns on the quadrature outputs, low leaves them without current
+   * - i_p, i_n, q_p, q_n
+     - CML out
+     - quadrature outputs at fin/4, Q lagging I by 90 degrees, each for a 100 ohm differential
+       LO port with 50 fF a pin; both at VCC with iq_en low
 
 Operating conditions
 --------------------

@@ -779,14 +779,30 @@ Quadrature output
 -----------------
 
 Swing and power of the quadrature buffers (open)
-   The quadrature mode is not built yet, because two of its rows cannot both be met. A CML
-   buffer whose tail current I switches fully into its collector loads Rc, with the 100 ohm
-   differential load between its outputs, swings I Rc 100 / (2 Rc + 100) peak differential,
-   which stays below 50 ohm times I even with current-source loads. 300 mV peak differential
-   then needs more than 6 mA a buffer, and the two buffers take more than 39.6 mW from 3.3 V
-   in their tails alone, against the 20 mW row and the 5 mA that the architecture plans for
-   the block. Read as 300 mV peak to peak, it still needs 3 mA a buffer, 19.8 mW for the tails
-   before any level shift or bias. The swing must hold at slow_cold, where the unit current is
-   0.80 of typical, so the typical current is a quarter higher again. This is arithmetic, not
-   a simulation. Which of the two rows stands, or a lower swing into a higher-impedance LO
-   port, has to be decided before the block is drawn up.
+   A CML buffer whose tail current I switches fully into its collector loads Rc, with the
+   100 ohm differential LO port between its outputs, swings I Rc 100 / (2 Rc + 100) peak
+   differential, which stays below 50 ohm times I even with current-source loads. 300 mV peak
+   differential then needs more than 6 mA a buffer, and the two buffers take more than 39.6 mW
+   from 3.3 V in their tails alone, against the 20 mW row and the 5 mA that the architecture
+   plans for the block. The buffers are sized for the power row instead: 12 unit currents a
+   tail and 400 ohm loads, with the master's follower at the slave follower's 8 units and a
+   local reference, which adds 17.6 mW at tt and swings 75 mV at tt, 57 mV at slow_cold and
+   94 mV at fast_hot (iq and iq_power benches, signoff sim, extracted core). The swing row
+   stays open until one of the two rows gives way.
+
+Q lagged I by 94.7 degrees
+   The first cut took I from a follower on the master and Q from clk2, the slave's own
+   follower output, so each latch carried one follower base. At tt Q lagged I by 94.7 degrees
+   with the clock's duty at 49.97 percent, because clk2 also carries the second stage's clock
+   pairs (iq bench, signoff sim, extracted core). 20 fF on each master follower output gave
+   90.9 degrees and 40 fF gave 87.3, so the cell now has about 25 fF there, and the nominal
+   phase is within 0.5 degrees of 90 at every corner.
+
+Phase error with the seeds (open)
+   With the mismatch seeds the phase follows the first stage's clock duty at 1.8 degrees a
+   percent, and that duty spreads from 48.3 to 51.2 percent at tt, set by the Miller and mux
+   offsets. The worst seed was 3.62 degrees at tt and 5.24 at slow_cold with single-finger
+   buffer pairs and 3 um loads (iq bench with ``--samples 10``, signoff sim, extracted core).
+   Two fingers a side and 6 um wide loads took the buffers' own share down, to 3.18 degrees at
+   tt and 4.69 at slow_cold, and brought the worst imbalance from 0.50 to 0.43 dB. The rest is
+   the duty, which a duty corrector ahead of the first stage would have to take out.

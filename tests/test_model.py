@@ -56,6 +56,22 @@ def test_written_parameters_read_back_by_the_model(tmp_path):
     assert not math.isnan(low)
 
 
+@pytest.mark.parametrize("phase_deg", [0.0, 92.5, 180.0])
+def test_written_quadrature_read_back_by_the_model(tmp_path, phase_deg):
+    path = tmp_path / "model_tt.txt"
+    model.write_parameters(path, "tt", {-4.0: (17e9, 30e9), 6.0: (15e9, 32e9)}, quadrature_deg=phase_deg)
+    assert path.read_text().splitlines()[-1] == f"quadrature {phase_deg:.2f}"
+    on = model_sim.quadrature(path, folder=tmp_path)["on"]
+    assert on["lag_deg_min"] == pytest.approx(phase_deg, abs=0.01)
+    assert on["lag_deg_max"] == pytest.approx(phase_deg, abs=0.01)
+
+
+def test_parameters_without_quadrature_have_no_such_line(tmp_path):
+    path = tmp_path / "model_tt.txt"
+    model.write_parameters(path, "tt", {-4.0: (17e9, 30e9), 6.0: (15e9, 32e9)})
+    assert not any(line.startswith("quadrature") for line in path.read_text().splitlines())
+
+
 def test_least_level_bisected_to_its_step(monkeypatch):
     monkeypatch.setattr(search_range.Search, "simulate", lambda self, fin, name: (self.pin_dbm >= -7.3, "threshold"))
     level, how = model.least_level({}, None, 24e9, -6.0)

@@ -1,4 +1,5 @@
-// Lawdiv chain: Miller divider, test mux, three static stages and converters
+// Lawdiv chain: Miller divider, test mux, three static stages, converters and
+// the first stage's quadrature outputs
 
 `timescale 1ps / 1fs
 
@@ -12,19 +13,25 @@ module lawdiv_model #(
     input  real  pin_dbm,
     input  logic tclk,
     input  logic test_en,
+    input  logic iq_en,
     output logic div_out,
     output logic tclk_out,
     output real  div_out_v,
-    output real  tclk_out_v
+    output real  tclk_out_v,
+    output logic i,
+    output logic q
 );
 
   logic miller_out;
   logic clk1, clk2, clk3, clk4;
+  logic slave1;
+  real quadrature_deg;
 
   miller_model #(.PARAMS(PARAMS)) core (
       .rf(rf),
       .pin_dbm(pin_dbm),
-      .out(miller_out)
+      .out(miller_out),
+      .quadrature_deg(quadrature_deg)
   );
 
   mux_model mux (
@@ -34,9 +41,13 @@ module lawdiv_model #(
       .out(clk1)
   );
 
-  div2_model div1 (.in(clk1), .out(clk2));
-  div2_model div2 (.in(clk2), .out(clk3));
-  div2_model div3 (.in(clk3), .out(clk4));
+  div2_model div1 (.in(clk1), .phase_deg(quadrature_deg), .out(clk2), .slave(slave1));
+  div2_model div2 (.in(clk2), .phase_deg(90.0), .out(clk3), .slave());
+  div2_model div3 (.in(clk3), .phase_deg(90.0), .out(clk4), .slave());
+
+  // quadrature outputs
+  assign i = iq_en & clk2;
+  assign q = iq_en & slave1;
 
   c2mos_model #(.VDDL(VDDL)) div_converter (
       .in(clk4),

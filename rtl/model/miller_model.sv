@@ -2,7 +2,8 @@
 // edge it measures fin from the last input period and toggles its output when
 // fin lies inside the region at pin_dbm, and otherwise holds its output still,
 // as the transistor loop stays quiet outside its region. The region's edges are
-// read from the parameter file of one corner and interpolated in dBm.
+// read from the parameter file of one corner and interpolated in dBm. The file's
+// quadrature phase, 90 degrees without one, is handed on to the first static stage.
 
 `timescale 1ps / 1fs
 
@@ -11,7 +12,8 @@ module miller_model #(
 ) (
     input  logic rf,
     input  real  pin_dbm,
-    output logic out
+    output logic out,
+    output real  quadrature_deg
 );
 
   localparam int MOST_LEVELS = 32;
@@ -37,7 +39,11 @@ module miller_model #(
     int line_number;
     int fields;
     real dbm, low, high;
+    real phase;
+    bit phase_read;
 
+    quadrature_deg = 90.0;
+    phase_read = 0;
     path = PARAMS;
     void'($value$plusargs("params=%s", path));
     if (path != "") begin
@@ -69,6 +75,15 @@ module miller_model #(
           low_ghz[levels] = low;
           high_ghz[levels] = high;
           levels++;
+        end else if (keyword == "quadrature") begin
+          if (phase_read) $fatal(1, "model parameters: %s line %0d: second quadrature line", path, line_number);
+          fields = $sscanf(line, "%s %f %s", keyword, phase, extra);
+          if (fields != 2) $fatal(1, "model parameters: %s line %0d: expected quadrature PHASE_DEG", path, line_number);
+          if (!(phase >= 0.0 && phase <= 180.0))
+            $fatal(1, "model parameters: %s line %0d: quadrature phase must lie from 0 to 180 degrees", path,
+                   line_number);
+          quadrature_deg = phase;
+          phase_read = 1;
         end else begin
           $fatal(1, "model parameters: %s line %0d: unknown line %s", path, line_number, keyword);
         end

@@ -93,10 +93,14 @@ def source_peak(pin_dbm):
     return math.sqrt(8 * 100 * 10 ** (pin_dbm / 10) * 1e-3)
 
 
-def normal_circuit(setup, fin, pin_dbm):
-    """The chain in normal mode: 100 ohm source with bench-side DC blocks, idle tester port, loads, start kick."""
+def normal_circuit(setup, fin, pin_dbm, iq_en="0"):
+    """The chain in normal mode: 100 ohm source with bench-side DC blocks, idle tester port, loads, start kick.
+
+    iq_en is the quadrature pin's source, a level or a time function.
+    """
     return f"""{normal_drive(setup, fin, pin_dbm)}
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
+viq_en iq_en 0 {iq_en}
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out iq_en i_p i_n q_p q_n lawdiv selfheat=0
 {_loads()}
 {kick(setup, "xchip.xcore")}"""
 
@@ -135,12 +139,13 @@ vten test_en 0 {setup['vddl']}
 rsp rf_p vqin 50
 rsn rf_n vqin 50
 cqin vqin 0 100p
+viq_en iq_en 0 0
 vtcm tester_cm 0 {setup['vdd'] - 0.15}
 vtp tester_p tester_cm pulse(-0.4 0.4 1n 150p 150p 2.35n 5n)
 vtn tester_n tester_cm pulse(0.4 -0.4 1n 150p 150p 2.35n 5n)
 rtp tester_p tclk_p 50
 rtn tester_n tclk_n 50
-xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out lawdiv selfheat=0
+xchip vcc vddl 0 rf_p rf_n tclk_p tclk_n test_en div_out tclk_out iq_en i_p i_n q_p q_n lawdiv selfheat=0
 {_loads()}"""
 
 
@@ -158,7 +163,7 @@ cwc4 clk2_n 0 8f""" if clock_wires else ""
     return f"""xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
 xmux vcc vddl 0 mil_p mil_n {tester} test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat=0
-xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div2 tail=23 follower=8 selfheat=0
+xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div2 tail=23 follower=8 selfheat=0
 cwm1 mil_p 0 5f
 cwm2 mil_n 0 5f{wires}
 {kick(setup, "xcore")}"""
@@ -275,7 +280,7 @@ def _includes(header):
 
 
 def _loads():
-    """The clock pins of the counter's four flip-flops on div_out and of the self-test logic on tclk_out.
+    """The clock pins of the counter's four flip-flops on div_out and of the self-test logic on tclk_out, and the LO ports on the quadrature outputs.
 
     Each pin is its capacitance in the kit's typical Liberty (3.0 fF rising). A simulated flip-flop
     costs 34 PSP evaluations at every iteration; the converter's block bench drives four of them.
@@ -283,7 +288,13 @@ def _loads():
     return """cpins div_out 0 12f
 cwire div_out 0 20f
 ctpin tclk_out 0 3f
-ctwire tclk_out 0 20f"""
+ctwire tclk_out 0 20f
+rlo_i i_p i_n 100
+clo_ip i_p 0 50f
+clo_in i_n 0 50f
+rlo_q q_p q_n 100
+clo_qp q_p 0 50f
+clo_qn q_n 0 50f"""
 
 
 def measures(log, names):

@@ -5,7 +5,7 @@ import math
 import os
 import threading
 
-from . import chain, model_sim
+from . import chain, iq, model_sim
 from . import range as search_range
 
 # down to a level where the core no longer divides, so that the model's sensitivity curve lies
@@ -85,13 +85,15 @@ def block_edges(search, expected):
     return low, high
 
 
-def write_parameters(path, corner, found):
+def write_parameters(path, corner, found, quadrature_deg=None):
     lines = [f"# Lawdiv model parameters, written by the model bench (src/lawdiv/model.py) from block runs",
-             "# of the extracted core with its mux and first divide-by-2; do not edit",
+             "# of the extracted core with its mux and first divide-by-2, and the quadrature from the chain; do not edit",
              f"corner {corner}"]
     for level in sorted(found):
         low, high = found[level]
         lines.append(f"level {level:g} {low / 1e9:.3f} {high / 1e9:.3f}")
+    if quadrature_deg is not None:
+        lines.append(f"quadrature {quadrature_deg:.2f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -131,9 +133,13 @@ def main():
         print(f"block_low_ghz_{tag} = {found[level][0] / 1e9:.3f}")
         print(f"block_high_ghz_{tag} = {found[level][1] / 1e9:.3f}")
 
+    # quadrature, from the chain with iq_en high
+    measured, _, _ = iq.measure(setup, "chain_iq")
+    print(f"chain_iq_phase_deg = {measured.phase_deg:.3f}")
+
     # model
     params = setup["folder"] / f"model_{corner}.txt"
-    write_parameters(params, corner, found)
+    write_parameters(params, corner, found, quadrature_deg=measured.phase_deg)
     try:
         model_low, model_high = model_sim.edges(params, PIN_DBM, folder=setup["folder"])
     except model_sim.ModelError as error:

@@ -1,4 +1,4 @@
-"""Icarus runs of the real-number model: locking edges at a level, and the sensitivity map."""
+"""Icarus runs of the real-number model: locking edges at a level, the sensitivity map and the quadrature outputs."""
 
 import argparse
 import math
@@ -12,12 +12,19 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 MODEL = ROOT / "rtl" / "model"
 BENCH = ROOT / "benches" / "model_edges.sv"
+QUADRATURE_BENCH = ROOT / "benches" / "model_quadrature_tb.sv"
 
 # the bench's sensitivity grid, in MHz
 SENSITIVITY_MHZ = range(15000, 35001, 100)
 
 EDGE_LINE = re.compile(r"^(model_edge_(?:low|high)_ghz) = (\d+\.\d+|nan)$")
 SENSITIVITY_LINE = re.compile(r"^sens (\d+\.\d+) (-?\d+\.\d|none)$")
+
+# windows of the quadrature bench: held from the start, enabled, held again
+QUADRATURE_WINDOWS = ("off", "on", "dropped")
+QUADRATURE_FIGURES = ("i_edges", "q_edges", "high_samples", "unknown_samples", "i_period_min", "i_period_max",
+                      "q_period_min", "q_period_max", "lag_deg_min", "lag_deg_max", "ratio_min", "ratio_max")
+QUADRATURE_LINE = re.compile(rf"^({'|'.join(QUADRATURE_WINDOWS)})_(\w+) = (-?\d+(?:\.\d+)?|nan)$")
 
 
 class ModelError(RuntimeError):
@@ -56,13 +63,13 @@ def simulate(image, *plusargs):
     return done.stdout
 
 
-def run_bench(params_file, *plusargs, folder=None):
+def run_bench(params_file, *plusargs, folder=None, bench=BENCH):
     params = pathlib.Path(params_file).resolve()
     if not params.is_file():
         raise ModelError(f"no parameter file {params_file}")
     with tempfile.TemporaryDirectory(prefix="model_") as scratch:
-        image = pathlib.Path(folder or scratch) / "model_edges.vvp"
-        compile_sources([*model_sources(), BENCH], image)
+        image = pathlib.Path(folder or scratch) / f"{pathlib.Path(bench).stem}.vvp"
+        compile_sources([*model_sources(), bench], image)
         return simulate(image, f"+params={params}", *plusargs)
 
 
@@ -116,6 +123,27 @@ def parse_sensitivity(text):
     return points
 
 
+def parse_quadrature(text):
+    """{window: {figure: value}} from the quadrature bench; nan where a window had no edges to measure."""
+    found = {window: {} for window in QUADRATURE_WINDOWS}
+    for line in text.splitlines():
+        if not line.startswith(tuple(f"{window}_" for window in QUADRATURE_WINDOWS)):
+            continue
+        match = QUADRATURE_LINE.match(line.strip())
+        if match is None or match.group(2) not in QUADRATURE_FIGURES:
+            raise ModelError(f"unreadable quadrature line: {line!r}")
+        window, figure = match.group(1), match.group(2)
+        if figure in found[window]:
+            raise ModelError(f"{window}_{figure} printed twice")
+        found[window][figure] = float(match.group(3))
+
+    missing = [f"{window}_{figure}" for window in QUADRATURE_WINDOWS for figure in QUADRATURE_FIGURES
+               if figure not in found[window]]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} in the quadrature output")
+    return found
+
+
 # calls
 
 def edges(params_file, dbm, folder=None):
@@ -126,6 +154,11 @@ def edges(params_file, dbm, folder=None):
 def sensitivity(params_file, folder=None):
     """Least dividing level on the 0.1 dB grid at every frequency of the 100 MHz grid."""
     return parse_sensitivity(run_bench(params_file, "+sensitivity", folder=folder))
+
+
+def quadrature(params_file, fin_ghz=20.0, folder=None):
+    """I, Q and div_out figures at fin and 2 dBm, with iq_en low, then high, then low again."""
+    return parse_quadrature(run_bench(params_file, f"+fin={fin_ghz}", folder=folder, bench=QUADRATURE_BENCH))
 
 
 def main():

@@ -14,6 +14,7 @@ tclk_p/n -------------------------------+  +--> c2mos (tester clock) --> selftes
 test_en, rst_n -------------------------------------------------------------^   |
                                         (test_en also selects the mux)          +--> st_done, st_pass
 bias --> VBN and level references for every block
+first div2's master and slave --> iqbuf (iq_en) --> i_p/n, q_p/n at fin/4
 ```
 
 The Miller loop has two followers with an RC section between them in its feedback path: 200 ohm
@@ -219,7 +220,7 @@ The layout needs KLayout (for the kit's PCells) and gdstk, which `requirements.t
 | `cells/` | one SPICE subcircuit a block, the drawn `core` (inbuf and miller), and the top level `lawdiv.spice` |
 | `layout/` | the core's gdstk script (which also writes the wiring's resistor graph), its PCell helper, and the configuration that make extract uses |
 | `benches/` | ngspice decks of the core, test mode, start-up and the blocks, and the Icarus testbenches of the model and the self-test logic |
-| `src/lawdiv/` | edge counter, whole-chain command benches (div16, quiet, range, vce), the model bench and its Icarus runs, the logic and flow benches, the core's wiring bench, self-heating device list, extracted-netlist switch, gm and fT table generator |
+| `src/lawdiv/` | edge counter, quadrature measurement, whole-chain command benches (div16, quiet, range, vce, iq), the model bench and its Icarus runs, the logic and flow benches, the core's wiring bench, self-heating device list, extracted-netlist switch, gm and fT table generator |
 | `rtl/` | self-test logic in SystemVerilog, and the real-number model of the chain in `rtl/model/` |
 | `flow/` | the OpenROAD flow set-up of the self-test logic (config.mk, constraint.sdc and the script) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
