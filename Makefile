@@ -3,9 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 # signoff starts runs in the order of the rows, and the test-mode decks come after the range
-# searches and the 30 sensitivity seeds. With a slot for every run they start at once; the edge
-# searches share their priority, and the independent runs (seeds, vce, quiet) sit below them.
-CHAIN_JOBS ?= 64
+# searches and the 30 sensitivity seeds; the edge searches share their priority, and the
+# independent runs (seeds, vce, quiet, quadrature) sit below them. With a slot for every run,
+# about 70 ngspice runs shared the 8 cores and each took about 1.7 times its CPU time alone, so 16
+# slots, with the searches' and the model bench's own workers beside them.
+CHAIN_JOBS ?= 16
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: deps test signoff layout extract figures tables flow logic-figure sensitivity range-full range-twice range-settle3 range-settle6 crossed clean

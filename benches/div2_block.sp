@@ -27,9 +27,9 @@ rsource_p source_p clk_p 50
 rsource_n source_n clk_n 50
 
 * divider chain
-xdiv1 vcc1 0 clk_p clk_n out1_p out1_n vbn div1_master_p div1_master_n div2 tail=23 follower=8
-xdiv2 vcc2 0 out1_p out1_n out2_p out2_n vbn div2_master_p div2_master_n div2 tail=14 follower=5
-xdiv3 vcc3 0 out2_p out2_n out3_p out3_n vbn div3_master_p div3_master_n div2 tail=9 follower=3
+xdiv1 vcc1 0 clk_p clk_n out1_p out1_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8
+xdiv2 vcc2 0 out1_p out1_n out2_p out2_n vbn div2_master_p div2_master_n div2_slave_p div2_slave_n div2 tail=14 follower=5
+xdiv3 vcc3 0 out2_p out2_n out3_p out3_n vbn div3_master_p div3_master_n div3_slave_p div3_slave_n div2 tail=9 follower=3
 cwire1_p out1_p 0 5f $ wire estimate
 cwire1_n out1_n 0 5f $ wire estimate
 cwire2_p out2_p 0 5f $ wire estimate
@@ -50,9 +50,9 @@ xload_diode_n load_c_n load_c_n vcc_load vcc_load sg13_hv_pmos w=80u l=0.5u ng=1
 * A noiseless deck can hold every latch at its balanced point when the clock
 * crosses slowly. An .ic or .nodeset on the latch breaks the operating point,
 * so a short current pulse into each slave output starts the loop instead.
-ikick1 0 xdiv1.slave_p pulse(0 100u 20p 5p 5p 30p 1)
-ikick2 0 xdiv2.slave_p pulse(0 100u 20p 5p 5p 30p 1)
-ikick3 0 xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick1 0 div1_slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick2 0 div2_slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick3 0 div3_slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
 * The step is capped at 5 ps because longer steps into a slow clock crossing
 * end in 'timestep too small'.
@@ -61,9 +61,9 @@ ikick3 0 xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
 .save clk_p clk_n out1_p out1_n out2_p out2_n out3_p out3_n vcc
 .save i(vsense1) i(vsense2) i(vsense3)
-.save xdiv1.master_p xdiv1.master_n xdiv1.slave_p xdiv1.slave_n
-.save xdiv2.master_p xdiv2.master_n xdiv2.slave_p xdiv2.slave_n
-.save xdiv3.master_p xdiv3.master_n xdiv3.slave_p xdiv3.slave_n
+.save div1_master_p div1_master_n div1_slave_p div1_slave_n
+.save div2_master_p div2_master_n div2_slave_p div2_slave_n
+.save div3_master_p div3_master_n div3_slave_p div3_slave_n
 .save xdiv1.xmaster.track xdiv1.xmaster.hold xdiv1.xmaster.tail_node
 .save xdiv1.xslave.track xdiv1.xslave.hold xdiv1.xslave.tail_node
 .save xdiv2.xmaster.track xdiv2.xmaster.hold xdiv2.xmaster.tail_node
@@ -98,8 +98,8 @@ meas tran high2 max v(out2_p) from=$&window_start to=$&window_end
 meas tran low2 min v(out2_p) from=$&window_start to=$&window_end
 meas tran high3 max v(out3_p) from=$&window_start to=$&window_end
 meas tran low3 min v(out3_p) from=$&window_start to=$&window_end
-meas tran latch_high max v(xdiv1.slave_p) from=$&window_start to=$&window_end
-meas tran latch_low min v(xdiv1.slave_p) from=$&window_start to=$&window_end
+meas tran latch_high max v(div1_slave_p) from=$&window_start to=$&window_end
+meas tran latch_low min v(div1_slave_p) from=$&window_start to=$&window_end
 let swing1_mv = (high1 - low1)*1000
 let swing2_mv = (high2 - low2)*1000
 let swing3_mv = (high3 - low3)*1000
@@ -128,8 +128,8 @@ foreach stage 1 2 3
     let vce_clock = max(vce_clock, max(peak_clock_p, peak_clock_n))
     unlet peak_clock_p peak_clock_n
   end
-  let collector_p = v(xdiv{$stage}.master_p)
-  let collector_n = v(xdiv{$stage}.master_n)
+  let collector_p = v(div{$stage}_master_p)
+  let collector_n = v(div{$stage}_master_n)
   let track_p = collector_n - v(xdiv{$stage}.xmaster.track)
   let track_n = collector_p - v(xdiv{$stage}.xmaster.track)
   let hold_p = collector_n - v(xdiv{$stage}.xmaster.hold)
@@ -138,8 +138,8 @@ foreach stage 1 2 3
   meas tran peak_track_n max track_n from=0.2n
   meas tran peak_hold_p max hold_p from=0.2n
   meas tran peak_hold_n max hold_n from=0.2n
-  let collector_p = v(xdiv{$stage}.slave_p)
-  let collector_n = v(xdiv{$stage}.slave_n)
+  let collector_p = v(div{$stage}_slave_p)
+  let collector_n = v(div{$stage}_slave_n)
   let track_p = collector_n - v(xdiv{$stage}.xslave.track)
   let track_n = collector_p - v(xdiv{$stage}.xslave.track)
   let hold_p = collector_n - v(xdiv{$stage}.xslave.hold)

@@ -65,9 +65,9 @@ cpin_test_en test_en 0 2.3f
 * waits at its balanced point for the first tester edge.
 ikickp 0 xchip.mil_p pulse(0 60u 0 10p 10p 50p 1)
 ikickn xchip.mil_n 0 pulse(0 60u 0 10p 10p 50p 1)
-ikick_div1 0 xchip.xdiv1.slave_p pulse(0 100u 20p 5p 5p 30p 1)
-ikick_div2 0 xchip.xdiv2.slave_p pulse(0 100u 20p 5p 5p 30p 1)
-ikick_div3 0 xchip.xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div1 0 xchip.div1_slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div2 0 xchip.div2_slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div3 0 xchip.div3_slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
 .control
 set num_threads=1

@@ -46,10 +46,10 @@ cwire_tb_p tb_p 0 10f $ wire estimate
 cwire_tb_n tb_n 0 10f $ wire estimate
 
 * first divider as the real load
-xdiv vcc 0 out_p out_n div_p div_n vbn div_master_p div_master_n div2 tail=23 follower=8
+xdiv vcc 0 out_p out_n div_p div_n vbn div_master_p div_master_n div_slave_p div_slave_n div2 tail=23 follower=8
 cwire_div_p div_p 0 5f $ wire estimate
 cwire_div_n div_n 0 5f $ wire estimate
-ikick 0 xdiv.slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick 0 div_slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
 * converter input stand-in on the tester clock copy
 xload_p load_c_n tb_p load_tail 0 npn13G2 Nx=1

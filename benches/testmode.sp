@@ -57,9 +57,9 @@ clo_qn q_n 0 50f
 * the latches from round-off alone. A short current into each slave output
 * breaks that symmetry, as mismatch and noise do on silicon, and the chain
 * then free-runs until test mode is entered.
-ikick_div1 0 xchip.xdiv1.slave_p pulse(0 100u 20p 5p 5p 30p 1)
-ikick_div2 0 xchip.xdiv2.slave_p pulse(0 100u 20p 5p 5p 30p 1)
-ikick_div3 0 xchip.xdiv3.slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div1 0 xchip.div1_slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div2 0 xchip.div2_slave_p pulse(0 100u 20p 5p 5p 30p 1)
+ikick_div3 0 xchip.div3_slave_p pulse(0 100u 20p 5p 5p 30p 1)
 
 * clock pins of the logic
 * The converters see one flip-flop clock pin each, as its capacitance in the

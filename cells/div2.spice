@@ -1,5 +1,5 @@
 * ECL master-slave divide-by-2
-.subckt div2 vcc gnd clk_p clk_n out_p out_n vbn master_p master_n tail=23 follower=8 selfheat=1
+.subckt div2 vcc gnd clk_p clk_n out_p out_n vbn master_p master_n slave_p slave_n tail=23 follower=8 selfheat=1
 
 .param sinkw={follower*10u}
 .param sinkng={2*follower}

@@ -1,45 +1,41 @@
 * iqbuf: quadrature outputs at fin/4 from the first divide-by-2, switched by iq_en
-.subckt iqbuf vcc vddl gnd iq_en master_p master_n clk2_p clk2_n i_p i_n q_p q_n vbn selfheat=1
-
-* master followers
-* clk2 is the slave's own follower output, so the master gets the same follower at the same
-* current. Each latch then carries one follower base, and the Q pair sees I's level.
-xfm_p vcc master_p im_p gnd npn13G2 Nx=1 selft={selfheat}    $ as the first stage's xfollow_p
-xfm_n vcc master_n im_n gnd npn13G2 Nx=1 selft={selfheat}    $ same as xfm_p
-xsfm_p im_p sink_gate gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16
-+ ad=20p as=22.5p pd=8u ps=19u    $ 8 units, as that follower's sink
-xsfm_n im_n sink_gate gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16
-+ ad=20p as=22.5p pd=8u ps=19u    $ same as xsfm_p
-* clk2 also clocks the second stage, so the slave's follower carries that stage's clock pairs
-* beside the Q pair. These capacitors give the master's follower the same delay: without them
-* Q lagged I by 94.7 degrees at tt, with 20 fF each by 90.9 and with 40 fF by 87.3.
-xcim_p im_p gnd cap_cmim w=4u l=4u    $ about 25 fF
-xcim_n im_n gnd cap_cmim w=4u l=4u    $ same as xcim_p
+.subckt iqbuf vcc vddl gnd iq_en master_p master_n slave_p slave_n i_p i_n q_p q_n vbn selfheat=1
 
 * I and Q pairs
-* Two separate fingers a side average the kit's per-instance area spread, which sets the
-* buffers' share of the phase error and of the imbalance.
-xi_p i_n im_p tail_i gnd npn13G2 Nx=1 selft={selfheat}    $ 0.8 mA a finger when switched
-xi_p2 i_n im_p tail_i gnd npn13G2 Nx=1 selft={selfheat}
-xi_n i_p im_n tail_i gnd npn13G2 Nx=1 selft={selfheat}
-xi_n2 i_p im_n tail_i gnd npn13G2 Nx=1 selft={selfheat}
-xq_p q_n clk2_p tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xq_p2 q_n clk2_p tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xq_n q_p clk2_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xq_n2 q_p clk2_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xti tail_i sink_gate gnd gnd sg13_hv_nmos w=120u l=0.5u ng=24
-+ ad=30p as=32.5p pd=12u ps=23u    $ 12 units, the most that the power budget leaves
-xtq tail_q sink_gate gnd gnd sg13_hv_nmos w=120u l=0.5u ng=24
-+ ad=30p as=32.5p pd=12u ps=23u    $ same as xti
+* Each pair takes its latch's outputs directly. Behind a follower, an idle pair's emitter
+* floated two Vbe below VCC while its collector sat at VCC, 1.71 V of Vce at slow_cold
+* devices, 3.63 V and -40 C. Two separate fingers a side average the kit's per-instance area
+* spread, which sets the buffers' share of the phase error and of the imbalance.
+xi_p i_n master_p tail_i gnd npn13G2 Nx=1 selft={selfheat}    $ 1 mA a finger when switched
+xi_p2 i_n master_p tail_i gnd npn13G2 Nx=1 selft={selfheat}
+xi_n i_p master_n tail_i gnd npn13G2 Nx=1 selft={selfheat}
+xi_n2 i_p master_n tail_i gnd npn13G2 Nx=1 selft={selfheat}
+xq_p q_n slave_p tail_q gnd npn13G2 Nx=1 selft={selfheat}
+xq_p2 q_n slave_p tail_q gnd npn13G2 Nx=1 selft={selfheat}
+xq_n q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
+xq_n2 q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
+* The tails' mismatch set most of the imbalance (0.50 dB at slow_cold with 15 units at the
+* unit's length), so each sink is 1 um long and 300 um wide, four times that area, for about
+* a tenth less current.
+xti tail_i sink_gate gnd gnd sg13_hv_nmos w=300u l=1u ng=60
++ ad=75p as=77.5p pd=30u ps=41u    $ the most that the power budget leaves
+xtq tail_q sink_gate gnd gnd sg13_hv_nmos w=300u l=1u ng=60
++ ad=75p as=77.5p pd=30u ps=41u    $ same as xti
+
+* master trim
+* The slave also drives the first stage's output followers, so the master gets a capacitor
+* that stands in for their bases and the two latches switch alike.
+xcm_p master_p gnd cap_cmim w=2u l=2u    $ about 6 fF
+xcm_n master_n gnd cap_cmim w=2u l=2u    $ same as xcm_p
 
 * loads
-* With the 100 ohm port across the outputs the swing is about 44 ohm times the tail, so
-* 400 ohm is near the most there is. The conducting side drops about 0.36 V at tt, which
-* keeps the pair out of saturation at fast_hot.
-xrip vcc i_p gnd rppd w=6u l=8.8u    $ 400 ohm, wide for matching
-xrin vcc i_n gnd rppd w=6u l=8.8u    $ same as xrip
-xrqp vcc q_p gnd rppd w=6u l=8.8u    $ same as xrip
-xrqn vcc q_n gnd rppd w=6u l=8.8u    $ same as xrip
+* With the 100 ohm port across the outputs the swing is about 40 ohm times the tail. The
+* conducting side drops about 0.25 V at tt, its base sits at the latch's high level, so it
+* stays within 0.3 V of saturation at fast_hot as the latches' own pairs do.
+xrip vcc i_p gnd rppd w=6u l=4.4u    $ 200 ohm, wide for matching
+xrin vcc i_n gnd rppd w=6u l=4.4u    $ same as xrip
+xrqp vcc q_p gnd rppd w=6u l=4.4u    $ same as xrip
+xrqn vcc q_n gnd rppd w=6u l=4.4u    $ same as xrip
 
 * local reference
 * The sinks' gates switch with iq_en, and charging them from VBN would sag every tail in the
@@ -74,8 +70,6 @@ xoff_s sink_gate iq_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire estimates
-cw_im_p im_p gnd 4f
-cw_im_n im_n gnd 4f
 cw_tail_i tail_i gnd 2f
 cw_tail_q tail_q gnd 2f
 cw_ref_gate ref_gate gnd 2f

@@ -16,12 +16,12 @@ xctm vcm_t gnd cap_cmim w=20u l=20u             ; 0.6 pF holds the common mode a
 xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat={selfheat}
 
 * static chain, tails scaled down the chain
-xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div2 tail=23 follower=8 selfheat={selfheat}
-xdiv2 vcc gnd clk2_p clk2_n clk3_p clk3_n vbn div2_master_p div2_master_n div2 tail=14 follower=5 selfheat={selfheat}
-xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div3_master_p div3_master_n div2 tail=9 follower=3 selfheat={selfheat}
+xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8 selfheat={selfheat}
+xdiv2 vcc gnd clk2_p clk2_n clk3_p clk3_n vbn div2_master_p div2_master_n div2_slave_p div2_slave_n div2 tail=14 follower=5 selfheat={selfheat}
+xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div3_master_p div3_master_n div3_slave_p div3_slave_n div2 tail=9 follower=3 selfheat={selfheat}
 
 * quadrature outputs from the first stage's master and slave
-xiq vcc vddl gnd iq_en div1_master_p div1_master_n clk2_p clk2_n i_p i_n q_p q_n vbn iqbuf selfheat={selfheat}
+xiq vcc vddl gnd iq_en div1_master_p div1_master_n div1_slave_p div1_slave_n i_p i_n q_p q_n vbn iqbuf selfheat={selfheat}
 
 * CMOS outputs
 xcdiv vcc vddl gnd out_p out_n div_out vbn c2mos selfheat={selfheat}

@@ -784,25 +784,36 @@ Swing and power of the quadrature buffers (open)
    differential, which stays below 50 ohm times I even with current-source loads. 300 mV peak
    differential then needs more than 6 mA a buffer, and the two buffers take more than 39.6 mW
    from 3.3 V in their tails alone, against the 20 mW row and the 5 mA that the architecture
-   plans for the block. The buffers are sized for the power row instead: 12 unit currents a
-   tail and 400 ohm loads, with the master's follower at the slave follower's 8 units and a
-   local reference, which adds 17.6 mW at tt and swings 75 mV at tt, 57 mV at slow_cold and
-   94 mV at fast_hot (iq and iq_power benches, signoff sim, extracted core). The swing row
-   stays open until one of the two rows gives way.
+   plans for the block. The buffers are sized for the power row instead, with 200 ohm loads,
+   and add 11.2 mW at tt (iq_power bench, signoff sim, extracted core). The swing row stays
+   open until one of the two rows gives way.
 
 Q lagged I by 94.7 degrees
    The first cut took I from a follower on the master and Q from clk2, the slave's own
    follower output, so each latch carried one follower base. At tt Q lagged I by 94.7 degrees
    with the clock's duty at 49.97 percent, because clk2 also carries the second stage's clock
    pairs (iq bench, signoff sim, extracted core). 20 fF on each master follower output gave
-   90.9 degrees and 40 fF gave 87.3, so the cell now has about 25 fF there, and the nominal
-   phase is within 0.5 degrees of 90 at every corner.
+   90.9 degrees and 40 fF gave 87.3, and 25 fF brought every corner within 0.6 degrees.
+
+Idle quadrature pair at 1.71 V
+   Behind the followers, an idle pair's emitter floated two Vbe below VCC with its collector at
+   VCC, and the vce row read 1.71 V on the Q pair at slow_cold devices, 3.63 V and -40 C
+   (vce bench, signoff sim). The pairs now take the latches' outputs directly, from the first
+   stage's master and slave, and the peak is the inbuf's 1.359 V again. The slave also drives
+   the stage's output followers, so the master carries about 6 fF in their place, which puts
+   the phase within 0.5 degrees of 90 at every corner.
 
 Phase error with the seeds (open)
    With the mismatch seeds the phase follows the first stage's clock duty at 1.8 degrees a
-   percent, and that duty spreads from 48.3 to 51.2 percent at tt, set by the Miller and mux
-   offsets. The worst seed was 3.62 degrees at tt and 5.24 at slow_cold with single-finger
-   buffer pairs and 3 um loads (iq bench with ``--samples 10``, signoff sim, extracted core).
-   Two fingers a side and 6 um wide loads took the buffers' own share down, to 3.18 degrees at
-   tt and 4.69 at slow_cold, and brought the worst imbalance from 0.50 to 0.43 dB. The rest is
-   the duty, which a duty corrector ahead of the first stage would have to take out.
+   percent, and that duty spreads from 48 to 52 percent over the seeds, set by the Miller and
+   mux offsets. The worst seed was 3.62 degrees at tt and 5.24 at slow_cold with single-finger
+   pairs and 3 um loads (iq bench with ``--samples 10``, signoff sim, extracted core). Two
+   fingers a side and 6 um wide loads took the buffers' own share down, and with the pairs on
+   the latches the worst seed is 3.63 degrees at tt, 4.5 at slow_cold and 2.95 at fast_hot. The
+   rest is the duty, which a duty corrector ahead of the first stage would have to take out.
+
+Imbalance from the tail sinks
+   With sinks of 15 units at the unit's length the worst seed's I and Q swings differed by
+   0.50 dB at slow_cold, mostly from the two tails' own mismatch. Sinks 1 um long and 300 um
+   wide, four times the area, brought it to 0.33 dB for about a tenth less current (iq bench
+   with ``--samples 10``, signoff sim, extracted core).

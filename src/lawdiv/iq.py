@@ -88,9 +88,9 @@ viq_en iq_en 0 0
 xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 vmaster_p master_p 0 {vdd}
 vmaster_n master_n 0 {vdd - 0.3}
-vclk2_p clk2_p 0 {vdd - 0.9}
-vclk2_n clk2_n 0 {vdd - 1.2}
-xiq vcc_iq vddl_iq 0 iq_en master_p master_n clk2_p clk2_n i_p i_n q_p q_n vbn iqbuf selfheat=0
+vslave_p slave_p 0 {vdd}
+vslave_n slave_n 0 {vdd - 0.3}
+xiq vcc_iq vddl_iq 0 iq_en master_p master_n slave_p slave_n i_p i_n q_p q_n vbn iqbuf selfheat=0
 rlo_i i_p i_n 100
 rlo_q q_p q_n 100"""
     analysis = """op

@@ -12,8 +12,8 @@ TEST_STOP = 30e-9
 
 def hbts(setup):
     cells = netlist.read([setup["netlist"], chain.ROOT / "cells" / "lawdiv.spice"])
-    top = cells["lawdiv"].ports
-    mapping = dict(zip(top, ["vcc", "vddl", "0", "rf_p", "rf_n", "tclk_p", "tclk_n", "test_en", "div_out", "tclk_out"]))
+    # the chain's decks name each top-level node after its pin, with gnd as 0
+    mapping = {port: "0" if port == "gnd" else port for port in cells["lawdiv"].ports}
     found = netlist.devices(cells, "lawdiv", "xchip", "npn13g2", mapping)
     if not found:
         raise chain.SimulationError("no npn13G2 found in the netlist")
