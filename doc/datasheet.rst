@@ -162,7 +162,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 2 dBm
      - 26.35
      - 29.99
-     - 32.6
+     - 32.85
      - GHz
      - range bench, sign-off run, extracted core
    * - Division at -4 dBm
@@ -180,7 +180,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - mV
      - div16 bench, sign-off run, extracted core
    * - Power, both supplies
-     - 24.125 GHz, 2 dBm
+     - 24.125 GHz, 2 dBm, iq_en low
      - 78.2
      - 111.9
      - 158.0
@@ -301,6 +301,81 @@ each edge of the unbroken dividing range, to 100 MHz at tt and 250 MHz elsewhere
 well outside the band at every corner. The closest is the slow_cold upper edge, 1.75 GHz above the
 band's top, where the Miller loop has the least gain.
 
+Quadrature outputs
+------------------
+
+With iq_en high, two CML buffers bring the first static stage's master and slave latches out as
+I (i_p, i_n) and Q (q_p, q_n) at fin/4, 6.03 GHz for a 24.125 GHz input, with Q lagging I by 90
+degrees. Each buffer is a pair of two fingers a side on the latch's own outputs, with 200 ohm
+loads, and drives a 100 ohm differential LO port with 50 fF on each pin. With iq_en low the
+buffers carry no current and both outputs sit at VCC. The phase error is the distance of the
+I-to-Q phase from 90 degrees, from the rising zero crossings of the differential outputs. The
+first stage's clock duty sets most of its spread over the seeds, 1.8 degrees for each percent.
+
+.. image:: figures/iq_tt.png
+
+The plot is made by ``doc/figures/plot_iq.py`` from the iq run at tt of the sign-off run
+(extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 10 14
+
+   * - Quantity (24.125 GHz, 2 dBm, iq_en high)
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Limit
+   * - Phase error, nominal
+     - 0.28
+     - 0.38
+     - 0.19
+     - deg
+     - 3
+   * - Phase error, worst of 10 seeds
+     - 3.49
+     - 4.52
+     - 2.88
+     - deg
+     - 3 (open)
+   * - First stage's clock duty, nominal and over the seeds
+     - 49.97, 48.3 to 51.2
+     - 49.98, 47.9 to 51.8
+     - 49.97, 48.5 to 51.1
+     - %
+     -
+   * - Amplitude imbalance, worst of 10 seeds
+     - 0.32
+     - 0.33
+     - 0.27
+     - dB
+     - 0.5
+   * - Swing, the smaller of I and Q, peak differential
+     - 82
+     - 65
+     - 103
+     - mV
+     - 300 (open)
+   * - Division of div_out, and across iq_en switching
+     - 16, 16
+     - 16, 16
+     - 16, 16
+     -
+     - 15.95 to 16.05
+   * - Power with iq_en high
+     - 123.1
+     - 86.2
+     - 174.0
+     - mW
+     -
+
+The buffers add 11.2 mW at tt (limit 20) and draw 2.0 uA from both supplies with iq_en low
+(limit 10). The swing row cannot be met beside the power row: into 100 ohm differential a buffer
+swings less than 50 ohm times its tail current, so 300 mV needs more than 6 mA a buffer, and the
+buffers are sized for the power row. All figures are from the iq, iq_toggle and iq_power benches
+of the sign-off run, extracted core.
+
 Margins
 -------
 
@@ -315,7 +390,7 @@ design is from each edge at its weakest corner and at its hottest.
      - Value
      - Run, netlist
    * - Power at 24.125 GHz and 2 dBm
-     - 111.9 mW at tt, 78.2 mW at slow_cold, 158.0 mW at fast_hot
+     - 111.9 mW at tt, 78.2 mW at slow_cold, 158.0 mW at fast_hot, with iq_en low
      - div16 bench, sign-off run, extracted core
    * - Hottest HBT above ambient
      - 11.4 K at tt, 9.1 K at slow_cold, 13.9 K at fast_hot

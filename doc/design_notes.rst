@@ -808,9 +808,11 @@ Phase error with the seeds (open)
    percent, and that duty spreads from 48 to 52 percent over the seeds, set by the Miller and
    mux offsets. The worst seed was 3.62 degrees at tt and 5.24 at slow_cold with single-finger
    pairs and 3 um loads (iq bench with ``--samples 10``, signoff sim, extracted core). Two
-   fingers a side and 6 um wide loads took the buffers' own share down, and with the pairs on
-   the latches the worst seed is 3.63 degrees at tt, 4.5 at slow_cold and 2.95 at fast_hot. The
-   rest is the duty, which a duty corrector ahead of the first stage would have to take out.
+   fingers a side and 6 um wide loads took the buffers' own share down. With the pairs on the
+   latches the worst seed was 3.63 degrees at tt, 4.72 at slow_cold and 2.95 at fast_hot, and
+   with the longer tail sinks of the next note 3.49, 4.52 and 2.88 (iq bench, fresh-clone run
+   of 719945b). The rest is the duty, which a duty corrector ahead of the first stage would
+   have to take out.
 
 Imbalance from the tail sinks
    With sinks of 15 units at the unit's length the worst seed's I and Q swings differed by

@@ -6,7 +6,7 @@ plan. They worked concrete cases through it by hand, and the plan was fixed wher
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
 whose report is ``build/signoff/lawdiv/report.json``; the figures marked so come from the
-fresh-clone run of commit 120b430. Since the core was drawn, ``ci`` runs simulate
+fresh-clone run of commit 719945b. Since the core was drawn, ``ci`` runs simulate
 it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
 other result says which netlist it used.
 
@@ -77,18 +77,18 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.29 to 32.6 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.29 to 32.85 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
      - CI wall time and the sign-off's CPU time, recorded in the README. The fresh-clone run of
-       ``.ci/run`` of commit 120b430 took 23.5 minutes on 8 cores, with a design run of about ten
-       ngspice processes beside it for its first 9 minutes, and its sign-off used 158.6 CPU
-       minutes. The matched-unit bias adds 27 HBTs to every chain run. Runs of the redrawn core
-       before it took 10.3 to 11.7 minutes and 74.4 to 86.3 CPU minutes, and earlier designs
-       43.9, 38.3, 33.2 and 25.0 minutes. The 2-core time was not measured. Fixed.
+       ``.ci/run`` of commit 719945b, with the quadrature benches, took 23.2 minutes on 8 cores,
+       and its sign-off used 169.4 CPU minutes, so 2 cores would need about 85 minutes. Runs of
+       the redrawn core before the matched-unit bias and the quadrature mode took 10.3 to 11.7
+       minutes and 74.4 to 86.3 CPU minutes, and earlier designs 43.9, 38.3, 33.2 and 25.0
+       minutes. The 2-core time was not measured. Fixed.
    * - R11
      - A quiet figure between 0.001 and 0.316 mV reads to signoff as lacking its unit's prefix.
      - risk
@@ -133,7 +133,7 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to 32.6 GHz, and every band point divides (ci, extracted core). Fixed.
+     - range bench at every corner. tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to 32.85 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
@@ -208,7 +208,7 @@ Review of the first cut
        and several workers give the same edges, the coarser step elsewhere, edges at, inside and
        beyond their expected edge found). Range bench (ci,
        extracted): tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to
-       32.6 GHz, with a failing point found on both sides at every corner. Fixed.
+       32.85 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.

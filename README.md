@@ -63,9 +63,9 @@ AC current densities, the vias' temperature coefficient).
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of commit 120b430 (`make signoff`; 23.5
-minutes for the whole `.ci/run` on 8 cores, see CI time), except where a row names another run. The
-circuits and layout are those of that commit; later commits changed only documents and figures. Every bench behind a row simulates the extracted core
+The figures come from a run of `.ci/run` on a fresh clone of commit 719945b (`make signoff`; 23.2
+minutes for the whole `.ci/run` on 8 cores), except where a row names another run. The circuits
+and layout are those of that commit; later commits changed only documents and figures. Every bench behind a row simulates the extracted core
 inside the transistor chain, with each npn13G2 at a temperature set from its own dissipation in the
 run without mismatch (the test-mode decks use the kit's thermal node). The other blocks are
 schematics. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63
@@ -77,7 +77,7 @@ characteristics.
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
 | Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
 | Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.59 to 29.99 GHz | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 14.85 to 26.35 GHz (slow_cold), 18.29 to 32.6 GHz (fast_hot) | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 14.85 to 26.35 GHz (slow_cold), 18.29 to 32.85 GHz (fast_hot) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
 | Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in all 30 samples | met |
 | Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.359 V at worst (inbuf input pair, slow_cold devices at 3.63 V and -40 C) | met |
@@ -101,6 +101,12 @@ characteristics.
 | slow_cold, 15 fF more on each Miller output, 24.125 GHz at -4 dBm (the project's own row) | 15.95 to 16.05 | 16 (133 mV) | met |
 | slow_cold upper range edge at 2 dBm and at 6 dBm (the project's own rows) | at least 26 and 25.5 GHz | 26.35 and 26.35 GHz (lower edge 14.6 GHz at 6 dBm) | met |
 | Power at tt, the design's own budget (the project's own row) | at most 120 mW | 111.9 mW | met |
+| Quadrature phase error, iq_en high, 24.125 GHz at 2 dBm, every corner (the project's own row) | at most 3 degrees | 0.28 (tt), 0.38 (slow_cold), 0.19 (fast_hot) | met |
+| Quadrature phase error with 10 seeds a corner (the project's own row) | at most 3 degrees | 3.49 (tt), 4.52 (slow_cold), 2.88 (fast_hot) at worst; 7 of 30 seeds outside | open |
+| I and Q amplitude imbalance with 10 seeds a corner (the project's own row) | at most 0.5 dB | 0.33 dB at worst (slow_cold) | met |
+| I and Q swing into 100 ohm and 50 fF a pin (the project's own row) | at least 300 mV peak differential | 65 mV (slow_cold), 82 mV (tt), 103 mV (fast_hot) | open |
+| Division with iq_en high, and with iq_en switched under the running input (the project's own rows) | 15.95 to 16.05 | 16 and 16 at every corner | met |
+| Added power with iq_en high at tt, and current with it low (the project's own rows) | at most 20 mW and 10 uA | 11.2 mW and 2.0 uA | met |
 
 Every planted fault is caught: the straight slave-to-master feedback in a divide-by-2 (div16_typ),
 the self-test reset without test_en (logic bench), a feedback capacitor on the wrong quad base
@@ -111,10 +117,10 @@ strap through one cut (wiring via density).
 
 | Quantity | Value | Run |
 |---|---|---|
-| Range edges at 2 dBm | tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to 32.6 GHz; a failing point was found on both sides at every corner | range bench, sign-off run, extracted core |
+| Range edges at 2 dBm | tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to 32.85 GHz; a failing point was found on both sides at every corner | range bench, sign-off run, extracted core |
 | Core alone at 2 dBm | divides by 2 from 19 to 28 GHz at tt (not at 17 GHz), from 18 to 26 GHz at slow_cold and from 19 to 27 GHz at fast_hot | core bench with `--at fin`, signoff sim, extracted core of commit dbc5476 (before the input nets were widened) |
 | Model edges at 2 dBm against the chain | 158 and 4 MHz at tt | model bench, sign-off run, model and extracted core |
-| Wiring that extraction adds to the loop | 24 to 25 fF on each Miller output, 28 fF on each first-follower node, 39 fF on each second-follower node, 31 to 34 fF on each quad-base net, 12 fF on each lag node | `make extract`, Magic, commit 120b430 (the same core as cfb79e4) |
+| Wiring that extraction adds to the loop | 24 to 25 fF on each Miller output, 28 fF on each first-follower node, 39 fF on each second-follower node, 31 to 34 fF on each quad-base net, 12 fF on each lag node | `make extract`, Magic, commit 719945b (the same core as cfb79e4) |
 | Loop wiring's series resistance | 15.2 and 14.6 ohm on the quad-base nets, 11.6 ohm on the second-follower nodes, at most 23.4 ohm (lower-pair bases) at fast_hot | wiring bench, sign-off run, drawn geometry |
 | Supply wiring at fast_hot | 6.82 mV worst vcc drop (diode collector), 3.10 mV worst ground rise (Miller tail), 1.69 mV between the sinks' sources and the sense pin | wiring bench, sign-off run, drawn geometry |
 | Wiring in series with the 100 ohm input termination | 26.4 ohm at tt, 23.5 ohm at slow_cold, 30.6 ohm at fast_hot (pins to the two 51 ohm resistors and between them on vcm_in); 111 ohm at 27 C and 120 ohm at 125 C before the input nets were widened, when single cuts joined them | wiring bench, sign-off run, drawn geometry; the earlier figures from the bench's `termination` function on the wiring graph of commit 7b9a2ad |
@@ -128,7 +134,7 @@ strap through one cut (wiring via density).
 | 15 fF more on each Miller output in the chain at slow_cold | does not divide at 24.6 GHz and 2 dBm (19 mV left); divides at 24.125 GHz and -4 dBm (133 mV); nine attempts (lag resistor, tail current and loads, a lower pair at half density) are in the design notes, and a lower pair drawn at half density, which divides in the netlist, was stopped by its longer wiring | div16 bench, sign-off run, extracted core; the attempts by signoff sim and netlist edits |
 | Peak Vce at 3.63 V | tt 1.351 V (-40 C) and 1.302 V (125 C), slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, against 1.5 V, on the inbuf input pair; 1.26 V at worst in test mode | vce bench, sign-off run, extracted core |
 | Peak Vce with mismatch | 1.331 to 1.346 V in all 10 seeds, at slow_cold devices, 3.63 V and 125 C (1.225 to 1.264 V in test mode); with the single-unit bias and the .nodeset start, 1.294 to 1.386 V in 9 of 10 seeds, sample 6 failing ngspice's operating point (extracted core of commit dbc5476) | vce bench with `--samples 10`, signoff sim, extracted core of commit 120b430 |
-| Power | 111.9 mW at tt against 165 mW and the design's own 120 mW; 78.2 mW at slow_cold and 158.0 mW at fast_hot | div16 bench, sign-off run, extracted core |
+| Power | 111.9 mW at tt against 165 mW and the design's own 120 mW; 78.2 mW at slow_cold and 158.0 mW at fast_hot, all with iq_en low; with iq_en high 123.1, 86.2 and 174.0 mW | div16 and iq benches, sign-off run, extracted core |
 | Hottest HBT above ambient | 11.4 K at tt, 9.1 K at slow_cold and 13.9 K at fast_hot | div16 bench (printed as hot_rise_k), sign-off run, extracted core |
 
 The unit current of the bias has a Vbe share beside its PTAT share, which gives 0.80 of the
@@ -139,8 +145,11 @@ diode are built from matched units, and every chain run holds its start (the sam
 solution without mismatch) on every node until the transient starts, which let all the
 sensitivity samples run. The open item is the 15 fF margin on the Miller outputs at slow_cold
 and 24.6 GHz, which the core alone misses between 12.5 and 15 fF (`signoff/pending` lists the
-attempts). The quadrature output that the specification names as later work is not built,
-because its swing and power rows cannot both be met (design notes, Quadrature output).
+attempts). The quadrature mode (iq_en) brings I and Q out of the first static stage at fin/4.
+Its nominal phase is within 0.4 degrees of 90 at every corner, but the first stage's clock duty
+spreads 48 to 52 percent over the seeds, which moves the phase 1.8 degrees a percent, so the
+seeded row stays open. Its swing row cannot be met beside its 20 mW power row (design notes,
+Quadrature output), and the buffers are sized for the power row.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
 125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with
@@ -150,23 +159,25 @@ not run again on this design.
 
 ### CI time
 
-The fresh-clone `.ci/run` of commit 120b430 took 23.5 minutes on 8 cores: 21 s of tests and
-1388 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 158.6 CPU
-minutes (printed by `.ci/run`). A design run of about ten ngspice processes ran beside it for its
-first 9 minutes, so its times are high. The matched-unit bias adds 27 HBTs to every chain run,
-and the runs of the same core before it took 11.0 to 11.7 minutes and 80.6 to 86.3 CPU minutes.
+The fresh-clone `.ci/run` of commit 719945b took 23.2 minutes on 8 cores: 30 s of tests and
+1363 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 169.4 CPU
+minutes (printed by `.ci/run`). It runs at most 16 chain runs at once (`CHAIN_JOBS`), besides the
+range searches' and the model bench's own workers; with a slot for every run, about 70 ngspice
+runs had shared the cores and each took about 1.7 times its CPU time alone. The quadrature
+benches take 41.7 of the CPU minutes.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| range | 12.4 (tt), 7.1 (slow_cold), 10.0 (fast_hot), 6.0 (slow_cold at 6 dBm) | 12, 8, 8 and 8 transients, two at a time, from the expected edges |
-| div16 | 0.88 to 1.07 a run, 36.5 in all | one a run, 37 runs with the sensitivity seeds and the margin rows |
-| model | 20.1 at tt | block runs at six levels and chain runs, six at a time |
-| testmode | 13.7 (tt), 12.9 (slow_cold) and 12.8 (fast_hot) | one a corner, 912 ns with the self-test logic in d_cosim |
-| vce | 1.68 to 1.97 a run, six runs | normal mode and test mode in each |
-| mode_exit | 1.9 to 2.2 a corner | one a corner |
-| quiet | 0.33 to 0.51 a sample, 12.8 for 30 samples | one a sample |
-| wiring | 0.50 to 0.63 a corner | one simulation of the core a corner, then the resistor networks |
-| flow | 1.3 | the stock OpenROAD flow, one thread |
+| range | 8.8 (tt), 5.3 (slow_cold), 6.6 (fast_hot), 5.7 (slow_cold at 6 dBm) | 12, 8, 9 and 8 transients, two at a time, from the expected edges |
+| div16 | 0.74 to 0.91 a run, 30.8 in all | one a run, 37 runs with the sensitivity seeds and the margin rows |
+| iq | 0.82 to 1.36 a run, 37.0 in all | one a run, 33 runs with the seeds; iq_toggle 2.9 and iq_power 1.9 more |
+| model | 14.2 at tt | block runs at six levels, chain runs, and one chain run with iq_en high |
+| testmode | 7.1 (tt), 7.6 (slow_cold) and 8.2 (fast_hot) | one a corner, 912 ns with the self-test logic in d_cosim |
+| vce | 1.43 to 1.83 a run, six runs | normal mode and test mode in each |
+| mode_exit | 1.7 to 2.1 a corner | one a corner |
+| quiet | 0.22 to 0.45 a sample, 10.0 for 30 samples | one a sample |
+| wiring | 0.38 to 0.47 a corner | one simulation of the core a corner, then the resistor networks |
+| flow | 1.2 | the stock OpenROAD flow, one thread |
 
 Each command bench prints its own CPU time as cpu_minutes; the decks' figures are ngspice's
 transient analysis time. The range and model searches start at their expected edges, which
@@ -175,7 +186,7 @@ come from a probe search of this design, and walk a step at a time when an edge 
 ![div16 waveform](doc/figures/div16_tt.png)
 
 The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of the sign-off run of
-commit 120b430 (extracted core).
+commit 719945b (extracted core).
 
 ## Sign-off
 
