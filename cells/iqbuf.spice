@@ -18,7 +18,7 @@ xq_n2 q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
 * unit's length), so each sink is 1 um long and 300 um wide, four times that area, for about
 * a tenth less current.
 xti tail_i sink_gate gnd gnd sg13_hv_nmos w=300u l=1u ng=60
-+ ad=75p as=77.5p pd=30u ps=41u    $ the most that the power budget leaves
++ ad=75p as=77.5p pd=30u ps=41u    $ about 1.8 mA at tt, 11.2 mW with the other buffer and the reference
 xtq tail_q sink_gate gnd gnd sg13_hv_nmos w=300u l=1u ng=60
 + ad=75p as=77.5p pd=30u ps=41u    $ same as xti
 
@@ -30,8 +30,8 @@ xcm_n master_n gnd cap_cmim w=2u l=2u    $ same as xcm_p
 
 * loads
 * With the 100 ohm port across the outputs the swing is about 40 ohm times the tail. The
-* conducting side drops about 0.25 V at tt, its base sits at the latch's high level, so it
-* stays within 0.3 V of saturation at fast_hot as the latches' own pairs do.
+* conducting side drops about 0.22 V at tt while its base sits at the latch's high level, so
+* it stays within 0.3 V of saturation at fast_hot, as the latches' own pairs do.
 xrip vcc i_p gnd rppd w=6u l=4.4u    $ 200 ohm, wide for matching
 xrin vcc i_n gnd rppd w=6u l=4.4u    $ same as xrip
 xrqp vcc q_p gnd rppd w=6u l=4.4u    $ same as xrip
@@ -49,7 +49,7 @@ xref_copy vbq mirror vcc vcc sg13_hv_pmos w=20u l=2u ng=4
 + ad=6p as=6p pd=22.4u ps=22.4u    $ same as xref_diode
 xbq vbq vbq gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2
 + ad=3p as=3p pd=11.2u ps=11.2u    $ as the bias cell's VBN diode, so vbq equals VBN
-xcbq vbq gnd cap_cmim w=30u l=30u    $ about 1.3 pF against about 0.6 pF of sink gate
+xcbq vbq gnd cap_cmim w=30u l=30u    $ about 1.35 pF; a switch-on charges the sinks' gates from it, so it sags vbq and not VBN
 
 * enable
 xinv_p iq_n iq_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1

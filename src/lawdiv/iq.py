@@ -15,7 +15,7 @@ TOGGLE_STOP = 7e-9
 TOGGLE_JUDGED = (1.5e-9, 6.9e-9)
 
 
-def measure(setup, name="iq", start=None):
+def measure(setup, name="iq"):
     """The chain with iq_en high: its quadrature, div_out's division (None when it stalls) and the power."""
     circuit = chain.normal_circuit(setup, FIN, PIN_DBM, iq_en=setup["vddl"])
     analysis = f"""save v(rf_p) v(rf_n) v(div_out) v(i_p) v(i_n) v(q_p) v(q_n) v(xchip.clk1_p) v(xchip.clk1_n) v(vcc) v(vddl) i(vcc) i(vddl)
@@ -26,7 +26,7 @@ let power_mw = -(icc * v(vcc)[0] + iddl * v(vddl)[0]) * 1000
 print power_mw
 wrdata {name}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(xchip.clk1_p) v(xchip.clk1_n)
 wrdata {name}_div.txt v(rf_p) v(rf_n) v(div_out)"""
-    log = chain.simulate(setup, name, circuit, analysis, start=start)
+    log = chain.simulate(setup, name, circuit, analysis)
     found = chain.measures(log, ["power_mw", "hot_rise_k"])
 
     folder = setup["folder"]
