@@ -65,7 +65,8 @@ AC current densities, the vias' temperature coefficient).
 
 The figures come from a run of `.ci/run` on a fresh clone of commit 719945b (`make signoff`; 23.2
 minutes for the whole `.ci/run` on 8 cores), except where a row names another run. The circuits
-and layout are those of that commit; later commits changed only documents and figures. Every bench behind a row simulates the extracted core
+and layout are those of that commit; later commits changed only documents, figures, comments and
+an unused argument of the quadrature bench. Every bench behind a row simulates the extracted core
 inside the transistor chain, with each npn13G2 at a temperature set from its own dissipation in the
 run without mismatch (the test-mode decks use the kit's thermal node). The other blocks are
 schematics. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63
@@ -164,7 +165,8 @@ The fresh-clone `.ci/run` of commit 719945b took 23.2 minutes on 8 cores: 30 s o
 minutes (printed by `.ci/run`). It runs at most 16 chain runs at once (`CHAIN_JOBS`), besides the
 range searches' and the model bench's own workers; with a slot for every run, about 70 ngspice
 runs had shared the cores and each took about 1.7 times its CPU time alone. The quadrature
-benches take 41.7 of the CPU minutes.
+benches take 41.7 of the CPU minutes. The run of commit 7500e06, after the documents, took 23.0
+minutes and 168.3 CPU minutes, with the same verdicts.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
