@@ -7,13 +7,13 @@
 * devices, 3.63 V and -40 C. Two separate fingers a side average the kit's per-instance area
 * spread, which sets the buffers' share of the phase error and of the imbalance.
 xi_p i_n master_p tail_i gnd npn13G2 Nx=1 selft={selfheat}    $ 1 mA a finger when switched
-xi_p2 i_n master_p tail_i gnd npn13G2 Nx=1 selft={selfheat}
-xi_n i_p master_n tail_i gnd npn13G2 Nx=1 selft={selfheat}
-xi_n2 i_p master_n tail_i gnd npn13G2 Nx=1 selft={selfheat}
-xq_p q_n slave_p tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xq_p2 q_n slave_p tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xq_n q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
-xq_n2 q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}
+xi_p2 i_n master_p tail_i gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
+xi_n i_p master_n tail_i gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
+xi_n2 i_p master_n tail_i gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
+xq_p q_n slave_p tail_q gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
+xq_p2 q_n slave_p tail_q gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
+xq_n q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
+xq_n2 q_p slave_n tail_q gnd npn13G2 Nx=1 selft={selfheat}    $ same as xi_p
 * The tails' mismatch set most of the imbalance (0.50 dB at slow_cold with 15 units at the
 * unit's length), so each sink is 1 um long and 300 um wide, four times that area, for about
 * a tenth less current.
@@ -53,21 +53,21 @@ xcbq vbq gnd cap_cmim w=30u l=30u    $ about 1.35 pF; a switch-on charges the si
 
 * enable
 xinv_p iq_n iq_en vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ minimum length, static control
 xinv_n iq_n iq_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ ad=0.17p as=0.17p pd=1.68u ps=1.68u
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ minimum length, static control
 xpass_r_n ref_gate iq_en vbn gnd sg13_lv_nmos w=1u l=0.13u ng=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ only charges a 10 um gate
 xpass_r_p ref_gate iq_n vbn vddl sg13_lv_pmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ carries VBN, where the NMOS is weak
 xoff_r ref_gate iq_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ holds the reference off
 xpass_s_n sink_gate iq_en vbq gnd sg13_lv_nmos w=2u l=0.13u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ with xpass_s_p, charges the sinks' gates to vbq
 xpass_s_p sink_gate iq_n vbq vddl sg13_lv_pmos w=4u l=0.13u ng=1
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ twice xpass_s_n, which is weak at vbq
 xoff_s sink_gate iq_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ holds both tails off
 
 * wire estimates
 cw_tail_i tail_i gnd 2f

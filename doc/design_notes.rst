@@ -573,6 +573,13 @@ vce bench drove the tester port at a quarter of the tester's level
 Simulation cost
 ---------------
 
+Sign-off over 200 CPU minutes
+   With the quadrature benches the fresh-clone sign-off used 212.9 CPU minutes in 28.6 minutes.
+   A slot for every run put about 70 ngspice runs on the 8 cores at once, and a div16 run then
+   took 1.2 CPU minutes where it takes 0.7 alone (the deck of that run's tt div16, ngspice
+   alone). The chain's sign-off now runs at most 16 runs at once, and it used 169.4 CPU minutes
+   in 23.2 minutes (fresh-clone run of 719945b).
+
 Fault builds collided in the kit's PCell files
    A sign-off's layout fault build failed with "No such file or directory:
    /tmp/bondpad_code_pre.py" while another layout was built at the same time. The kit's PCell
@@ -802,6 +809,12 @@ Idle quadrature pair at 1.71 V
    stage's master and slave, and the peak is the inbuf's 1.359 V again. The slave also drives
    the stage's output followers, so the master carries about 6 fF in their place, which puts
    the phase within 0.5 degrees of 90 at every corner.
+
+Vce bench and the new pins
+   The vce bench mapped the top level's pins to the deck's nodes from a fixed list, so with the
+   quadrature pins it looked for a node xchip.i_n that the deck does not have, and every vce run
+   stopped (fresh-clone run of fc79df1). It now maps every pin to the node of its own name,
+   with gnd as 0.
 
 Phase error with the seeds (open)
    With the mismatch seeds the phase follows the first stage's clock duty at 1.8 degrees a

@@ -368,3 +368,20 @@ def test_dying_wave_at_the_divided_rate_fails():
         edges.count_division(time, wave, dying, 0.0, time[-1])
     steady = 0.5 + (output - middle) / np.ptp(output) * 0.03
     assert edges.count_division(time, wave, steady, 0.0, time[-1]).ratio == 16
+
+
+def test_judged_gives_the_lines_or_a_stall(cases, tmp_path):
+    division, lines = edges.judged(cases["ratio16.txt"], [1, 2], [3], 0.0, end_of(cases["ratio16.txt"]))
+    assert division.ratio == 16
+    assert lines == division.lines()
+
+    time = make_edges.grid(120)
+    wave = make_edges.sine(time)
+    flat = np.full_like(time, 1.2)
+    rows = np.column_stack([time, wave, time, -wave, time, flat])
+    path = tmp_path / "stalled.txt"
+    path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+    division, lines = edges.judged(path, [1, 2], [3], 0.0, time[-1])
+    assert division is None
+    assert lines[0].startswith("no division: ")
+    assert lines[1] == "ratio = nan"

@@ -37,12 +37,8 @@ wrdata div16.txt v(rf_p) v(rf_n) v(div_out)"""
     log = chain.simulate(setup, "div16", circuit, analysis)
     found = chain.measures(log, ["power_mw", "swing_mv", "hot_rise_k"])
 
-    try:
-        division = edges.measure_file(setup["folder"] / "div16.txt", (1, 2), (3,), *JUDGED, 16)
-        print("\n".join(division.lines()))
-    except edges.NoDivision as problem:
-        print(f"no division: {problem}")
-        print("ratio = nan")
+    _, lines = edges.judged(setup["folder"] / "div16.txt", (1, 2), (3,), *JUDGED, 16)
+    print("\n".join(lines))
     print(f"power_mw = {found['power_mw']:.3f}")
     print(f"swing_mv = {found['swing_mv']:.2f}")
     print(f"hot_rise_k = {found['hot_rise_k']:.2f}")

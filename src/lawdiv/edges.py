@@ -314,6 +314,16 @@ def measure_file(path, input_columns, output_columns, start, stop, nominal=NOMIN
         min_periods=min_periods, min_swing=min_swing)
 
 
+
+def judged(path, input_columns, output_columns, start, stop, nominal=NOMINAL):
+    """measure_file and its printed lines; an output that stalls gives None and ratio = nan."""
+    try:
+        division = measure_file(path, input_columns, output_columns, start, stop, nominal)
+    except NoDivision as problem:
+        return None, [f"no division: {problem}", "ratio = nan"]
+    return division, division.lines()
+
+
 # command line
 
 def seconds(text):

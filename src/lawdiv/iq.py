@@ -16,7 +16,7 @@ TOGGLE_JUDGED = (1.5e-9, 6.9e-9)
 
 
 def measure(setup, name="iq"):
-    """The chain with iq_en high: its quadrature, div_out's division (None when it stalls) and the power."""
+    """The chain with iq_en high: its quadrature, div_out's division (None when it stalls) with its lines, and the power."""
     circuit = chain.normal_circuit(setup, FIN, PIN_DBM, iq_en=setup["vddl"])
     analysis = f"""save v(rf_p) v(rf_n) v(div_out) v(i_p) v(i_n) v(q_p) v(q_n) v(xchip.clk1_p) v(xchip.clk1_n) v(vcc) v(vddl) i(vcc) i(vddl)
 tran 0.5p {STOP} 0 1p
@@ -31,19 +31,16 @@ wrdata {name}_div.txt v(rf_p) v(rf_n) v(div_out)"""
 
     folder = setup["folder"]
     measured = quadrature.measure_file(folder / f"{name}.txt", (1, 2), (3, 4), *JUDGED, clock_columns=(5, 6))
-    try:
-        division = edges.measure_file(folder / f"{name}_div.txt", (1, 2), (3,), *JUDGED, 16)
-    except edges.NoDivision as problem:
-        print(f"no division: {problem}")
-        division = None
-    return measured, division, found
+    division, lines = edges.judged(folder / f"{name}_div.txt", (1, 2), (3,), *JUDGED, 16)
+    return measured, division, lines, found
 
 
 def quadrature_run(setup):
     """I and Q with iq_en high: phase, swing, balance, the first stage's clock duty, and division."""
-    measured, division, found = measure(setup)
+    measured, _, lines, found = measure(setup)
     print("\n".join(measured.lines()))
-    print(f"ratio = {division.ratio:g}" if division else "ratio = nan")
+    # the quadrature has its own f_out_ghz and duty, so only the division's ratio is printed
+    print("\n".join(line for line in lines if line.startswith(("no division", "ratio = "))))
     print(f"power_mw = {found['power_mw']:.3f}")
     print(f"hot_rise_k = {found['hot_rise_k']:.2f}")
 
@@ -56,12 +53,8 @@ def toggle_run(setup):
 tran 0.5p {TOGGLE_STOP} 0 1p
 wrdata iq_toggle.txt v(rf_p) v(rf_n) v(div_out)"""
     chain.simulate(setup, "iq_toggle", circuit, analysis)
-    try:
-        division = edges.measure_file(setup["folder"] / "iq_toggle.txt", (1, 2), (3,), *TOGGLE_JUDGED, 16)
-        print("\n".join(division.lines()))
-    except edges.NoDivision as problem:
-        print(f"no division: {problem}")
-        print("ratio = nan")
+    _, lines = edges.judged(setup["folder"] / "iq_toggle.txt", (1, 2), (3,), *TOGGLE_JUDGED, 16)
+    print("\n".join(lines))
 
 
 def power_run(setup):
@@ -78,7 +71,9 @@ print power_mw"""
         log = chain.simulate(setup, name, circuit, analysis)
         powers[name] = chain.measures(log, ["power_mw"])["power_mw"]
 
-    # the buffers alone, with their own supplies, latch inputs at rest and iq_en low
+    # the buffers on their own supplies, fed by a first stage at rest, iq_en low
+    # A kit resistor string holds the stage's clock inputs apart, so its master tracks and its
+    # slave holds, and the buffers see the latches' own levels.
     vdd = setup["vdd"]
     circuit = f"""vcc vcc 0 {vdd}
 vddl vddl 0 {setup['vddl']}
@@ -86,10 +81,10 @@ vcc_iq vcc_iq 0 {vdd}
 vddl_iq vddl_iq 0 {setup['vddl']}
 viq_en iq_en 0 0
 xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
-vmaster_p master_p 0 {vdd}
-vmaster_n master_n 0 {vdd - 0.3}
-vslave_p slave_p 0 {vdd}
-vslave_n slave_n 0 {vdd - 0.3}
+xrc1 vcc clk1_p 0 rppd w=1u l=6.1u
+xrc2 clk1_p clk1_n 0 rppd w=1u l=1.86u
+xrc3 clk1_n 0 0 rppd w=1u l=14.6u
+xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn master_p master_n slave_p slave_n div2 tail=23 follower=8 selfheat=0
 xiq vcc_iq vddl_iq 0 iq_en master_p master_n slave_p slave_n i_p i_n q_p q_n vbn iqbuf selfheat=0
 rlo_i i_p i_n 100
 rlo_q q_p q_n 100"""

@@ -134,7 +134,7 @@ def main():
         print(f"block_high_ghz_{tag} = {found[level][1] / 1e9:.3f}")
 
     # quadrature, from the chain with iq_en high
-    measured, _, _ = iq.measure(setup, "chain_iq")
+    measured, _, _, _ = iq.measure(setup, "chain_iq")
     print(f"chain_iq_phase_deg = {measured.phase_deg:.3f}")
 
     # model
