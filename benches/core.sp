@@ -29,7 +29,7 @@ xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
 
 * next stages, with the chain's wire estimates outside the core
-xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat=0
+xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn vbm mcol_p mcol_n mux selfheat=0
 xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8 selfheat=0
 cwm1 mil_p 0 5f
 cwm2 mil_n 0 5f

@@ -29,7 +29,7 @@ cbn blk_n rf_n 100p
 xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xin vcc 0 rf_p rf_n b_p b_n vbn vcm_in inbuf selfheat=0
 xmil vcc 0 b_p b_n m_p m_n vbn vqb vlb miller selfheat=0
-xmux vcc vddl 0 m_p m_n vcm_t vcm_t test_en c_p c_n tb_p tb_n vbn vbm mux selfheat=0
+xmux vcc vddl 0 m_p m_n vcm_t vcm_t test_en c_p c_n tb_p tb_n vbn vbm mcol_p mcol_n mux selfheat=0
 xdiv vcc 0 c_p c_n d_p d_n vbn div_master_p div_master_n div_slave_p div_slave_n div2 selfheat=0
 
 * start kick, about 20 mV differential on the quad bases

@@ -38,7 +38,7 @@ xctm vcm_t 0 cap_cmim w=20u l=20u
 xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat=0
 xin vcc 0 rf_p rf_n b_p b_n vbn vcm_in inbuf selfheat=0
 xmil vcc 0 b_p b_n m_p m_n vbn vqb vlb miller selfheat=0
-xmux vcc vddl 0 m_p m_n tclk_p tclk_n test_en c_p c_n tb_p tb_n vbn vbm mux selfheat=0
+xmux vcc vddl 0 m_p m_n tclk_p tclk_n test_en c_p c_n tb_p tb_n vbn vbm mcol_p mcol_n mux selfheat=0
 xdiv1 vcc 0 c_p c_n d_p d_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8 selfheat=0
 xdiv2 vcc 0 d_p d_n e_p e_n vbn div2_master_p div2_master_n div2_slave_p div2_slave_n div2 tail=14 follower=5 selfheat=0
 cwb1 b_p 0 10f

@@ -10,6 +10,7 @@
 .include ../cells/div2.spice
 .include ../cells/c2mos.spice
 .include ../cells/iqbuf.spice
+.include ../cells/dcc.spice
 .include ../cells/lawdiv.spice
 
 .options method=gear reltol=1e-4 rshunt=1e8 itl1=400 itl2=200

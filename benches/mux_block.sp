@@ -39,7 +39,7 @@ xterm_p b_p termination 0 rppd w=8u l=1.28u $ 50 ohm termination
 xterm_n b_n termination 0 rppd w=8u l=1.28u $ same as xterm_p
 
 * device under test
-xmux vcc_mux vddl_mux 0 a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn vbm mux
+xmux vcc_mux vddl_mux 0 a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn vbm mcol_p mcol_n mux
 cwire_out_p out_p 0 5f $ wire estimate
 cwire_out_n out_n 0 5f $ wire estimate
 cwire_tb_p tb_p 0 10f $ wire estimate

@@ -17,7 +17,7 @@ rrf_n rf_n 0 1g
 
 xbias vcc vddl 0 vbn vqb vlb vcm_in vcm_t vbm 0 bias selfheat={heat}
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat={heat}
-xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat={heat}
+xmux vcc vddl 0 mil_p mil_n vcm_t vcm_t test_en clk1_p clk1_n tb_p tb_n vbn vbm mcol_p mcol_n mux selfheat={heat}
 xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8 selfheat={heat}
 
 .control

@@ -10,6 +10,7 @@
 .include ../cells/div2.spice
 .include ../cells/c2mos.spice
 .include ../cells/iqbuf.spice
+.include ../cells/dcc.spice
 .include ../cells/lawdiv.spice
 
 * supplies

@@ -13,7 +13,7 @@ xrtp tclk_p vcm_t gnd rppd w=4u l=0.5u         ; 50 ohm
 xrtn tclk_n vcm_t gnd rppd w=4u l=0.5u
 xctm vcm_t gnd cap_cmim w=20u l=20u             ; 0.6 pF holds the common mode at 200 MHz edges
 
-xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn vbm mux selfheat={selfheat}
+xmux vcc vddl gnd mil_p mil_n tclk_p tclk_n test_en clk1_p clk1_n tb_p tb_n vbn vbm mcol_p mcol_n mux selfheat={selfheat}
 
 * static chain, tails scaled down the chain
 xdiv1 vcc gnd clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8 selfheat={selfheat}
@@ -22,6 +22,9 @@ xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div3_master_p div3_master_n div3_sla
 
 * quadrature outputs from the first stage's master and slave
 xiq vcc vddl gnd iq_en div1_master_p div1_master_n div1_slave_p div1_slave_n i_p i_n q_p q_n vbn iqbuf selfheat={selfheat}
+
+* with iq_en, the first stage's clock duty held at 50 percent, which sets the I-to-Q phase
+xdcc vcc vddl gnd iq_en clk1_p clk1_n mcol_p mcol_n vbn dcc selfheat={selfheat}
 
 * CMOS outputs
 xcdiv vcc vddl gnd out_p out_n div_out vbn c2mos selfheat={selfheat}

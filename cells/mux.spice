@@ -1,5 +1,5 @@
 * CML 2:1 multiplexer, Miller output or tester clock
-.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn vbm selfheat=1
+.subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn vbm col_p col_n selfheat=1
 
 * data pair a, Miller output
 xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 selft={selfheat} $ two fingers halve the emitter resistance
@@ -34,6 +34,7 @@ xkeep_b vcc emit_b gnd rhigh w=0.5u l=34u $ same as xkeep_a
 xkeep_pre vcc emit_pre gnd rhigh w=0.5u l=34u $ 10 uA of a 0.45 mA tail
 
 * shared loads
+* Their nodes are ports: the duty corrector (dcc) draws its trim current from them.
 xload_p vcc col_p gnd rppd w=2.6u l=1.85u $ 210 ohm, 0.3 V swing at 27 C
 xload_n vcc col_n gnd rppd w=2.6u l=1.85u $ same as xload_p
 

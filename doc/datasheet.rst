@@ -18,6 +18,7 @@ edges and flags pass or fail.
                                            (test_en also selects the mux)          +--> st_done, st_pass
    bias --> VBN and level references for every block
    first div2's master and slave --> iqbuf (iq_en) --> i_p/n, q_p/n at fin/4
+   first div2's clock mean --> dcc (iq_en) --> trim current from the mux loads
 
 Every figure below names the run that made it and the netlist it used. "Extracted core" means
 that the input buffer and Miller divider were simulated as Magic extracts them from the drawn
@@ -310,7 +311,13 @@ degrees. Each buffer is a pair of two fingers a side on the latch's own outputs,
 loads, and drives a 100 ohm differential LO port with 50 fF on each pin. With iq_en low the
 buffers carry no current and both outputs sit at VCC. The phase error is the distance of the
 I-to-Q phase from 90 degrees, from the rising zero crossings of the differential outputs. The
-first stage's clock duty sets most of its spread over the seeds, 1.8 degrees for each percent.
+first stage's clock duty moves it 1.8 degrees for each percent, and the Miller and mux offsets
+alone would spread that duty from 48 to 52 percent over the seeds. So a duty corrector, on with
+iq_en, senses the clock's differential mean where the latches take it and steers a trim current
+of three bias units between the two mux loads until the mean is gone. It settles within about
+4 ns of the outputs' start, and the phase is judged from 6 to 9.9 ns. With it the duty stays
+within about 1 percent of 50, and what is left of the phase error is mostly the latches' and
+the buffers' own offsets.
 
 .. image:: figures/iq_tt.png
 
@@ -562,7 +569,7 @@ What was not simulated
   the analog runs.
 - The wiring's resistance, in any simulation. The wiring bench bounds it from the drawn geometry
   (section Core wiring).
-- Mismatch beyond the sensitivity and quiet rows (10 seeds a corner each) and one seeded peak-Vce
+- Mismatch beyond the sensitivity, quiet and quadrature rows (10 seeds a corner each) and one seeded peak-Vce
   run outside CI (README, Margins), and the crossed corners inside CI. Each block's shortest bench
   was run once at ss with 3.63 V and -40 C, at ff with 2.97 V and 125 C, and with the passives and
   HBTs opposite to the MOS process (``make crossed``) on the design before the core was redrawn

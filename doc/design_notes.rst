@@ -816,7 +816,7 @@ Vce bench and the new pins
    stopped (fresh-clone run of fc79df1). It now maps every pin to the node of its own name,
    with gnd as 0.
 
-Phase error with the seeds (open)
+Phase error with the seeds
    With the mismatch seeds the phase follows the first stage's clock duty at 1.8 degrees a
    percent, and that duty spreads from 48 to 52 percent over the seeds, set by the Miller and
    mux offsets. The worst seed was 3.62 degrees at tt and 5.24 at slow_cold with single-finger
@@ -825,7 +825,25 @@ Phase error with the seeds (open)
    latches the worst seed was 3.63 degrees at tt, 4.72 at slow_cold and 2.95 at fast_hot, and
    with the longer tail sinks of the next note 3.49, 4.52 and 2.88 (iq bench, fresh-clone run
    of 719945b). The rest is the duty, which a duty corrector ahead of the first stage would
-   have to take out.
+   have to take out. The duty corrector (cells/dcc.spice) does: over the same seeds the clock's
+   differential mean had run from -15.5 to +13.5 mV with the duty from 47.9 to 51.8 percent,
+   about 0.12 percent a millivolt (iq bench at slow_cold, signoff sim, before the corrector).
+
+Duty corrector that settled in 6 ns
+   The first corrector had a 4 kOhm tap, a half-unit amplifier tail and 16 by 3 um loads. It
+   took the worst seed at slow_cold from 4.52 to 1.79 degrees, but some seeds were still moving
+   at the end of the 10 ns run, one of them 5 mV in its last 2 ns (iq bench at slow_cold,
+   signoff sim). The amplifier's diode load, about 0.3 pF, put a slow pole in half of its
+   signal, and the gain around the loop was half of what the sizes promised. A 2 kOhm tap, a
+   one-unit tail, 8 by 2 um loads and a wider trim pair settle every seed within about 4 ns.
+
+Clock mean against zero crossings
+   Holding the clock's mean at zero does not hold its duty at 50 percent where its two halves
+   differ: one seed kept 49.1 percent with its mean at -2 mV whatever the loop's sizes (iq
+   bench at slow_cold, signoff sim, three sets of sizes). With the corrector the duty stays
+   within about 0.9 percent of 50 over the seeds, and most of the phase error left is from the
+   latches and the buffers: seed 5 at slow_cold has 49.9 percent and 2.0 degrees. A detector
+   on I and Q themselves would take those out too; it is not built.
 
 Imbalance from the tail sinks
    With sinks of 15 units at the unit's length the worst seed's I and Q swings differed by

@@ -6,8 +6,13 @@ from . import chain, edges, quadrature
 
 FIN = 24.125e9
 PIN_DBM = 2.0
-STOP = 7e-9
-JUDGED = (3e-9, 6.9e-9)
+# The duty corrector starts from the nominal solution and settles within about 6 ns on the
+# seeds, so the quadrature is judged over the run's last 3.9 ns
+STOP = 10e-9
+JUDGED = (6e-9, 9.9e-9)
+
+# the power runs need no settled quadrature
+POWER_STOP = 7e-9
 
 # iq_en rises at 2 ns and falls at 4.5 ns, with 100 ps edges; div_out is judged from 1.5 to
 # 6.9 ns, across both switchings
@@ -20,8 +25,8 @@ def measure(setup, name="iq"):
     circuit = chain.normal_circuit(setup, FIN, PIN_DBM, iq_en=setup["vddl"])
     analysis = f"""save v(rf_p) v(rf_n) v(div_out) v(i_p) v(i_n) v(q_p) v(q_n) v(xchip.clk1_p) v(xchip.clk1_n) v(vcc) v(vddl) i(vcc) i(vddl)
 tran 0.5p {STOP} 0 1p
-meas tran icc avg i(vcc) from=3n to={STOP}
-meas tran iddl avg i(vddl) from=3n to={STOP}
+meas tran icc avg i(vcc) from={JUDGED[0]} to={STOP}
+meas tran iddl avg i(vddl) from={JUDGED[0]} to={STOP}
 let power_mw = -(icc * v(vcc)[0] + iddl * v(vddl)[0]) * 1000
 print power_mw
 wrdata {name}.txt v(i_p) v(i_n) v(q_p) v(q_n) v(xchip.clk1_p) v(xchip.clk1_n)
@@ -63,17 +68,20 @@ def power_run(setup):
     for name, level in (("iq_on", setup["vddl"]), ("iq_off", 0)):
         circuit = chain.normal_circuit(setup, FIN, PIN_DBM, iq_en=level)
         analysis = f"""save v(vcc) v(vddl) i(vcc) i(vddl)
-tran 0.5p {STOP} 0 1p
-meas tran icc avg i(vcc) from=3n to={STOP}
-meas tran iddl avg i(vddl) from=3n to={STOP}
+tran 0.5p {POWER_STOP} 0 1p
+meas tran icc avg i(vcc) from=3n to={POWER_STOP}
+meas tran iddl avg i(vddl) from=3n to={POWER_STOP}
 let power_mw = -(icc * v(vcc)[0] + iddl * v(vddl)[0]) * 1000
 print power_mw"""
         log = chain.simulate(setup, name, circuit, analysis)
         powers[name] = chain.measures(log, ["power_mw"])["power_mw"]
 
-    # the buffers on their own supplies, fed by a first stage at rest, iq_en low
+    # the buffers and the duty corrector on their own supplies, fed by a first stage at rest,
+    # iq_en low
     # A kit resistor string holds the stage's clock inputs apart, so its master tracks and its
-    # slave holds, and the buffers see the latches' own levels.
+    # slave holds, and the buffers see the latches' own levels. The corrector senses that clock
+    # and its trim pair hangs on two loads like the mux's, on the corrector's supply, so that any
+    # current it draws through them is counted.
     vdd = setup["vdd"]
     circuit = f"""vcc vcc 0 {vdd}
 vddl vddl 0 {setup['vddl']}
@@ -86,6 +94,9 @@ xrc2 clk1_p clk1_n 0 rppd w=1u l=1.86u
 xrc3 clk1_n 0 0 rppd w=1u l=14.6u
 xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn master_p master_n slave_p slave_n div2 tail=23 follower=8 selfheat=0
 xiq vcc_iq vddl_iq 0 iq_en master_p master_n slave_p slave_n i_p i_n q_p q_n vbn iqbuf selfheat=0
+xdcc vcc_iq vddl_iq 0 iq_en clk1_p clk1_n trim_p trim_n vbn dcc selfheat=0
+xrtp vcc_iq trim_p 0 rppd w=2.6u l=1.85u
+xrtn vcc_iq trim_n 0 rppd w=2.6u l=1.85u
 rlo_i i_p i_n 100
 rlo_q q_p q_n 100"""
     analysis = """op

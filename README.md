@@ -15,6 +15,7 @@ test_en, rst_n -------------------------------------------------------------^   
                                         (test_en also selects the mux)          +--> st_done, st_pass
 bias --> VBN and level references for every block
 first div2's master and slave --> iqbuf (iq_en) --> i_p/n, q_p/n at fin/4
+first div2's clock mean --> dcc (iq_en) --> trim current from the mux loads
 ```
 
 The Miller loop has two followers with an RC section between them in its feedback path: 200 ohm
@@ -147,10 +148,11 @@ solution without mismatch) on every node until the transient starts, which let a
 sensitivity samples run. The open item is the 15 fF margin on the Miller outputs at slow_cold
 and 24.6 GHz, which the core alone misses between 12.5 and 15 fF (`signoff/pending` lists the
 attempts). The quadrature mode (iq_en) brings I and Q out of the first static stage at fin/4.
-Its nominal phase is within 0.4 degrees of 90 at every corner, but the first stage's clock duty
-spreads 48 to 52 percent over the seeds, which moves the phase 1.8 degrees a percent, so the
-seeded row stays open. Its swing row cannot be met beside its 20 mW power row (design notes,
-Quadrature output), and the buffers are sized for the power row.
+Its nominal phase is within 0.5 degrees of 90 at every corner. The first stage's clock duty
+moves the phase 1.8 degrees a percent and would spread 48 to 52 percent over the seeds, so a duty
+corrector (`cells/dcc.spice`), on with iq_en, holds the clock's mean at zero with a trim current
+on the mux loads, and every seed is within 3 degrees. Its swing row cannot be met beside its
+20 mW power row (design notes, Quadrature output), and the buffers are sized for the power row.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
 125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with
