@@ -845,6 +845,15 @@ Clock mean against zero crossings
    latches and the buffers: seed 5 at slow_cold has 49.9 percent and 2.0 degrees. A detector
    on I and Q themselves would take those out too; it is not built.
 
+Model edges 258 MHz from the chain's
+   With the duty corrector in the chain and off, the chain's locking edges at tt and 2 dBm moved
+   up to 16.69 and 30.19 GHz, while the model's block runs, which left the corrector out, kept
+   16.43 and 29.99 GHz: 258 MHz at the lower edge against the 250 MHz row (fresh-clone run of
+   00e44ec). The corrector's 2 kOhm taps load the clock and its trim pair the mux loads even
+   with no current in it. The block runs now hold the corrector, off, as the chain does, and the
+   model's edges came to 16.53 and 30.09 GHz, 158 and 104 MHz from the chain's (model bench at
+   tt, signoff sim, extracted core).
+
 Imbalance from the tail sinks
    With sinks of 15 units at the unit's length the worst seed's I and Q swings differed by
    0.50 dB at slow_cold, mostly from the two tails' own mismatch. Sinks 1 um long and 300 um

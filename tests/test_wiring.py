@@ -252,9 +252,9 @@ def test_current_deck_measures_every_source_on_one_thread(tmp_path):
 def test_current_deck_instances_fit_the_cells(tmp_path):
     setup = {"header": tmp_path / "header.spice", "netlist": CASES / "tiny_extracted.spice", "vdd": 3.3, "vddl": 1.2}
     deck = wiring.current_deck(setup, tmp_path / "core_sensed.spice", [], "wiring_core.sp")
-    cells = netlist.read([wiring.ROOT / "cells" / f"{name}.spice" for name in ("bias", "mux", "div2", "core")])
+    cells = netlist.read([wiring.ROOT / "cells" / f"{name}.spice" for name in ("bias", "mux", "div2", "core", "dcc")])
     instances = [line.split() for line in deck.split("\n") if line.startswith("x")]
-    assert {words[0] for words in instances} == {"xbias", "xcore", "xmux", "xdiv1"}
+    assert {words[0] for words in instances} == {"xbias", "xcore", "xmux", "xdiv1", "xdcc"}
     for words in instances:
         plain = [word for word in words[1:] if "=" not in word]
         assert len(plain) - 1 == len(cells[plain[-1]].ports), words[0]

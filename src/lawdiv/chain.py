@@ -153,8 +153,9 @@ def core_block(setup, tester="vcm_t vcm_t", clock_wires=True):
     """Bias, core, mux and first divide-by-2 as in the chain, with the top level's wire estimates and the start kick.
 
     The mux's tester inputs take `tester`. The first divide-by-2's output carries only its wire
-    estimate, not the second stage. The duty corrector's taps on the clock are left out: they
-    hang behind the mux, which stands between them and the Miller outputs.
+    estimate, not the second stage. The duty corrector is there, off as in normal mode: its
+    taps load the clock and its trim pair the mux loads, and without them the chain's locking
+    edges at tt lay 100 to 200 MHz above the block's.
     """
     wires = """
 cwc1 clk1_p 0 10f
@@ -165,6 +166,7 @@ cwc4 clk2_n 0 8f""" if clock_wires else ""
 xcore vcc 0 rf_p rf_n mil_p mil_n vbn vcm_in vqb vlb core selfheat=0
 xmux vcc vddl 0 mil_p mil_n {tester} test_en clk1_p clk1_n tb_p tb_n vbn vbm mcol_p mcol_n mux selfheat=0
 xdiv1 vcc 0 clk1_p clk1_n clk2_p clk2_n vbn div1_master_p div1_master_n div1_slave_p div1_slave_n div2 tail=23 follower=8 selfheat=0
+xdcc vcc vddl 0 0 clk1_p clk1_n mcol_p mcol_n vbn dcc selfheat=0
 cwm1 mil_p 0 5f
 cwm2 mil_n 0 5f{wires}
 {kick(setup, "xcore")}"""

@@ -33,7 +33,7 @@ EXPECTED = {
 
 
 def block_circuit(setup, fin, pin_dbm):
-    """Bias, core, mux and first divide-by-2 as in the chain, the idle tester port terminated.
+    """Bias, core, mux, first divide-by-2 and the duty corrector (off) as in the chain, the idle tester port terminated.
 
     The tester termination and the wire estimates are the top level's (cells/lawdiv.spice). The
     first divide-by-2's output carries only its wire estimate, not the second stage.

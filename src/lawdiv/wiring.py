@@ -360,7 +360,7 @@ def current_deck(setup, sensed, sources, deck_name):
     branches = " ".join(f"v.xcore.{source}#branch" for _, _, source in sources)
     measures = "\n".join(f"meas tran i{source[1:]} avg v.xcore.{source}#branch from={WINDOW[0]:g} to={WINDOW[1]:g}"
                          for _, _, source in sources)
-    cells = "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in ("bias", "mux", "latch", "div2"))
+    cells = "\n".join(f".include {ROOT / 'cells' / name}.spice" for name in ("bias", "mux", "latch", "div2", "dcc"))
     return f"""* wiring: terminal currents of the extracted core dividing
 .include {setup['header']}
 .include {sensed}
