@@ -155,14 +155,14 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Lower edge of the dividing range
      - 2 dBm
      - 14.85
-     - 16.59
-     - 18.29
+     - 16.69
+     - 18.54
      - GHz
      - range bench, sign-off run, extracted core
    * - Upper edge of the dividing range
      - 2 dBm
-     - 26.35
-     - 29.99
+     - 26.60
+     - 30.19
      - 32.85
      - GHz
      - range bench, sign-off run, extracted core
@@ -210,9 +210,9 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - vce bench, sign-off run, extracted core
    * - Miller output with the input removed
      - 10 seeds a corner, peak to peak
-     - 0.014
+     - 0.017
      -
-     - 1.32
+     - 1.30
      - mV
      - quiet bench, sign-off run, extracted core
    * - Bias current after start-up
@@ -246,7 +246,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - tclk_out duty cycle
      - 200 MHz tester clock
      - 50.0
-     - 50.0
+     - 50.2
      - 50.5
      - %
      - testmode deck, sign-off run, extracted core
@@ -267,15 +267,15 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Model upper edge against the chain
      - tt, 2 dBm
      -
-     - 4
+     - 104
      -
      - MHz
      - model bench, sign-off run, model and extracted core
 
 Every mismatch sample starts from the same circuit's solution without mismatch, held on every
 node until the transient starts. A sample then settles to its own state, so the Miller output
-with the input removed also holds the common mode's last drift, up to 1.32 mV of one output's
-peak to peak, while its differential output moves at most 0.23 mV.
+with the input removed also holds the common mode's last drift, up to 1.30 mV of one output's
+peak to peak, while its differential output moves at most 0.19 mV.
 
 Sensitivity
 -----------
@@ -299,7 +299,7 @@ Division range
 
 The range bench checks every point of the required band at most 0.5 GHz apart and then finds
 each edge of the unbroken dividing range, to 100 MHz at tt and 250 MHz elsewhere. The edges lie
-well outside the band at every corner. The closest is the slow_cold upper edge, 1.75 GHz above the
+well outside the band at every corner. The closest is the slow_cold upper edge, 2.0 GHz above the
 band's top, where the Miller loop has the least gain.
 
 Quadrature outputs
@@ -335,32 +335,32 @@ The plot is made by ``doc/figures/plot_iq.py`` from the iq run at tt of the sign
      - Unit
      - Limit
    * - Phase error, nominal
-     - 0.28
-     - 0.38
+     - 0.30
+     - 0.42
      - 0.19
      - deg
      - 3
    * - Phase error, worst of 10 seeds
-     - 3.49
-     - 4.52
-     - 2.88
+     - 1.60
+     - 2.01
+     - 1.56
      - deg
-     - 3 (open)
+     - 3
    * - First stage's clock duty, nominal and over the seeds
-     - 49.97, 48.3 to 51.2
-     - 49.98, 47.9 to 51.8
-     - 49.97, 48.5 to 51.1
+     - 49.96, 49.20 to 50.61
+     - 49.98, 49.07 to 50.73
+     - 49.96, 49.15 to 50.64
      - %
      -
    * - Amplitude imbalance, worst of 10 seeds
-     - 0.32
-     - 0.33
-     - 0.27
+     - 0.26
+     - 0.28
+     - 0.22
      - dB
      - 0.5
    * - Swing, the smaller of I and Q, peak differential
-     - 82
-     - 65
+     - 81
+     - 64
      - 103
      - mV
      - 300 (open)
@@ -371,17 +371,19 @@ The plot is made by ``doc/figures/plot_iq.py`` from the iq run at tt of the sign
      -
      - 15.95 to 16.05
    * - Power with iq_en high
-     - 123.1
-     - 86.2
-     - 174.0
+     - 123.9
+     - 86.7
+     - 175.3
      - mW
      -
 
-The buffers add 11.2 mW at tt (limit 20) and draw 2.0 uA from both supplies with iq_en low
-(limit 10). The swing row cannot be met beside the power row: into 100 ohm differential a buffer
-swings less than 50 ohm times its tail current, so 300 mV needs more than 6 mA a buffer, and the
-buffers are sized for the power row. All figures are from the iq, iq_toggle and iq_power benches
-of the sign-off run, extracted core.
+The buffers and the duty corrector add 12.4 mW at tt (limit 20) and draw 2.7 uA from both
+supplies with iq_en low (limit 10). With iq_en low the corrector's taps and trim pair still load
+the clock and the mux, and the chain's locking edges at tt lie 100 to 200 MHz higher than
+without them (design notes, Model edges 258 MHz from the chain's). The swing row cannot be met
+beside the power row: into 100 ohm differential a buffer swings less than 50 ohm times its tail
+current, so 300 mV needs more than 6 mA a buffer, and the buffers are sized for the power row.
+All figures are from the iq, iq_toggle and iq_power benches of the sign-off run, extracted core.
 
 Margins
 -------
@@ -407,14 +409,14 @@ design is from each edge at its weakest corner and at its hottest.
        inbuf input pair; 1.26 V at worst in test mode
      - vce bench, sign-off run, extracted core
    * - Upper range edge at slow_cold
-     - 26.35 GHz at 2 dBm and at 6 dBm (lower edge 14.85 and 14.6 GHz)
+     - 26.60 GHz at 2 dBm and 26.35 GHz at 6 dBm (lower edge 14.85 and 14.6 GHz)
      - range bench, sign-off run, extracted core
    * - Miller tail sink at 35 of 40 fingers, slow_cold
-     - divides by 16 at 24.6 GHz and 2 dBm (153 mV single-ended Miller swing) and at 24.125 GHz
-       and -4 dBm (170 mV)
+     - divides by 16 at 24.6 GHz and 2 dBm (155 mV single-ended Miller swing) and at 24.125 GHz
+       and -4 dBm (171 mV)
      - div16 bench, sign-off run, extracted core
    * - 15 fF more on each Miller output, slow_cold
-     - divides at 24.125 GHz and -4 dBm (133 mV); does not divide at 24.6 GHz and 2 dBm (19 mV)
+     - divides at 24.125 GHz and -4 dBm (136 mV); does not divide at 24.6 GHz and 2 dBm (22 mV)
      - div16 bench, sign-off run, extracted core
    * - Lag window of the core alone
      - on each Miller output 12.5 fF more (not 15 fF) at slow_cold and 24.6 GHz, 15 fF (not

@@ -792,8 +792,9 @@ Swing and power of the quadrature buffers (open)
    differential then needs more than 6 mA a buffer, and the two buffers take more than 39.6 mW
    from 3.3 V in their tails alone, against the 20 mW row and the 5 mA that the architecture
    plans for the block. The buffers are sized for the power row instead, with 200 ohm loads,
-   and add 11.2 mW at tt (iq_power bench, signoff sim, extracted core). The swing row stays
-   open until one of the two rows gives way.
+   and add 11.2 mW at tt (iq_power bench, signoff sim, extracted core); with the duty corrector
+   the mode adds 12.4 mW (fresh-clone run of 641fff7). The swing row stays open until one of the
+   two rows gives way.
 
 Q lagged I by 94.7 degrees
    The first cut took I from a follower on the master and Q from clk2, the slave's own
@@ -852,7 +853,9 @@ Model edges 258 MHz from the chain's
    00e44ec). The corrector's 2 kOhm taps load the clock and its trim pair the mux loads even
    with no current in it. The block runs now hold the corrector, off, as the chain does, and the
    model's edges came to 16.53 and 30.09 GHz, 158 and 104 MHz from the chain's (model bench at
-   tt, signoff sim, extracted core).
+   tt, signoff sim, and the fresh-clone run of 641fff7, extracted core). At the other corners
+   the range bench found the fast_hot lower edge and the slow_cold upper edge one 250 MHz step
+   higher than before the corrector.
 
 Imbalance from the tail sinks
    With sinks of 15 units at the unit's length the worst seed's I and Q swings differed by

@@ -84,8 +84,10 @@ First review
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
      - CI wall time and the sign-off's CPU time, recorded in the README. The fresh-clone run of
-       ``.ci/run`` of commit 719945b, with the quadrature benches, took 23.2 minutes on 8 cores,
-       and its sign-off used 169.4 CPU minutes, so 2 cores would need about 85 minutes. Runs of
+       ``.ci/run`` of commit 641fff7, with the quadrature benches and the duty corrector, took
+       23.3 minutes on 8 cores, and its sign-off used 171.8 CPU minutes, so 2 cores would need
+       about 86 minutes. The run of 719945b, before the corrector, took 23.2 minutes and 169.4
+       CPU minutes. Runs of
        the redrawn core before the matched-unit bias and the quadrature mode took 10.3 to 11.7
        minutes and 74.4 to 86.3 CPU minutes, and earlier designs 43.9, 38.3, 33.2 and 25.0
        minutes. The 2-core time was not measured. Fixed.

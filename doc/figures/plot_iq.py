@@ -16,7 +16,8 @@ def main(folder, output):
     time, vectors = edges.read_wrdata(pathlib.Path(folder) / "iq.txt")
     i_diff = vectors[:, 0] - vectors[:, 1]
     q_diff = vectors[:, 2] - vectors[:, 3]
-    keep = (time >= 4e-9) & (time <= 5e-9)
+    # one nanosecond inside the window that the iq bench judges, after the duty corrector settles
+    keep = (time >= 8e-9) & (time <= 9e-9)
 
     figure, axes = plt.subplots(figsize=(6.4, 2.8), dpi=100)
     axes.plot(time[keep] * 1e9, i_diff[keep] * 1e3, linewidth=1.0, label="I (i_p - i_n)")
