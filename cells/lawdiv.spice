@@ -23,7 +23,7 @@ xdiv3 vcc gnd clk3_p clk3_n out_p out_n vbn div3_master_p div3_master_n div3_sla
 * quadrature outputs from the first stage's master and slave
 xiq vcc vddl gnd iq_en div1_master_p div1_master_n div1_slave_p div1_slave_n i_p i_n q_p q_n vbn iqbuf selfheat={selfheat}
 
-* with iq_en, the first stage's clock duty held at 50 percent, which sets the I-to-Q phase
+* with iq_en, the first stage's clock duty held near 50 percent, which sets the I-to-Q phase
 xdcc vcc vddl gnd iq_en clk1_p clk1_n mcol_p mcol_n vbn dcc selfheat={selfheat}
 
 * CMOS outputs

@@ -314,10 +314,11 @@ I-to-Q phase from 90 degrees, from the rising zero crossings of the differential
 first stage's clock duty moves it 1.8 degrees for each percent, and the Miller and mux offsets
 alone would spread that duty from 48 to 52 percent over the seeds. So a duty corrector, on with
 iq_en, senses the clock's differential mean where the latches take it and steers a trim current
-of three bias units between the two mux loads until the mean is gone. It settles within about
-4 ns of the outputs' start, and the phase is judged from 6 to 9.9 ns. With it the duty stays
-within about 1 percent of 50, and what is left of the phase error is mostly the latches' and
-the buffers' own offsets.
+of three bias units between the two mux loads until only its own offset is left: the clock's
+mean stays within 7.5 mV of zero over the seeds. By 6 ns of the run every seed's mean is within
+0.7 mV of its last value, and the phase is judged from 6 to 9.9 ns. With the corrector the duty
+stays within 0.93 percent of 50, and the phase error left comes from that duty and from the
+latches' and the buffers' own offsets (iq bench of the sign-off run, extracted core).
 
 .. image:: figures/iq_tt.png
 
@@ -406,7 +407,7 @@ design is from each edge at its weakest corner and at its hottest.
      - div16 bench, sign-off run, extracted core
    * - Peak Vce at 3.63 V, -40 and 125 C
      - tt 1.351 and 1.302 V, slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, on the
-       inbuf input pair; 1.26 V at worst in test mode
+       inbuf input pair; 1.25 V at worst in test mode
      - vce bench, sign-off run, extracted core
    * - Upper range edge at slow_cold
      - 26.60 GHz at 2 dBm and 26.35 GHz at 6 dBm (lower edge 14.85 and 14.6 GHz)

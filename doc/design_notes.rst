@@ -830,21 +830,28 @@ Phase error with the seeds
    differential mean had run from -15.5 to +13.5 mV with the duty from 47.9 to 51.8 percent,
    about 0.12 percent a millivolt (iq bench at slow_cold, signoff sim, before the corrector).
 
-Duty corrector that settled in 6 ns
+Duty corrector too slow for its run
    The first corrector had a 4 kOhm tap, a half-unit amplifier tail and 16 by 3 um loads. It
    took the worst seed at slow_cold from 4.52 to 1.79 degrees, but some seeds were still moving
    at the end of the 10 ns run, one of them 5 mV in its last 2 ns (iq bench at slow_cold,
    signoff sim). The amplifier's diode load, about 0.3 pF, put a slow pole in half of its
    signal, and the gain around the loop was half of what the sizes promised. A 2 kOhm tap, a
-   one-unit tail, 8 by 2 um loads and a wider trim pair settle every seed within about 4 ns.
+   one-unit tail, 8 by 2 um loads and a wider trim pair bring every seed's clock mean (over
+   16 clock periods) within 0.7 mV of its last value by 6 ns and within 0.2 mV by 7 ns (iq
+   bench, all 33 runs of the fresh-clone run of 641fff7), so the quadrature is judged from
+   6 ns.
 
 Clock mean against zero crossings
    Holding the clock's mean at zero does not hold its duty at 50 percent where its two halves
    differ: one seed kept 49.1 percent with its mean at -2 mV whatever the loop's sizes (iq
-   bench at slow_cold, signoff sim, three sets of sizes). With the corrector the duty stays
-   within about 0.9 percent of 50 over the seeds, and most of the phase error left is from the
-   latches and the buffers: seed 5 at slow_cold has 49.9 percent and 2.0 degrees. A detector
-   on I and Q themselves would take those out too; it is not built.
+   bench at slow_cold, signoff sim, three sets of sizes). Nor does the corrector hold the mean
+   at zero: its own offset leaves it within 7.5 mV over the seeds, 2.4 mV rms at tt and
+   3.9 mV at fast_hot, two to three times what its input pair's area was set for. Over the 33 runs
+   the duty follows that mean at 0.11 percent a millivolt and scatters 0.25 percent rms about
+   the line, which is the halves' difference (fresh-clone run of 641fff7). With the corrector
+   the duty stays within 0.93 percent of 50 over the seeds, and part of the phase error left
+   is from the latches and the buffers: seed 10 at slow_cold has 49.97 percent and 1.74
+   degrees. A detector on I and Q themselves would take all of these out; it is not built.
 
 Model edges 258 MHz from the chain's
    With the duty corrector in the chain and off, the chain's locking edges at tt and 2 dBm moved

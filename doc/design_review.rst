@@ -6,7 +6,7 @@ plan. They worked concrete cases through it by hand, and the plan was fixed wher
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
 whose report is ``build/signoff/lawdiv/report.json``; the figures marked so come from the
-fresh-clone run of commit 719945b. Since the core was drawn, ``ci`` runs simulate
+fresh-clone run of commit 641fff7. Since the core was drawn, ``ci`` runs simulate
 it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
 other result says which netlist it used.
 
@@ -29,14 +29,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 1.32 mV peak to peak in all 30 samples, most of it the common mode still settling from the held start, and at most 0.23 mV differential (ci). Met.
+       beside the Miller output. Miller output at most 1.30 mV peak to peak in all 30 samples, most of it the common mode still settling from the held start, and at most 0.19 mV differential (ci). Met.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.32 mV in all 30 samples (ci). Sensitivity: all 30 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.30 mV in all 30 samples (ci). Sensitivity: all 30 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -56,17 +56,17 @@ First review
      - An HBT select pair driven by the VDDL-level test_en would see 2.37 V.
      - blocking
      - No HBT select pair. sg13_lv transmission gates switch each data pair's HV NMOS sink.
-     - vce bench in both modes, testmode at every corner. Peak Vce 1.358 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
+     - vce bench in both modes, testmode at every corner. Peak Vce 1.359 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
    * - R6
      - The input pair's worst Vce is at the crossing and with no input, not at the peak.
      - margin
      - vcm_in = VCC - 0.45 V.
-     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.358 V with ss devices at 3.63 V and -40 C, and the worst in test mode is 1.26 V on the mux's follower (ci, with the testmode bench's tester drive). Met.
+     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.359 V with ss devices at 3.63 V and -40 C, and the worst in test mode is 1.25 V on the mux's follower (ci, with the testmode bench's tester drive). Met.
    * - R7
      - An off latch clock device sees Vbe + dV + re I when the pair above floats up.
      - margin
      - Rows added to the plan's Vce table, and no select pair.
-     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.26 V, on the mux's follower and the first div2's clock pair (ci). Met.
+     - vce bench in test mode, where stages 2 and 3 clock slowly. Test-mode peak 1.25 V, on the mux's follower (ci). Met.
    * - R8
      - An AC-coupled, resistor-biased converter cannot hold a 25 MHz level.
      - blocking
@@ -77,7 +77,7 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.29 to 32.85 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.54 to 32.85 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
@@ -101,7 +101,7 @@ First review
      - A level-A tester clock into the converter's level-B pair saturates it.
      - blocking
      - Fixed levels at every block boundary, and a level-B copy of the tester clock from the mux.
-     - testmode at every corner, vce bench in test mode. testmode counts 16 edges and passes at every corner, and Vce in test mode is at most 1.26 V (ci). Met.
+     - testmode at every corner, vce bench in test mode. testmode counts 16 edges and passes at every corner, and Vce in test mode is at most 1.25 V (ci). Met.
 
 Second review
 -------------
@@ -135,7 +135,7 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to 32.85 GHz, and every band point divides (ci, extracted core). Fixed.
+     - range bench at every corner. tt 16.69 to 30.19 GHz, slow_cold 14.85 to 26.60 GHz, fast_hot 18.54 to 32.85 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
@@ -173,7 +173,7 @@ Review of the first cut
        slow_cold and 24.6 GHz, and 15 fF more on each feedback node (lagwindow_core bench,
        extracted, the core before it was redrawn for its current). On the redrawn core the
        12 fF capacitor stopped the slow_cold loop at 24.6 GHz and none divides at 26 GHz (core
-       bench with ``--at fin``, extracted), and the slow_cold upper range edge is 26.35 GHz (ci).
+       bench with ``--at fin``, extracted), and the slow_cold upper range edge is 26.60 GHz (ci).
        The lag window of the redrawn core has not been measured again. Open risk at slow_cold,
        taken by the next work with N3.
    * - M2
@@ -209,7 +209,7 @@ Review of the first cut
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
        and several workers give the same edges, the coarser step elsewhere, edges at, inside and
        beyond their expected edge found). Range bench (ci,
-       extracted): tt 16.59 to 29.99 GHz, slow_cold 14.85 to 26.35 GHz, fast_hot 18.29 to
+       extracted): tt 16.69 to 30.19 GHz, slow_cold 14.85 to 26.60 GHz, fast_hot 18.54 to
        32.85 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
@@ -223,8 +223,8 @@ Review of the first cut
        the switch. Leaving test mode sagged VBN and stopped the slow_cold Miller loop, so the
        mux's switched sinks now take their own reference, VBM.
      - testmode (entry under a running tester clock) and mode_exit at every corner: count error
-       0, pass 1, and division by 16 after exit, with a Miller swing of 255 mV at slow_cold 18 ns
-       after the switch (ci). Fixed.
+       0, pass 1, and division by 16 after exit, with a differential Miller swing of 373 mV peak to
+       peak at slow_cold from 18 to 20 ns (ci). Fixed.
    * - M6
      - The binding rows were judged on the schematic core.
      - blocking
@@ -294,8 +294,8 @@ the corner's temperature) with the currents of the extracted core dividing at th
        Miller output, and the range at 2 and 6 dBm.
      - bias_spread bench (signoff sim, 30 seeds, schematic): 5.1 percent with single devices,
        2.57 percent with the matched units in the design. div16 bench (ci): the tail at 35 of 40
-       fingers divides at 24.6 GHz, 2 dBm (153 mV) and at 24.125 GHz, -4 dBm (170 mV). Range
-       edge 26.35 GHz at 2 and 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
+       fingers divides at 24.6 GHz, 2 dBm (155 mV) and at 24.125 GHz, -4 dBm (171 mV). Range
+       edge 26.60 GHz at 2 dBm and 26.35 GHz at 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
        (ci, nine attempts recorded, best figure 12.5 fF), so that row stays in
        ``signoff/pending``. Open.
    * - N4
@@ -313,7 +313,7 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - risk
      - The vce bench uses the testmode bench's tester drive. A seeded run of the worst case is
        recorded as a margin.
-     - vce bench with the testmode bench's drive: 1.359 V at worst, 1.26 V in test mode (ci).
+     - vce bench with the testmode bench's drive: 1.359 V at worst, 1.25 V in test mode (ci).
        The same bench at slow_cold process, 3.63 V and 125 C with 10 seeds (signoff sim, outside
        CI): 1.331 to 1.346 V in all ten samples, and 1.225 to 1.264 V in test mode. Fixed, with
        the seeded run recorded.
@@ -325,7 +325,7 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - ``make sensitivity`` (model and extracted core): every point of the curve lies between
        two measured levels; the chain is within 3 dB of the model wherever bracketed, and one
        slow_cold point at 15.5 GHz still divides at the bottom of its bracket. model_low and
-       model_high met, 158 and 4 MHz (ci). Fixed, with the miss recorded.
+       model_high met, 158 and 104 MHz (ci). Fixed, with the miss recorded.
    * - N7
      - Four fast_hot sensitivity samples stop in the operating point.
      - blocking

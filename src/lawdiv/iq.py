@@ -6,8 +6,8 @@ from . import chain, edges, quadrature
 
 FIN = 24.125e9
 PIN_DBM = 2.0
-# The duty corrector starts from the nominal solution and settles within about 6 ns on the
-# seeds, so the quadrature is judged over the run's last 3.9 ns
+# The duty corrector starts from the nominal solution, and by 6 ns every seed's clock mean is
+# within 0.7 mV of its last value, so the quadrature is judged over the run's last 3.9 ns
 STOP = 10e-9
 JUDGED = (6e-9, 9.9e-9)
 

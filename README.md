@@ -133,7 +133,7 @@ strap through one cut (wiring via density).
 | Miller tail low at slow_cold | divides at 24.6 GHz and 2 dBm with the tail sink at 35 of 40 fingers, 12.5 % low and more than three sigmas of 2.57 % (155 mV single-ended swing), and at 24.125 GHz and -4 dBm (171 mV); at 33 of 40 fingers it divided with 137 and 154 mV (sign-off run of cfb79e4); before the redraw 10.6 mV less VBN stopped the loop | div16 bench, sign-off run, extracted core |
 | Lag window of the core alone | Miller outputs: 12.5 fF more divides at slow_cold and 24.6 GHz, 15 fF does not; 15 fF at 23.6 GHz, 25 fF does not; 30 fF at fast_hot at 23.6 and 24.6 GHz. Second-follower (fd) nodes: at least 30 fF at both corners and both ends. The aim of 15 fF on the outputs is met except at slow_cold and 24.6 GHz | lagwindow_core bench, signoff sim, extracted core before the input nets were widened |
 | 15 fF more on each Miller output in the chain at slow_cold | does not divide at 24.6 GHz and 2 dBm (22 mV left); divides at 24.125 GHz and -4 dBm (136 mV); nine attempts (lag resistor, tail current and loads, a lower pair at half density) are in the design notes, and a lower pair drawn at half density, which divides in the netlist, was stopped by its longer wiring | div16 bench, sign-off run, extracted core; the attempts by signoff sim and netlist edits |
-| Peak Vce at 3.63 V | tt 1.351 V (-40 C) and 1.302 V (125 C), slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, against 1.5 V, on the inbuf input pair; 1.26 V at worst in test mode | vce bench, sign-off run, extracted core |
+| Peak Vce at 3.63 V | tt 1.351 V (-40 C) and 1.302 V (125 C), slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, against 1.5 V, on the inbuf input pair; 1.25 V at worst in test mode | vce bench, sign-off run, extracted core |
 | Peak Vce with mismatch | 1.331 to 1.346 V in all 10 seeds, at slow_cold devices, 3.63 V and 125 C (1.225 to 1.264 V in test mode); with the single-unit bias and the .nodeset start, 1.294 to 1.386 V in 9 of 10 seeds, sample 6 failing ngspice's operating point (extracted core of commit dbc5476) | vce bench with `--samples 10`, signoff sim, extracted core of commit 120b430 |
 | Power | 111.9 mW at tt against 165 mW and the design's own 120 mW; 78.2 mW at slow_cold and 158.0 mW at fast_hot, all with iq_en low; with iq_en high 123.9, 86.7 and 175.3 mW | div16 and iq benches, sign-off run, extracted core |
 | Hottest HBT above ambient | 11.4 K at tt, 9.1 K at slow_cold and 13.9 K at fast_hot | div16 bench (printed as hot_rise_k), sign-off run, extracted core |
@@ -149,8 +149,9 @@ and 24.6 GHz, which the core alone misses between 12.5 and 15 fF (`signoff/pendi
 attempts). The quadrature mode (iq_en) brings I and Q out of the first static stage at fin/4.
 Its nominal phase is within 0.5 degrees of 90 at every corner. The first stage's clock duty
 moves the phase 1.8 degrees a percent and would spread 48 to 52 percent over the seeds, so a duty
-corrector (`cells/dcc.spice`), on with iq_en, holds the clock's mean at zero with a trim current
-on the mux loads, and every seed is within 3 degrees. Its swing row cannot be met beside its
+corrector (`cells/dcc.spice`), on with iq_en, holds the clock's mean near zero (within its own
+offset, 7.5 mV at worst) with a trim current on the mux loads, and every seed is within
+3 degrees. Its swing row cannot be met beside its
 20 mW power row (design notes, Quadrature output), and the buffers are sized for the power row.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
