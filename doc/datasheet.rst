@@ -154,8 +154,8 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - div16 bench, sign-off run, extracted core
    * - Lower edge of the dividing range
      - 2 dBm
-     - 14.85
-     - 16.69
+     - 15.10
+     - 16.79
      - 18.54
      - GHz
      - range bench, sign-off run, extracted core
@@ -163,7 +163,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 2 dBm
      - 26.60
      - 30.19
-     - 32.85
+     - 33.10
      - GHz
      - range bench, sign-off run, extracted core
    * - Division at -4 dBm
@@ -175,16 +175,16 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - div16 bench, sign-off run, extracted core; all 30 samples
    * - Miller swing at -4 dBm, single-ended
      - 24.125 GHz, 10 seeds a corner
-     - 189
-     - 295 to 327
-     - 434
+     - 190
+     - 295 to 326
+     - 433
      - mV
      - div16 bench, sign-off run, extracted core
    * - Power, both supplies
      - 24.125 GHz, 2 dBm, iq_en low
      - 78.2
      - 111.9
-     - 158.0
+     - 157.9
      - mW
      - div16 bench, sign-off run, extracted core
    * - div_out frequency
@@ -210,9 +210,9 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - vce bench, sign-off run, extracted core
    * - Miller output with the input removed
      - 10 seeds a corner, peak to peak
-     - 0.017
+     - 0.018
      -
-     - 1.30
+     - 1.31
      - mV
      - quiet bench, sign-off run, extracted core
    * - Bias current after start-up
@@ -267,15 +267,15 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Model upper edge against the chain
      - tt, 2 dBm
      -
-     - 104
+     - 4
      -
      - MHz
      - model bench, sign-off run, model and extracted core
 
 Every mismatch sample starts from the same circuit's solution without mismatch, held on every
 node until the transient starts. A sample then settles to its own state, so the Miller output
-with the input removed also holds the common mode's last drift, up to 1.30 mV of one output's
-peak to peak, while its differential output moves at most 0.19 mV.
+with the input removed also holds the common mode's last drift, up to 1.31 mV of one output's
+peak to peak, while its differential output moves at most 0.17 mV.
 
 Sensitivity
 -----------
@@ -316,7 +316,7 @@ alone would spread that duty from 48 to 52 percent over the seeds. So a duty cor
 iq_en, senses the clock's differential mean where the latches take it and steers a trim current
 of three bias units between the two mux loads until only its own offset is left: the clock's
 mean stays within 7.5 mV of zero over the seeds. By 6 ns of the run every seed's mean is within
-0.7 mV of its last value, and the phase is judged from 6 to 9.9 ns. With the corrector the duty
+0.6 mV of its last value, and the phase is judged from 6 to 9.9 ns. With the corrector the duty
 stays within 0.93 percent of 50, and the phase error left comes from that duty and from the
 latches' and the buffers' own offsets (iq bench of the sign-off run, extracted core).
 
@@ -337,32 +337,32 @@ The plot is made by ``doc/figures/plot_iq.py`` from the iq run at tt of the sign
      - Limit
    * - Phase error, nominal
      - 0.30
-     - 0.42
-     - 0.19
+     - 0.43
+     - 0.20
      - deg
      - 3
    * - Phase error, worst of 10 seeds
-     - 1.60
-     - 2.01
+     - 1.55
+     - 2.07
      - 1.56
      - deg
      - 3
    * - First stage's clock duty, nominal and over the seeds
-     - 49.96, 49.20 to 50.61
-     - 49.98, 49.07 to 50.73
-     - 49.96, 49.15 to 50.64
+     - 49.97, 49.20 to 50.61
+     - 49.98, 49.08 to 50.72
+     - 49.96, 49.14 to 50.64
      - %
      -
    * - Amplitude imbalance, worst of 10 seeds
      - 0.26
      - 0.28
-     - 0.22
+     - 0.21
      - dB
      - 0.5
    * - Swing, the smaller of I and Q, peak differential
      - 81
      - 64
-     - 103
+     - 102
      - mV
      - 300 (open)
    * - Division of div_out, and across iq_en switching
@@ -380,8 +380,9 @@ The plot is made by ``doc/figures/plot_iq.py`` from the iq run at tt of the sign
 
 The buffers and the duty corrector add 12.4 mW at tt (limit 20) and draw 2.7 uA from both
 supplies with iq_en low (limit 10). With iq_en low the corrector's taps and trim pair still load
-the clock and the mux, and the chain's locking edges at tt lie 100 to 200 MHz higher than
-without them (design notes, Model edges 258 MHz from the chain's). The swing row cannot be met
+the clock and the mux, and with them and their wire estimates the range bench's edges lie 0 to
+250 MHz higher than before the corrector, 200 MHz at both edges at tt (design notes, Model
+edges 258 MHz from the chain's). The swing row cannot be met
 beside the power row: into 100 ohm differential a buffer swings less than 50 ohm times its tail
 current, so 300 mV needs more than 6 mA a buffer, and the buffers are sized for the power row.
 All figures are from the iq, iq_toggle and iq_power benches of the sign-off run, extracted core.
@@ -400,7 +401,7 @@ design is from each edge at its weakest corner and at its hottest.
      - Value
      - Run, netlist
    * - Power at 24.125 GHz and 2 dBm
-     - 111.9 mW at tt, 78.2 mW at slow_cold, 158.0 mW at fast_hot, with iq_en low
+     - 111.9 mW at tt, 78.2 mW at slow_cold, 157.9 mW at fast_hot, with iq_en low
      - div16 bench, sign-off run, extracted core
    * - Hottest HBT above ambient
      - 11.4 K at tt, 9.1 K at slow_cold, 13.9 K at fast_hot
@@ -410,14 +411,14 @@ design is from each edge at its weakest corner and at its hottest.
        inbuf input pair; 1.25 V at worst in test mode
      - vce bench, sign-off run, extracted core
    * - Upper range edge at slow_cold
-     - 26.60 GHz at 2 dBm and 26.35 GHz at 6 dBm (lower edge 14.85 and 14.6 GHz)
+     - 26.60 GHz at 2 dBm and at 6 dBm (lower edge 15.10 and 14.85 GHz)
      - range bench, sign-off run, extracted core
    * - Miller tail sink at 35 of 40 fingers, slow_cold
-     - divides by 16 at 24.6 GHz and 2 dBm (155 mV single-ended Miller swing) and at 24.125 GHz
-       and -4 dBm (171 mV)
+     - divides by 16 at 24.6 GHz and 2 dBm (156 mV single-ended Miller swing) and at 24.125 GHz
+       and -4 dBm (172 mV)
      - div16 bench, sign-off run, extracted core
    * - 15 fF more on each Miller output, slow_cold
-     - divides at 24.125 GHz and -4 dBm (136 mV); does not divide at 24.6 GHz and 2 dBm (22 mV)
+     - divides at 24.125 GHz and -4 dBm (138 mV); does not divide at 24.6 GHz and 2 dBm (26 mV)
      - div16 bench, sign-off run, extracted core
    * - Lag window of the core alone
      - on each Miller output 12.5 fF more (not 15 fF) at slow_cold and 24.6 GHz, 15 fF (not

@@ -793,7 +793,7 @@ Swing and power of the quadrature buffers (open)
    from 3.3 V in their tails alone, against the 20 mW row and the 5 mA that the architecture
    plans for the block. The buffers are sized for the power row instead, with 200 ohm loads,
    and add 11.2 mW at tt (iq_power bench, signoff sim, extracted core); with the duty corrector
-   the mode adds 12.4 mW (fresh-clone run of 641fff7). The swing row stays open until one of the
+   the mode adds 12.4 mW (fresh-clone run of 8b6fa6b). The swing row stays open until one of the
    two rows gives way.
 
 Q lagged I by 94.7 degrees
@@ -837,8 +837,8 @@ Duty corrector too slow for its run
    signoff sim). The amplifier's diode load, about 0.3 pF, put a slow pole in half of its
    signal, and the gain around the loop was half of what the sizes promised. A 2 kOhm tap, a
    one-unit tail, 8 by 2 um loads and a wider trim pair bring every seed's clock mean (over
-   16 clock periods) within 0.7 mV of its last value by 6 ns and within 0.2 mV by 7 ns (iq
-   bench, all 33 runs of the fresh-clone run of 641fff7), so the quadrature is judged from
+   16 clock periods) within 0.6 mV of its last value by 6 ns and within 0.1 mV by 7 ns (iq
+   bench, all 33 runs of the fresh-clone run of 8b6fa6b), so the quadrature is judged from
    6 ns.
 
 Clock mean against zero crossings
@@ -847,10 +847,10 @@ Clock mean against zero crossings
    bench at slow_cold, signoff sim, three sets of sizes). Nor does the corrector hold the mean
    at zero: its own offset leaves it within 7.5 mV over the seeds, 2.4 mV rms at tt and
    3.9 mV at fast_hot, two to three times what its input pair's area was set for. Over the 33 runs
-   the duty follows that mean at 0.11 percent a millivolt and scatters 0.25 percent rms about
-   the line, which is the halves' difference (fresh-clone run of 641fff7). With the corrector
+   the duty follows that mean at 0.11 percent a millivolt and scatters 0.24 percent rms about
+   the line, which is the halves' difference (fresh-clone run of 8b6fa6b). With the corrector
    the duty stays within 0.93 percent of 50 over the seeds, and part of the phase error left
-   is from the latches and the buffers: seed 10 at slow_cold has 49.97 percent and 1.74
+   is from the latches and the buffers: seed 10 at slow_cold has 50.02 percent and 1.77
    degrees. A detector on I and Q themselves would take all of these out; it is not built.
 
 Model edges 258 MHz from the chain's
@@ -862,7 +862,9 @@ Model edges 258 MHz from the chain's
    model's edges came to 16.53 and 30.09 GHz, 158 and 104 MHz from the chain's (model bench at
    tt, signoff sim, and the fresh-clone run of 641fff7, extracted core). At the other corners
    the range bench found the fast_hot lower edge and the slow_cold upper edge one 250 MHz step
-   higher than before the corrector.
+   higher than before the corrector. With the corrector's wire estimates (4 fF on each trim
+   drain, 2 fF on each tap) the chain's tt edges are 16.79 and 30.19 GHz and the model's 16.63
+   and 30.19 GHz, 158 and 4 MHz apart (fresh-clone run of 8b6fa6b).
 
 Imbalance from the tail sinks
    With sinks of 15 units at the unit's length the worst seed's I and Q swings differed by

@@ -6,7 +6,7 @@ plan. They worked concrete cases through it by hand, and the plan was fixed wher
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
 whose report is ``build/signoff/lawdiv/report.json``; the figures marked so come from the
-fresh-clone run of commit 641fff7. Since the core was drawn, ``ci`` runs simulate
+fresh-clone run of commit 8b6fa6b. Since the core was drawn, ``ci`` runs simulate
 it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
 other result says which netlist it used.
 
@@ -29,14 +29,14 @@ First review
      - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
        degenerated (25 ohm a side).
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 1.30 mV peak to peak in all 30 samples, most of it the common mode still settling from the held start, and at most 0.19 mV differential (ci). Met.
+       beside the Miller output. Miller output at most 1.31 mV peak to peak in all 30 samples, most of it the common mode still settling from the held start, and at most 0.17 mV differential (ci). Met.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.30 mV in all 30 samples (ci). Sensitivity: all 30 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.31 mV in all 30 samples (ci). Sensitivity: all 30 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -77,16 +77,16 @@ First review
        model card's range and self-heat.
      - risk
      - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.54 to 32.85 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.54 to 33.10 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
      - CI wall time and the sign-off's CPU time, recorded in the README. The fresh-clone run of
-       ``.ci/run`` of commit 641fff7, with the quadrature benches and the duty corrector, took
-       23.3 minutes on 8 cores, and its sign-off used 171.8 CPU minutes, so 2 cores would need
-       about 86 minutes. The run of 719945b, before the corrector, took 23.2 minutes and 169.4
+       ``.ci/run`` of commit 8b6fa6b, with the quadrature benches and the duty corrector, took
+       24.6 minutes on 8 cores, and its sign-off used 182.9 CPU minutes, so 2 cores would need
+       about 92 minutes. The run of 719945b, before the corrector, took 23.2 minutes and 169.4
        CPU minutes. Runs of
        the redrawn core before the matched-unit bias and the quadrature mode took 10.3 to 11.7
        minutes and 74.4 to 86.3 CPU minutes, and earlier designs 43.9, 38.3, 33.2 and 25.0
@@ -135,7 +135,7 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 16.69 to 30.19 GHz, slow_cold 14.85 to 26.60 GHz, fast_hot 18.54 to 32.85 GHz, and every band point divides (ci, extracted core). Fixed.
+     - range bench at every corner. tt 16.79 to 30.19 GHz, slow_cold 15.10 to 26.60 GHz, fast_hot 18.54 to 33.10 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
@@ -209,8 +209,8 @@ Review of the first cut
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
        and several workers give the same edges, the coarser step elsewhere, edges at, inside and
        beyond their expected edge found). Range bench (ci,
-       extracted): tt 16.69 to 30.19 GHz, slow_cold 14.85 to 26.60 GHz, fast_hot 18.54 to
-       32.85 GHz, with a failing point found on both sides at every corner. Fixed.
+       extracted): tt 16.79 to 30.19 GHz, slow_cold 15.10 to 26.60 GHz, fast_hot 18.54 to
+       33.10 GHz, with a failing point found on both sides at every corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.
@@ -223,7 +223,7 @@ Review of the first cut
        the switch. Leaving test mode sagged VBN and stopped the slow_cold Miller loop, so the
        mux's switched sinks now take their own reference, VBM.
      - testmode (entry under a running tester clock) and mode_exit at every corner: count error
-       0, pass 1, and division by 16 after exit, with a differential Miller swing of 373 mV peak to
+       0, pass 1, and division by 16 after exit, with a differential Miller swing of 374 mV peak to
        peak at slow_cold from 18 to 20 ns (ci). Fixed.
    * - M6
      - The binding rows were judged on the schematic core.
@@ -294,8 +294,8 @@ the corner's temperature) with the currents of the extracted core dividing at th
        Miller output, and the range at 2 and 6 dBm.
      - bias_spread bench (signoff sim, 30 seeds, schematic): 5.1 percent with single devices,
        2.57 percent with the matched units in the design. div16 bench (ci): the tail at 35 of 40
-       fingers divides at 24.6 GHz, 2 dBm (155 mV) and at 24.125 GHz, -4 dBm (171 mV). Range
-       edge 26.60 GHz at 2 dBm and 26.35 GHz at 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
+       fingers divides at 24.6 GHz, 2 dBm (156 mV) and at 24.125 GHz, -4 dBm (172 mV). Range
+       edge 26.60 GHz at 2 and 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
        (ci, nine attempts recorded, best figure 12.5 fF), so that row stays in
        ``signoff/pending``. Open.
    * - N4
@@ -325,7 +325,7 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - ``make sensitivity`` (model and extracted core): every point of the curve lies between
        two measured levels; the chain is within 3 dB of the model wherever bracketed, and one
        slow_cold point at 15.5 GHz still divides at the bottom of its bracket. model_low and
-       model_high met, 158 and 104 MHz (ci). Fixed, with the miss recorded.
+       model_high met, 158 and 4 MHz (ci). Fixed, with the miss recorded.
    * - N7
      - Four fast_hot sensitivity samples stop in the operating point.
      - blocking
@@ -340,5 +340,5 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - margin
      - The Vbe share (as for N3) brings it to about 1.24 times typical, and a design budget of
        120 mW at tt is a row.
-     - Power 111.9 mW at tt, 158.0 mW and hottest HBT 13.9 K above ambient at fast_hot, against
+     - Power 111.9 mW at tt, 157.9 mW and hottest HBT 13.9 K above ambient at fast_hot, against
        184.9 mW and 17.1 K before (ci). Fixed.
