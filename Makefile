@@ -41,9 +41,9 @@ figures: layout
 	$(PYTHON) doc/figures/plot_core_layout.py
 
 # sensitivity against frequency at every corner: the model bench with the model's curve and
-# transistor points beside it, the three corners side by side (about 60 CPU minutes each)
+# transistor points beside it, the four corners side by side (about 60 CPU minutes each)
 sensitivity: extract
-	pids=""; for corner in tt slow_cold fast_hot; do \
+	pids=""; for corner in tt slow_cold fast_hot slow_hot; do \
 		LAWDIV_SENSITIVITY=1 $(SIGNOFF) sim signoff/lawdiv.toml model --corner $$corner -j 1 \
 			--out build/sensitivity/$$corner > build/sensitivity_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -66,7 +66,7 @@ tables: deps
 # range edges at every corner by the probes alone, without the expected edges that the
 # sign-off's search brackets first (about 75 CPU minutes)
 range-full: extract
-	for corner in tt slow_cold fast_hot; do \
+	for corner in tt slow_cold fast_hot slow_hot; do \
 		LAWDIV_RANGE_FULL=1 $(SIGNOFF) sim signoff/lawdiv.toml range --corner $$corner -j 1 --out build/range_full/$$corner || exit 1; \
 	done
 

@@ -11,8 +11,8 @@ xq1a col_n in_p tail gnd npn13G2 Nx=1 selft={selfheat}          ; 1.5 mA a finge
 xq1b col_n in_p tail gnd npn13G2 Nx=1 selft={selfheat}
 xq2a col_p in_n tail gnd npn13G2 Nx=1 selft={selfheat}
 xq2b col_p in_n tail gnd npn13G2 Nx=1 selft={selfheat}
-xrlp vcc col_p gnd rppd w=6u l=2.05u          ; 100 ohm, 3 mA x 100 ohm = 0.3 V swing at 27 C
-xrln vcc col_n gnd rppd w=6u l=2.05u
+xrlp vcc col_p gnd rppd w=6u l=3.2u          ; 150 ohm, 0.45 V swing at 27 C to switch the Miller's lower pair at 125 C
+xrln vcc col_n gnd rppd w=6u l=3.2u
 xmt tail vbn gnd gnd sg13_hv_nmos w=300u l=0.5u ng=60 ad=36p as=36p pd=330u ps=330u   ; 30 I_u = 3 mA
 
 * emitter followers to level B, two separate fingers a side to halve the heat in each

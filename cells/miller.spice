@@ -7,15 +7,13 @@ xcin rf_n lb_n cap_cmim w=11.5u l=11.5u
 xrbp vlb lb_p gnd rppd w=1u l=7.5u            ; 2 kohm
 xrbn vlb lb_n gnd rppd w=1u l=7.5u
 
-* degenerated lower pair, two separate fingers a side
-xq1a em_n lb_p de1a gnd npn13G2 Nx=1 selft={selfheat}          ; 0.5 mA a finger balanced
-xq1b em_n lb_p de1b gnd npn13G2 Nx=1 selft={selfheat}
-xq2a em_p lb_n de2a gnd npn13G2 Nx=1 selft={selfheat}
-xq2b em_p lb_n de2b gnd npn13G2 Nx=1 selft={selfheat}
-xre1a de1a tail gnd rppd w=4u l=0.5u         ; 51 ohm a finger at the kit's shortest rppd, 25 ohm a side keeps the offset loop gain low
-xre1b de1b tail gnd rppd w=4u l=0.5u
-xre2a de2a tail gnd rppd w=4u l=0.5u
-xre2b de2b tail gnd rppd w=4u l=0.5u
+* lower pair, two separate fingers a side
+* The pair has no emitter degeneration, so that the input buffer's drive switches it fully
+* with slow HBTs at 125 C. Its offset still leaves the loop quiet with the input removed.
+xq1a em_n lb_p tail gnd npn13G2 Nx=1 selft={selfheat}          ; 0.5 mA a finger balanced
+xq1b em_n lb_p tail gnd npn13G2 Nx=1 selft={selfheat}
+xq2a em_p lb_n tail gnd npn13G2 Nx=1 selft={selfheat}
+xq2b em_p lb_n tail gnd npn13G2 Nx=1 selft={selfheat}
 xmt tail vbn gnd gnd sg13_hv_nmos w=200u l=0.5u ng=40 ad=35p as=35p pd=116u ps=116u   ; 20 I_u = 2 mA
 
 * switching quad, two fingers a position

@@ -2,8 +2,8 @@
 .subckt mux vcc vddl gnd a_p a_n b_p b_n test_en out_p out_n tb_p tb_n vbn vbm col_p col_n selfheat=1
 
 * data pair a, Miller output
-xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=2 selft={selfheat} $ two fingers halve the emitter resistance
-xpair_a_n col_p a_n emit_a gnd npn13G2 Nx=2 selft={selfheat} $ same as xpair_a_p
+xpair_a_p col_n a_p emit_a gnd npn13G2 Nx=1 selft={selfheat} $ one finger, the least load on the Miller outputs
+xpair_a_n col_p a_n emit_a gnd npn13G2 Nx=1 selft={selfheat} $ same as xpair_a_p
 xsink_a emit_a gate_a gnd gnd sg13_hv_nmos w=130u l=0.5u ng=26
 + ad=32.5p as=35p pd=13u ps=24u $ 13 units, sets the swing with the loads
 

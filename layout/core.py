@@ -18,14 +18,13 @@ KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/lib
 # sg13_hv_nmos (w, ng), cap_cmim side. The kit's rppd is at least 0.5 um long (Rppd.e),
 # so the schematic's 0.49 um resistors are drawn at 0.5 um.
 INBUF_TERM = (8.0, 1.27)
-INBUF_LOAD = (6.0, 2.05)
+INBUF_LOAD = (6.0, 3.2)
 INBUF_CM_CAP = 20.0
 INBUF_TAIL = (300.0, 60)
 INBUF_SINK = (150.0, 30)
 
 MILLER_COUPLING_CAP = 11.5
 MILLER_LB_RES = (1.0, 7.5)
-MILLER_DEGEN = (4.0, 0.5)
 MILLER_TAIL = (200.0, 40)
 MILLER_LOAD = (6.0, 5.56)
 MILLER_FC_RES = (2.0, 1.25)
@@ -93,12 +92,12 @@ SPACING_CHECK = 0.3
 TRACK = {"ch1": {"vbn": 0.4, "i_tail": 2.0, "m_tail": 1.6, "buf_p": 1.6, "buf_n": 1.6, "em_n": 1.4, "em_p": 1.4,
                  "fb_p": 1.0, "fb_n": 1.0, "fd_p": 1.0, "fd_n": 1.0},
          "ch2": {"out_p": 0.6, "out_n": 0.6, "rf_p": 0.6, "rf_n": 0.8, "lb_p": 0.8, "lb_n": 0.8,
-                 "i_col_p": 1.6, "i_col_n": 1.6, "lo_p": 1.6, "lo_n": 1.6, "vcm_in": 1.6, "m_tail": 1.6,
+                 "i_col_p": 1.6, "i_col_n": 1.6, "lo_p": 1.6, "lo_n": 1.6, "vcm_in": 1.6,
                  "fd_p": 2.0, "fd_n": 2.0, "buf_p": 0.8, "buf_n": 0.8, "fb_p": 1.0, "fb_n": 1.0,
                  "dl_p": 0.8, "dl_n": 0.8, "dtop": 1.6, "dcol": 1.6, "gnd": 0.8},
          "ch3": {}}
 LOOP = {"out_p", "out_n", "fb_p", "fb_n", "dl_p", "dl_n", "fd_p", "fd_n", "lo_p", "lo_n", "lb_p", "lb_n",
-        "em_p", "em_n", "m_tail"} | {f"de{k}" for k in ("1a", "1b", "2a", "2b")}
+        "em_p", "em_n", "m_tail"}
 # The input nets carry 24 GHz to the input pair's bases and through the 51 ohm terminations,
 # whose common point is vcm_in, so their wiring adds to the 100 ohm termination. They take
 # their slots' full width and land on arrays as the loop nets do.
@@ -106,6 +105,8 @@ INPUT = {"rf_p", "rf_n", "vcm_in"}
 # a collector or base drop is at most 0.9 um wide, and 0.7 um where it passes the emitter plate
 SIDE_DROP = 0.9
 PLATE_DROP = 0.7
+# the lower pair's emitters drop to the tail's track past their own base pads
+TAIL_DROP = 1.0
 LANDING = 1.2
 # landing pads (across, along the track) of the loop nets where their drops meet a track
 LANDED = dict.fromkeys(("out_p", "out_n", "fb_p", "fb_n", "dl_p", "dl_n", "lb_p", "lb_n", "em_p", "em_n",
@@ -168,8 +169,7 @@ def record_wire(net, layer, a, b, length, width):
 # the loads beyond them. The bias resistors feed a loop net through some kilohms and are left out.
 DRIVERS = {"out": {("q3", "c"), ("q4", "c"), ("q5", "c"), ("q6", "c"), ("rl", "minus")},
            "lo": {("cf", "top")}, "lb": {("ci", "bottom")}, "fb": {("qf", "e")}, "dl": {("rd", "plus")},
-           "fd": {("qg", "e")}, "em": {("q1", "c"), ("q2", "c")}, "tail": {("re", "plus")},
-           "de": {("q1", "e"), ("q2", "e")}}
+           "fd": {("qg", "e")}, "em": {("q1", "c"), ("q2", "c")}, "tail": {("q1", "e"), ("q2", "e")}}
 
 
 def role(net, device, kind):
@@ -177,7 +177,6 @@ def role(net, device, kind):
     if device in BIAS_RESISTORS:
         return "bias"
     stem = net.removeprefix("m_").split("_")[0]
-    stem = stem[:2] if stem.startswith("de") else stem
     return "driver" if (device[2:4], kind) in DRIVERS.get(stem, ()) else "load"
 
 
@@ -300,7 +299,7 @@ def mos_variant(size):
 
 for size in (INBUF_TAIL, INBUF_SINK, MILLER_TAIL, MILLER_FIRST_SINK, MILLER_SECOND_SINK):
     mos_variant(size)
-for size in (INBUF_TERM, INBUF_LOAD, MILLER_LB_RES, MILLER_DEGEN, MILLER_LOAD, MILLER_FC_RES,
+for size in (INBUF_TERM, INBUF_LOAD, MILLER_LB_RES, MILLER_LOAD, MILLER_FC_RES,
              MILLER_DELAY_RES, MILLER_DCOL_RES, MILLER_QB_RES):
     resistor_variant(size)
 for side in (INBUF_CM_CAP, MILLER_COUPLING_CAP, MILLER_DCOL_CAP, MILLER_FEEDBACK_CAP):
@@ -581,12 +580,11 @@ ch1_top = channel("ch1", MOS_Y + FINGER + 1.4, [0.4, 2.0, 1.6, 1.6, 1.4, 1.0, 1.
 NPN_Y = ch1_top + 3.6
 
 # The Miller outputs and then the quad bases take the lowest slots, next to most of their pins.
-# The Miller tail takes the top slot, under its degeneration resistors.
 # The two outputs and the two quad bases each have a slot between them whose nets lie elsewhere
 # along the core, because coupling between the two sides of the loop counts twice.
 T = {"out_p": 0, "rf_p": 0, "rf_n": 1, "lb_p": 1, "out_n": 2, "col_p": 2, "col_n": 3, "lb_n": 3,
      "lo_p": 4, "vcm_in": 4, "fd": 5, "lo_n": 6, "buf_p": 6, "fb": 7, "buf_n": 7,
-     "dl": 8, "dtop": 8, "fc": 9, "gnd": 10, "dcol": 11, "m_tail": 11}
+     "dl": 8, "dtop": 8, "fc": 9, "gnd": 10, "dcol": 11}
 ch2_top = channel("ch2", NPN_Y + 4.4, [0.6, 0.8, 1.6, 1.6, 1.6, 2.0, 1.6, 1.0, 1.6, 0.6, 0.8, 1.6])
 
 # vcc strap over the resistor row
@@ -690,8 +688,6 @@ for side, mirrored in (("p", False), ("n", True)):
     lay(f"m_rf{side}", MILLER_FC_RES, "minus", at("m_qfp", "c"), "right", mirrored)
     lay(f"m_rf{side}2", MILLER_FC_RES, "minus", at("m_qfp2", "c"), "left", mirrored)
     lay(f"m_rd{side}", MILLER_DELAY_RES, "plus", at("m_qgp", "b"), "right", mirrored)
-for name in ("m_re1a", "m_re2a", "m_re2b", "m_re1b"):
-    lay(name, MILLER_DEGEN, "minus", at("m_q" + name[-2:]), "left")
 # The resistor under the diodes carries the second followers' whole 2.9 mA, more than a drop
 # between its two heads 1.06 um apart can take, so each head leaves sideways on a Metal2 tab
 # to a 1.6 um drop. It sits right of the diodes, under the dcol capacitor's top plate.
@@ -767,13 +763,8 @@ net("lb_p", {"ch2": T["lb_p"]}, [("m_q1a", "b", "ch2"), ("m_q1b", "b", "ch2"), (
 net("lb_n", {"ch2": T["lb_n"]}, [("m_q2a", "b", "ch2"), ("m_q2b", "b", "ch2"), ("m_rbn", "minus", "ch2"),
                                  ("m_cin", "bottom", "ch2")])
 net("vlb", {"ch3": 0}, [("m_rbp", "plus", "ch3"), ("m_rbn", "plus", "ch3")], port=("left", "ch3"))
-# each emitter runs straight up into its degeneration resistor, which lies right above it
-DIRECT = {"de" + transistor[-2:]: (transistor, resistor_name) for transistor, resistor_name in
-          (("m_q1a", "m_re1a"), ("m_q2a", "m_re2a"), ("m_q2b", "m_re2b"), ("m_q1b", "m_re1b"))}
-DIRECT_WIDTH = 0.6
-net("m_tail", {"ch1": T1["m_tail"], "ch2": T["m_tail"]}, [("m_mt", "d", "ch1")] +
-    [(name, "plus", "ch2") for name in ("m_re1a", "m_re2a", "m_re2b", "m_re1b")],
-    risers=[(at("m_q1a") + 3.2, ["ch1", "ch2"], 2.4)])
+net("m_tail", {"ch1": T1["m_tail"]}, [("m_mt", "d", "ch1")] +
+    [(name, "e", "ch1") for name in ("m_q1a", "m_q2a", "m_q2b", "m_q1b")])
 net("em_n", {"ch1": T1["em_n"]}, [("m_q1a", "c", "ch1"), ("m_q1b", "c", "ch1")] +
     quad(["3a", "3b", "4a", "4b"], "e", "ch1"), equal="em_p")
 net("em_p", {"ch1": T1["em_p"]}, [("m_q2a", "c", "ch1"), ("m_q2b", "c", "ch1")] +
@@ -835,9 +826,6 @@ for key in VCC_DROPS + DIODE_BASES:
     owner[key] = "vcc"
 for name in SINKS:
     owner[(name, "s")] = "gnd"
-for name, (transistor, resistor_name) in DIRECT.items():
-    owner[(transistor, "e")] = name
-    owner[(resistor_name, "minus")] = name
 
 
 def drop_width(net_name, device, terminal_name, channel_name):
@@ -848,6 +836,8 @@ def drop_width(net_name, device, terminal_name, channel_name):
     if kind == "q" and terminal_name in ("c", "b"):
         passes_plate = (terminal_name == "c") == (channel_name == "ch1")
         limit = PLATE_DROP if passes_plate else SIDE_DROP
+    elif kind == "q" and net_name == "m_tail":
+        limit = TAIL_DROP
     elif kind == "q":
         limit = 1.6
     elif kind == "r":
@@ -874,7 +864,7 @@ def drop(net_name, x, y, to_y, width, track, padded=True):
     """
     vrun(net_name, METAL2, x, [y, to_y], width)
     # the loop's signal nets land on a 1.2 um pad, three by three cuts, whatever their drop and track;
-    # the tail's pads fit between the degeneration resistors' emitter wires
+    # the tail's pads fit between the lower pair's emitter drops
     pad = LANDED.get(net_name, (0.0, 0.0)) if padded else (0.0, 0.0)
     landing = (max(width, pad[0]), max(track, min(pad[1], track + 0.2)))
     for other_x, other_width, other_y in landings.setdefault((net_name, round(to_y, 3)), []):
@@ -906,7 +896,7 @@ def level(spec, reach):
 
 
 RISING_EMITTERS = {device for spec in NETS.values() for device, terminal_name, channel_name in spec["drops"]
-                   if terminal_name == "e" and channel_name == "ch2"} | {pair[0] for pair in DIRECT.values()}
+                   if terminal_name == "e" and channel_name == "ch2"}
 
 spans = {}
 for name, spec in NETS.items():
@@ -984,15 +974,6 @@ for name, spec in NETS.items():
     x = min(spans[name][channel_name])
     top.add(gdstk.Label(flat_net(name), (x, track_y(channel_name, index)), layer=TEXTS[METAL3][0],
                         texttype=TEXTS[METAL3][1]))
-
-# degeneration: emitter to resistor on one Metal2 wire
-for name, (transistor, resistor_name) in DIRECT.items():
-    x, y = pins[(transistor, "e")]
-    head_x, head_y = pins[(resistor_name, "minus")]
-    if abs(head_x - x) > 1e-6:
-        raise SystemExit(f"core.py: {resistor_name} does not sit over {transistor}")
-    vrun(name, METAL2, x, [y, head_y], DIRECT_WIDTH)
-    top.add(gdstk.Label(flat_net(name), (x, (y + head_y) / 2), layer=TEXTS[METAL2][0], texttype=TEXTS[METAL2][1]))
 
 # vcc strap: Metal3 to TopMetal1 over the resistor row, pins at both edges
 strap_low, strap_high = VCC_STRAP

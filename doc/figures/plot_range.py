@@ -9,8 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
-BANDS = {"tt": (22.5, 25.5), "slow_cold": (23.6, 24.6), "fast_hot": (23.6, 24.6)}
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
+BANDS = {"tt": (22.5, 25.5), "slow_cold": (23.6, 24.6), "fast_hot": (23.6, 24.6), "slow_hot": (23.6, 24.6)}
 
 
 def read_edges(values):
@@ -27,7 +27,7 @@ def read_edges(values):
 
 def main(values, output):
     edges = read_edges(values)
-    figure, axes = plt.subplots(figsize=(6.4, 2.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 3.0), dpi=100)
     for row, corner in enumerate(CORNERS):
         low, high = edges[corner]
         axes.barh(row, high - low, left=low, height=0.5, color="tab:blue", alpha=0.6)

@@ -23,12 +23,12 @@ EDGE_INSET = 0.5e9
 LEVEL_BRACKET = 4.0
 LEVEL_STEP = 1.0
 
-# Block edges that the probes found in a model bench run at tt (signoff sim, extracted core as
-# redrawn for its supply current), tried first as brackets. Elsewhere the chain's expected edges
-# stand in at every level.
+# Block edges that the probes found in a model bench run at tt (signoff sim, extracted core with
+# the lower pair undegenerated and the multiplexer's one-finger input pair), tried first as
+# brackets. Elsewhere the chain's expected edges stand in at every level.
 EXPECTED = {
-    "tt": {-15.0: (16.688e9, 24.436e9), -10.0: (16.56e9, 29.286e9), -4.0: (16.71e9, 30.391e9),
-           6.0: (16.401e9, 29.904e9)},
+    "tt": {-20.0: (16.738e9, 28.097e9), -15.0: (16.938e9, 33.186e9), -10.0: (16.81e9, 35.599e9),
+           -4.0: (16.81e9, 36.422e9), 6.0: (16.915e9, 36.717e9)},
 }
 
 

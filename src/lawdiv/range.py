@@ -17,20 +17,20 @@ AT_ONCE = 2
 WORKERS = 2
 PIN_DBM = 2.0
 
-# Expected edges, from the probe search (what make range-full runs) on the extracted core as
-# redrawn for its supply current, with the bias's Vbe share (signoff sim of the range bench with
-# LAWDIV_RANGE_FULL=1, each corner), moved to the edges that the sign-off run of commit 120b430
-# found with the bias built from matched units. Each search first runs the expected edge and the step beyond it, and
+# Expected edges, from the probe search (what make range-full runs) on the extracted core with
+# the lower pair undegenerated and the multiplexer's one-finger input pair (signoff sim of the
+# range bench, each corner). Each search first runs the expected edge and the step beyond it, and
 # when the edge has moved walks on a step at a time, at most WALK_STEPS, before it falls back to
-# the probes or to bisection, so a design change costs runs. Like the probes, this does not check every frequency
-# between the band and the edge.
+# the probes or to bisection, so a design change costs runs. Like the probes, this does not check
+# every frequency between the band and the edge.
 EXPECTED = {
-    "tt": (16.588e9, 29.994e9),
-    "slow_cold": (14.85e9, 26.35e9),
-    "fast_hot": (18.288e9, 32.6e9),
+    "tt": (16.988e9, 36.681e9),
+    "slow_cold": (15.35e9, 32.1e9),
+    "fast_hot": (18.788e9, 39.663e9),
+    "slow_hot": (13.444e9, 25.85e9),
 }
 # the same at other levels, for the margin rows
-EXPECTED_AT = {6.0: {"slow_cold": (14.6e9, 26.35e9)}}
+EXPECTED_AT = {6.0: {"slow_cold": (15.1e9, 32.288e9)}}
 WALK_STEPS = 4
 
 # the band that must divide, at the typical corner and at every other corner

@@ -20,6 +20,7 @@ CORNERS = {
     "tt": ("hbt_typ", 27.0),
     "slow_cold": ("hbt_wcs", -40.0),
     "fast_hot": ("hbt_bcs", 125.0),
+    "slow_hot": ("hbt_wcs", 125.0),
 }
 
 # 0.05 mA to 4 mA, so 0.71x and 1.47x of every design point up to 2 mA are inside

@@ -8,6 +8,7 @@ NORMAL_STOP = 5e-9
 # the third stage clocks at 50 MHz, so from 5 ns on each of its clock devices is off once for a
 # whole 10 ns half period, which is where an off device's emitter floats highest
 TEST_STOP = 30e-9
+MILLER = ("xchip.mil_p", "xchip.mil_n")
 
 
 def hbts(setup):
@@ -37,6 +38,18 @@ def peak(wave, devices, nodes, skip):
     return worst
 
 
+def miller_swing(wave, nodes, skip):
+    """Peak-to-peak differential Miller output after skip, which tells a dividing loop from an idle one."""
+    data = np.loadtxt(wave)
+    column = {node: data[:, 2 * k + 1] for k, node in enumerate(nodes)}
+    missing = [node for node in MILLER if node not in column]
+    if missing:
+        raise chain.SimulationError(f"{wave}: {', '.join(missing)} not saved")
+    keep = data[:, 0] >= skip
+    difference = (column[MILLER[0]] - column[MILLER[1]])[keep]
+    return float(difference.max() - difference.min())
+
+
 def main():
     setup = chain.environment()
     devices = hbts(setup)
@@ -46,6 +59,7 @@ def main():
     chain.simulate(setup, "vce_normal", chain.normal_circuit(setup, 24.125e9, 2),
                    f"save {' '.join(saves)}\ntran 0.5p {NORMAL_STOP} 0 1p\nwrdata vce_normal.txt {' '.join(saves)}")
     normal = peak(setup["folder"] / "vce_normal.txt", devices, nodes, 1e-9)
+    swing = miller_swing(setup["folder"] / "vce_normal.txt", nodes, 3e-9)
     chain.simulate(setup, "vce_test", chain.test_circuit(setup),
                    f"save {' '.join(saves)}\ntran 2p {TEST_STOP} 0 2p\nwrdata vce_test.txt {' '.join(saves)}")
     test = peak(setup["folder"] / "vce_test.txt", devices, nodes, 5e-9)
@@ -54,6 +68,7 @@ def main():
     print(f"vce_normal_v = {normal[1]:.4f}")
     print(f"vce_test_v = {test[1]:.4f}")
     print(f"vce_max_v = {max(normal[1], test[1]):.4f}")
+    print(f"normal_miller_pp_mv = {swing * 1000:.1f}")
     print(f"worst device in normal mode: {normal[0]}; in test mode: {test[0]}")
 
 
