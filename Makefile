@@ -64,7 +64,7 @@ tables: deps
 	$(PYTHON) -m lawdiv.tables
 
 # range edges at every corner by the probes alone, without the expected edges that the
-# sign-off's search brackets first (about 75 CPU minutes)
+# sign-off's search brackets first (about 75 CPU minutes for the first three corners)
 range-full: extract
 	for corner in tt slow_cold fast_hot slow_hot; do \
 		LAWDIV_RANGE_FULL=1 $(SIGNOFF) sim signoff/lawdiv.toml range --corner $$corner -j 1 --out build/range_full/$$corner || exit 1; \

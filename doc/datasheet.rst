@@ -126,13 +126,15 @@ Operating conditions
      - fF
 
 The chain was simulated at 2 dBm and -4 dBm, and the block runs of the model also at -10 and
-6 dBm. No whole-chain run covers levels above 2 dBm. The corners of every figure are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.14 V, -40 C, and
-the passives and HBTs at their worst case) and fast_hot (ff, 3.63 V, 1.26 V, 125 C, best case).
+6 dBm. No whole-chain run covers levels above 2 dBm. The corners of every figure are tt (3.3 V,
+1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.14 V, -40 C, and the passives and HBTs at their worst
+case), fast_hot (ff, 3.63 V, 1.26 V, 125 C, best case) and slow_hot (ss, 2.97 V, 1.14 V, 125 C,
+worst case). At slow_hot the chain is also run with VCC at 3.63 V and VDDL at 1.26 V.
 
 Electrical characteristics
 --------------------------
 
-Min and max are over the three corners, with the mismatch seeds where a row has them. Typ is tt.
+Min and max are over the four corners, with the mismatch seeds where a row has them. Typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -154,16 +156,16 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - div16 bench, sign-off run, extracted core
    * - Lower edge of the dividing range
      - 2 dBm
-     - 15.10
-     - 16.79
-     - 18.54
+     - 13.44
+     - 16.99
+     - 18.79
      - GHz
      - range bench, sign-off run, extracted core
    * - Upper edge of the dividing range
      - 2 dBm
-     - 26.60
-     - 30.19
-     - 33.10
+     - 25.85
+     - 36.68
+     - 39.66
      - GHz
      - range bench, sign-off run, extracted core
    * - Division at -4 dBm
@@ -172,25 +174,25 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 16
      - 16
      -
-     - div16 bench, sign-off run, extracted core; all 30 samples
+     - div16 bench, sign-off run, extracted core; all 40 samples
    * - Miller swing at -4 dBm, single-ended
      - 24.125 GHz, 10 seeds a corner
-     - 190
-     - 295 to 326
-     - 433
+     - 193
+     - 386 to 412
+     - 523
      - mV
      - div16 bench, sign-off run, extracted core
    * - Power, both supplies
      - 24.125 GHz, 2 dBm, iq_en low
-     - 78.2
-     - 111.9
-     - 157.9
+     - 78.3
+     - 112.0
+     - 158.0
      - mW
      - div16 bench, sign-off run, extracted core
    * - div_out frequency
      - 24.125 GHz input
      -
-     - 1.5077
+     - 1.5076
      -
      - GHz
      - div16 bench, sign-off run, extracted core
@@ -205,14 +207,14 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
      - 3.63 V, -40 and 125 C, 2 dBm and test mode
      -
      -
-     - 1.359
+     - 1.382
      - V
      - vce bench, sign-off run, extracted core
    * - Miller output with the input removed
      - 10 seeds a corner, peak to peak
-     - 0.018
+     - 0.009
      -
-     - 1.31
+     - 1.36
      - mV
      - quiet bench, sign-off run, extracted core
    * - Bias current after start-up
@@ -225,7 +227,7 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Hottest HBT above ambient
      - 24.125 GHz, 2 dBm
      - 9.1
-     - 11.4
+     - 11.3
      - 13.9
      - K
      - div16 bench, sign-off run, extracted core
@@ -260,22 +262,22 @@ Min and max are over the three corners, with the mismatch seeds where a row has 
    * - Model lower edge against the chain
      - tt, 2 dBm
      -
-     - 158
+     - 108
      -
      - MHz
      - model bench, sign-off run, model and extracted core
    * - Model upper edge against the chain
      - tt, 2 dBm
      -
-     - 4
+     - 91
      -
      - MHz
      - model bench, sign-off run, model and extracted core
 
 Every mismatch sample starts from the same circuit's solution without mismatch, held on every
 node until the transient starts. A sample then settles to its own state, so the Miller output
-with the input removed also holds the common mode's last drift, up to 1.31 mV of one output's
-peak to peak, while its differential output moves at most 0.17 mV.
+with the input removed also holds the common mode's last drift, up to 1.36 mV of one output's
+peak to peak, while its differential output moves at most 0.15 mV.
 
 Sensitivity
 -----------
@@ -285,12 +287,13 @@ Sensitivity
 The curves are the least input level at which the model divides by 16, on a 100 MHz and 0.1 dB
 grid from -30 to 10 dBm. The model takes its locking edges from block runs of the extracted core
 with its mux and first divide-by-2 at -25, -20, -15, -10, -4 and 6 dBm at the same corner, and
-interpolates linearly in dBm between them. The core stops dividing at 24.125 GHz below -15 dBm at
-tt and below -10 dBm at slow_cold and fast_hot, and those levels are measured, so every point of
-the curves lies between two measured levels. The dots are the least dividing level of the
+interpolates linearly in dBm between them. The core stops dividing at 24.125 GHz below -20 dBm at
+tt, slow_cold and fast_hot and below -10 dBm at slow_hot, and those levels are measured, so every
+point of the curves lies between two measured levels. At slow_hot the chain divides at 24.125 GHz
+down to -11.5 dBm, 7.5 dB below the specification's -4 dBm. The dots are the least dividing level of the
 transistor chain near the lower end of each curve, at 24.125 GHz and near its upper end,
 bisected to 1 dB in an 8 dB bracket around the model's level. The x marks a point whose bracket
-did not hold. The plot comes from ``make sensitivity`` (see Recorded runs).
+did not hold. The plot comes from ``make sensitivity`` of commit aef8bf5 (see Recorded runs).
 
 Division range
 --------------
@@ -299,8 +302,9 @@ Division range
 
 The range bench checks every point of the required band at most 0.5 GHz apart and then finds
 each edge of the unbroken dividing range, to 100 MHz at tt and 250 MHz elsewhere. The edges lie
-well outside the band at every corner. The closest is the slow_cold upper edge, 2.0 GHz above the
-band's top, where the Miller loop has the least gain.
+outside the band at every corner. The closest is the slow_hot upper edge, 25.85 GHz, 1.25 GHz
+above the band's top, because the Miller loop has the least gain with slow HBTs at 125 C. The
+figure comes from the range bench of the sign-off run (extracted core).
 
 Quadrature outputs
 ------------------
@@ -314,11 +318,14 @@ I-to-Q phase from 90 degrees, from the rising zero crossings of the differential
 first stage's clock duty moves it 1.8 degrees for each percent, and the Miller and mux offsets
 alone would spread that duty from 48 to 52 percent over the seeds. So a duty corrector, on with
 iq_en, senses the clock's differential mean where the latches take it and steers a trim current
-of three bias units between the two mux loads until only its own offset is left: the clock's
-mean stays within 7.5 mV of zero over the seeds. By 6 ns of the run every seed's mean is within
-0.6 mV of its last value, and the phase is judged from 6 to 9.9 ns. With the corrector the duty
-stays within 0.93 percent of 50, and the phase error left comes from that duty and from the
-latches' and the buffers' own offsets (iq bench of the sign-off run, extracted core).
+of three bias units between the two mux loads until only its own offset is left. In the
+fresh-clone run of 8b6fa6b, before the mux's Miller-side pair went to one finger, the clock's
+mean stayed within 7.5 mV of zero over the seeds, and by 6 ns of the run every seed's mean was
+within 0.6 mV of its last value. The phase is judged from 6 to 9.9 ns. With the corrector the
+duty stays within 0.7 percent of 50 over the seeds at tt, slow_cold and fast_hot and within
+1.6 percent at slow_hot, and the phase error left comes from that duty and from the latches'
+and the buffers' own offsets (iq bench of the sign-off run, extracted core). One slow_hot seed
+is 5.39 degrees off with its duty at 50.4 percent, and that row stays open at slow_hot.
 
 .. image:: figures/iq_tt.png
 
@@ -327,54 +334,62 @@ The plot is made by ``doc/figures/plot_iq.py`` from the iq run at tt of the sign
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 10 14
+   :widths: 30 12 12 12 12 8 14
 
    * - Quantity (24.125 GHz, 2 dBm, iq_en high)
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot
      - Unit
      - Limit
    * - Phase error, nominal
-     - 0.30
+     - 0.31
      - 0.43
-     - 0.20
+     - 0.19
+     - 0.33
      - deg
      - 3
    * - Phase error, worst of 10 seeds
-     - 1.55
-     - 2.07
-     - 1.56
+     - 1.81
+     - 2.15
+     - 1.86
+     - 5.39
      - deg
-     - 3
+     - 3 (open at slow_hot)
    * - First stage's clock duty, nominal and over the seeds
-     - 49.97, 49.20 to 50.61
-     - 49.98, 49.08 to 50.72
-     - 49.96, 49.14 to 50.64
+     - 49.96, 49.47 to 50.27
+     - 49.97, 49.41 to 50.32
+     - 49.96, 49.30 to 50.19
+     - 49.98, 48.46 to 50.58
      - %
      -
    * - Amplitude imbalance, worst of 10 seeds
-     - 0.26
-     - 0.28
-     - 0.21
+     - 0.19
+     - 0.19
+     - 0.16
+     - 0.14
      - dB
      - 0.5
    * - Swing, the smaller of I and Q, peak differential
      - 81
      - 64
-     - 102
+     - 103
+     - 85
      - mV
      - 300 (open)
    * - Division of div_out, and across iq_en switching
      - 16, 16
      - 16, 16
      - 16, 16
+     - 16, 16
      -
      - 15.95 to 16.05
    * - Power with iq_en high
-     - 123.9
+     - 124.0
      - 86.7
-     - 175.3
+     - 175.4
+     - 106.7
      - mW
      -
 
@@ -391,7 +406,7 @@ Margins
 -------
 
 The rows of the specification are judged at the corners alone. These figures show how far the
-design is from each edge at its weakest corner and at its hottest.
+design is from each edge at its weakest corners and at its hottest.
 
 .. list-table::
    :header-rows: 1
@@ -401,30 +416,35 @@ design is from each edge at its weakest corner and at its hottest.
      - Value
      - Run, netlist
    * - Power at 24.125 GHz and 2 dBm
-     - 111.9 mW at tt, 78.2 mW at slow_cold, 157.9 mW at fast_hot, with iq_en low
+     - 112.0 mW at tt, 78.3 mW at slow_cold, 158.0 mW at fast_hot, 95.1 mW at slow_hot, with
+       iq_en low; 128.2 mW at slow_hot with VCC at 3.63 V
      - div16 bench, sign-off run, extracted core
    * - Hottest HBT above ambient
-     - 11.4 K at tt, 9.1 K at slow_cold, 13.9 K at fast_hot
+     - 11.3 K at tt, 9.1 K at slow_cold, 13.9 K at fast_hot, 10.1 K at slow_hot
      - div16 bench, sign-off run, extracted core
    * - Peak Vce at 3.63 V, -40 and 125 C
-     - tt 1.351 and 1.302 V, slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, on the
-       inbuf input pair; 1.25 V at worst in test mode
+     - tt 1.362 and 1.309 V, slow devices 1.366 and 1.335 V, on the inbuf input pair; fast
+       devices 1.382 and 1.297 V, on a first follower of the Miller loop; 1.25 V at worst in
+       test mode
      - vce bench, sign-off run, extracted core
-   * - Upper range edge at slow_cold
-     - 26.60 GHz at 2 dBm and at 6 dBm (lower edge 15.10 and 14.85 GHz)
+   * - Peak Vce with mismatch, slow devices, 3.63 V, 125 C
+     - 1.266 to 1.274 V over 10 seeds (1.174 to 1.212 V in test mode), the chain dividing in
+       each (346 to 429 mV of differential Miller swing)
+     - vce bench with ``--samples 10``, signoff sim, extracted core of aef8bf5
+   * - Upper range edge at slow_hot
+     - 25.85 GHz at 2 dBm (lower edge 13.44 GHz)
      - range bench, sign-off run, extracted core
-   * - Miller tail sink at 35 of 40 fingers, slow_cold
-     - divides by 16 at 24.6 GHz and 2 dBm (156 mV single-ended Miller swing) and at 24.125 GHz
-       and -4 dBm (172 mV)
-     - div16 bench, sign-off run, extracted core
-   * - 15 fF more on each Miller output, slow_cold
-     - divides at 24.125 GHz and -4 dBm (138 mV); does not divide at 24.6 GHz and 2 dBm (26 mV)
-     - div16 bench, sign-off run, extracted core
-   * - Lag window of the core alone
-     - on each Miller output 12.5 fF more (not 15 fF) at slow_cold and 24.6 GHz, 15 fF (not
-       25 fF) at slow_cold and 23.6 GHz, 30 fF at fast_hot at both ends; on each second-follower
-       node at least 30 fF at both corners and both ends
-     - lagwindow_core bench, signoff sim, extracted core before the input nets were widened
+   * - Upper range edge at slow_cold
+     - 32.10 GHz at 2 dBm and 32.29 GHz at 6 dBm (lower edge 15.35 and 15.10 GHz)
+     - range bench, sign-off run, extracted core
+   * - Miller tail sink at 35 of 40 fingers
+     - divides by 16 at 24.6 GHz and 2 dBm and at 24.125 GHz and -4 dBm, with 241 and 243 mV of
+       single-ended Miller swing at slow_cold and 126 and 146 mV at slow_hot
+     - div16 bench, sign-off run (slow_cold) and signoff sim (slow_hot), extracted core
+   * - 15 fF more on each Miller output
+     - at slow_cold divides at 24.6 GHz and 2 dBm (221 mV) and at 24.125 GHz and -4 dBm
+       (225 mV); at slow_hot divides at neither (42 and 41 mV left)
+     - div16 bench, sign-off run (slow_cold) and signoff sim (slow_hot), extracted core
    * - Unit current spread at slow_cold
      - 2.57 percent (sigma over mean, 30 seeds) of a Miller-tail copy on VBN, with the bias
        core, its copy pair and the VBN diode built from matched units (5.1 percent with single
@@ -432,9 +452,11 @@ design is from each edge at its weakest corner and at its hottest.
      - bias_spread bench, signoff sim, schematic
 
 Three sigmas of the unit current's spread are 7.7 percent, so the tail at 35 of its 40 fingers
-(12.5 percent low) is beyond them. Extra capacitance on the Miller outputs is the margin that
-falls short: extraction puts 24 to 25 fF of wiring there, and at slow_cold and 24.6 GHz the loop
-takes 12.5 fF more and not 15 fF.
+(12.5 percent low) is beyond them, at slow_hot as well. The Miller loop has the least margin at
+slow_hot. Its upper edge there lies 1.25 GHz above the band, and extra capacitance on the Miller
+outputs is the margin that falls short. Extraction puts 24 to 25 fF of wiring there, and at
+slow_hot 15 fF more stops the loop. The slow_hot figures that the sign-off run does not make come
+from the div16 bench run by hand with the margin rows' settings.
 
 Output waveform
 ---------------
@@ -504,36 +526,41 @@ missing resistance (wiring bench, core configuration of the sign-off run, drawn 
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 12 12 12 10 8
+   :widths: 40 10 10 10 10 10 8
 
    * - Figure
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot
      - Limit
      - Unit
    * - Worst drop from the vcc pins to a device terminal
-     - 4.63
-     - 3.20
-     - 6.82
+     - 4.64
+     - 3.21
+     - 6.84
+     - 4.99
      - 10
      - mV
    * - Sinks' sources against the ground sense pin
      - 0.99
      - 0.59
-     - 1.69
+     - 1.70
+     - 1.25
      - 2
      - mV
    * - Worst wire current against the kit's DC limit
-     - 0.67
+     - 0.68
      - 0.51
      - 0.88
+     - 0.64
      - 1
      -
    * - Worst via current against the kit's DC limit
      - 0.59
      - 0.45
      - 0.78
+     - 0.57
      - 1
      -
    * - Largest series resistance of a Miller loop net times its extracted capacitance (an upper
@@ -541,12 +568,14 @@ missing resistance (wiring bench, core configuration of the sign-off run, drawn 
      - 0.43
      - 0.39
      - 0.49
+     - 0.49
      - 0.5
      - ps
    * - Wiring in series with the 100 ohm input termination (pins to the two 51 ohm resistors,
        and between them on vcm_in)
      - 26.4
      - 23.5
+     - 30.6
      - 30.6
      - none
      - ohm
@@ -574,19 +603,19 @@ What was not simulated
 - The wiring's resistance, in any simulation. The wiring bench bounds it from the drawn geometry
   (section Core wiring).
 - Mismatch beyond the sensitivity, quiet and quadrature rows (10 seeds a corner each) and one seeded peak-Vce
-  run outside CI (README, Margins), and the crossed corners inside CI. Each block's shortest bench
+  run outside CI (section Margins), and the crossed corners inside CI. Each block's shortest bench
   was run once at ss with 3.63 V and -40 C, at ff with 2.97 V and 125 C, and with the passives and
   HBTs opposite to the MOS process (``make crossed``) on the design before the core was redrawn
-  for its current, and every block worked there. They were not run again.
+  for its current, and every block worked there. They were not run again. Slow devices at 125 C
+  are the slow_hot corner of every row, at 2.97 V and, for division at 24.125 GHz, at 3.63 V.
 - The metal fill and density rules of the routed logic block, ESD, supply rejection and ageing.
 
 Recorded runs
 -------------
 
 ``make sensitivity`` runs the model bench at every corner with the model's curve and the chain's
-points beside it. The run behind the plot above (extracted core, the design of commit b378d97,
-before the input nets of the core were widened and with the bias core of single devices, whose
-unit current was within 1.2 percent of this datasheet's at every corner) gave:
+points beside it. The run behind the plot above (extracted core of commit aef8bf5, the four
+corners side by side) gave:
 
 .. list-table::
    :header-rows: 1
@@ -597,25 +626,34 @@ unit current was within 1.2 percent of this datasheet's at every corner) gave:
      - Chain edges at 2 dBm (GHz)
      - Chain points: frequency, model level, chain level
    * - tt
-     - 16.53 to 30.09
-     - 16.69 to 30.09
-     - 17.0 GHz, -15.4 and -15.4 dBm; 24.1 GHz, -15.4 and -14.4 dBm; 29.8 GHz, -7.2 and -8.2 dBm
+     - 16.88 to 36.59
+     - 16.99 to 36.68
+     - 17.3 GHz, -20.4 and -22.4 dBm; 24.1 GHz, -23.5 and -22.5 dBm; 34.5 GHz, -12.2 and
+       -13.2 dBm
    * - slow_cold
-     - 14.71 to 26.51
-     - 14.85 to 26.45
-     - 15.5 GHz, -10.5 dBm and still dividing at -14.5 dBm, the bottom of its bracket (a miss);
-       24.1 GHz, -11.9 and -13.9 dBm; 26.2 GHz, -10.1 and -10.1 dBm
+     - 15.15 to 32.15
+     - 15.25 to 32.20
+     - 15.7 GHz, -20.5 dBm and still dividing at -24.5 dBm, the bottom of its bracket (a miss);
+       24.1 GHz, -21.9 and -21.9 dBm; 31.7 GHz, -8.8 and -9.8 dBm
    * - fast_hot
-     - 18.28 to 33.08
-     - 18.44 to 33.10
-     - 18.8 GHz, -10.4 and -13.4 dBm; 24.1 GHz, -14.8 and -13.8 dBm; 32.6 GHz, -5.2 and -6.2 dBm
+     - 18.55 to 39.66
+     - 18.69 to 39.76
+     - 19.0 GHz, -20.2 and -20.2 dBm; 24.1 GHz, -23.7 and -20.7 dBm; 34.5 GHz, -14.5 and
+       -14.5 dBm
+   * - slow_hot
+     - 13.31 to 25.71
+     - 13.34 to 25.85
+     - 15.5 GHz, -11.8 dBm and still dividing at -15.8 dBm, the bottom of its bracket (a miss);
+       24.1 GHz, -10.5 and -11.5 dBm; 25.2 GHz, -6.7 and -7.7 dBm
 
-The model's edges at 2 dBm lie within 20 to 158 MHz of the chain's at every corner, against the
+The chain's edges here come from the model bench's own search, to 100 MHz at every corner. The
+model's edges at 2 dBm lie within 34 to 140 MHz of the chain's at every corner, against the
 250 MHz that the specification asks at tt. The chain's least level lies within 3 dB of the
-model's at every point that was bracketed. Near the lower end at slow_cold the chain still
-divides 4 dB below the model. The block run at -15 dBm does not divide at 24.125 GHz there, and
-the model takes such a level as having no region at all, while the chain at -14.5 dBm divides at
-15.5 GHz. The block searches start from 24.125 GHz, so a region away from it is not measured.
+model's at every point that was bracketed. Near the lower end at slow_cold and at slow_hot the
+chain still divides 4 dB below the model. The block run at the next level down (-25 dBm at
+slow_cold, -15 dBm at slow_hot) does not divide at 24.125 GHz, and the model takes such a level
+as having no region at all, while the chain divides near the lower edge. The block searches
+start from 24.125 GHz, so a region away from it is not measured.
 
 On an earlier design, before the core was redrawn for its current, the planted lag-capacitor
 fault (12 fF drawn as 24 fF in the Miller loop) moved the model's edges at tt from 16.09 and

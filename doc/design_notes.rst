@@ -304,9 +304,9 @@ Margin of the redrawn core at slow_cold
    while each second-follower node takes at least 30 fF at both corners (lagwindow_core bench,
    extracted). A lag resistor of 150 instead of 200 ohm, a Miller tail 20 percent larger with
    208 ohm loads, and both together did not divide with 15 fF at slow_cold and 24.6 GHz (core
-   bench, both netlists edited). Not fixed. The row stays open.
+   bench, both netlists edited). The row stayed open until the fix for slow_hot below.
 
-More attempts at 15 fF on the Miller outputs (open)
+More attempts at 15 fF on the Miller outputs
    On the chain with the matched-unit bias and the held start (div16 bench, slow_cold,
    24.6 GHz, 2 dBm, extracted core): the tail sink at 48 instead of 40 fingers, drawn, with the
    tracks that its current needed, did not divide (18 to 22 mV); the loop decays from its 20 mV
@@ -320,7 +320,40 @@ More attempts at 15 fF on the Miller outputs (open)
    13 fF more on each lower-pair base and 28 fF more on the tail, and the loop then stopped even
    at -4 dBm and 24.125 GHz. Its wiring also needed wider tracks for the loop's 0.5 ps wiring
    bound. It was taken out; an Nx = 2 lower pair in the same four places would need the kit's
-   npn13G2 drawn at Nx = 2 in the layout script. The row stays open.
+   npn13G2 drawn at Nx = 2 in the layout script. The row stayed open until the fix for slow_hot
+   in the next note, which meets it.
+
+No division with slow transistors at 125 C
+   At ss, 2.97 V and 125 C with the passives and HBTs at their worst case (the slow_hot corner)
+   the chain did not divide anywhere in 23.6 to 24.6 GHz, with the schematic core or the
+   extracted one (div16 bench, 25 mV of Miller swing). The loop had been checked at tt,
+   slow_cold and fast_hot, and the crossed corners never paired slow devices with 125 C. The
+   core bench put the upper edge between 21.0 and 21.25 GHz there, against 26.5 GHz at
+   slow_cold (core bench with netlist edits, extracted core, as every figure of this note's
+   first two paragraphs). The bias gives 122.9 uA at slow_hot against 135.9 uA at tt (startup
+   bench), so the Miller current times its load over Vt is 0.75 of its typical value, an
+   npn13G2 at 0.5 mA runs at 174 GHz of fT instead of 250 GHz (npn13G2 tables), and the input
+   buffer drove the lower pair with 0.21 V peak differential at 24 GHz, which only half
+   switched a pair with 25 ohm of degeneration a side.
+
+   One change at a time: 150 or 300 ohm in the lag section and 10 fF more on each Miller output
+   lowered the edge, so the lag was not short. 200 ohm loads with a 25 percent larger tail, for
+   the same swing, lowered it to 20.75 GHz, a 20 percent larger Miller tail raised it to
+   22 GHz, and a unit current 36 percent larger in every block to about 24 GHz, which the power
+   rows do not allow. Without the extracted wiring capacitance of the Miller outputs the core
+   divided above 24.125 GHz, so the load on those nodes is where the loop lost. The mux's Nx = 2
+   input pair was a large part of it, and at Nx = 1 the edge rose to about 23 GHz. Without the
+   lower pair's degeneration it rose above 22 GHz. With both and with 150 instead of 100 ohm
+   loads in the input buffer it reached 26.0 GHz.
+
+   Those three changes went in, and none of them costs current. The lower pair's emitters now
+   drop straight to the tail's track in the redrawn core. The chain divides at slow_hot from
+   13.44 to 25.85 GHz, at VCC 3.63 V, and in all ten seeds at -4 dBm with at least 193 mV of
+   Miller swing, and the quiet bench still reads at most 1.36 mV with the seeds (fresh-clone run
+   of aef8bf5, extracted core). The other corners gained more than slow_hot did, and the slow_cold rows with
+   15 fF more on each Miller output are met. slow_hot is now the corner with the least loop
+   gain. It takes the Miller tail at 35 of its 40 fingers but not 15 fF more on each Miller
+   output (div16 bench, signoff sim).
 
 Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
@@ -759,14 +792,16 @@ Lag fault gone with the lag capacitor
    twice as long (400 ohm) was tried in its place and the core still divided at 24.125 GHz at
    slow_cold (163 mV) and fast_hot, so it would not be caught. The circuit fault is now the
    Miller tail sink drawn and netlisted with 20 fingers instead of 40, half its current, which
-   stops the core at tt and slow_cold (27 and 22 mV of Miller swing, core bench, extracted
-   core of the patched schematic and layout). The model bench was not run with this fault.
+   stopped the core at tt and slow_cold (27 and 22 mV of Miller swing, core bench, extracted
+   core of the patched schematic and layout). Since the fix for slow_hot the core with half the
+   tail still divides at tt, slow_cold and fast_hot, and the fault is caught at slow_hot alone
+   (fault run of the core configuration, fresh-clone run of aef8bf5). The model bench was not run with this fault.
 
 Block runs without the second stage
    The model's block runs judge the first divide-by-2's output with only its wire estimate on
-   it, not the second stage's input. The edges at 2 dBm still came within 80 to 220 MHz of the
-   chain's at every corner (``make sensitivity``), and the tt lower edge is the closest to the
-   limit (160 MHz in the sign-off run).
+   it, not the second stage's input. The edges at 2 dBm still come within 34 to 140 MHz of the
+   chain's at every corner (``make sensitivity`` of aef8bf5), and 108 and 91 MHz at tt in the
+   sign-off run.
 
 Icarus 12 and the parameter file
    Icarus 12 could not pass a string parameter down to an instance, so the model's parameter
@@ -871,3 +906,11 @@ Imbalance from the tail sinks
    0.50 dB at slow_cold, mostly from the two tails' own mismatch. Sinks 1 um long and 300 um
    wide, four times the area, brought it to 0.33 dB for about a tenth less current (iq bench
    with ``--samples 10``, signoff sim, extracted core).
+
+Quadrature phase at slow_hot (open)
+   Once the seeded quadrature rows ran at slow_hot too, one of its ten seeds (sample 7) put Q
+   5.39 degrees from 90 with the first stage's clock duty at 50.4 percent, while the other nine
+   stayed within 2.2 degrees and tt, slow_cold and fast_hot within 2.15 (fresh-clone run of
+   aef8bf5, extracted core, with the mux's one-finger Miller-side pair). The duty over the
+   slow_hot seeds spreads from 48.5 to 50.6 percent, wider than at the other corners, and the
+   I and Q swing there is 85 mV. Which offset sets that seed's phase was not traced.

@@ -6,7 +6,7 @@ plan. They worked concrete cases through it by hand, and the plan was fixed wher
 This table keeps each failing case with the test or run that covers it now and what that run
 showed. Runs named ``ci`` are the sign-off run of the continuous integration (``make signoff``),
 whose report is ``build/signoff/lawdiv/report.json``; the figures marked so come from the
-fresh-clone run of commit 8b6fa6b. Since the core was drawn, ``ci`` runs simulate
+fresh-clone run of commit aef8bf5. Since the core was drawn, ``ci`` runs simulate
 it as extracted by Magic inside the transistor chain, with the other blocks as schematics, and every
 other result says which netlist it used.
 
@@ -26,17 +26,18 @@ First review
      - With the input removed, the input buffer passes its own offset to the Miller lower pair at
        full gain, so a loop gain below 0.5 from the offset leaves too little dividing gain.
      - blocking
-     - The input buffer is AC-coupled into the lower pair (bases at VLB), and the lower pair is
-       degenerated (25 ohm a side).
+     - The input buffer is AC-coupled into the lower pair (bases at VLB). The lower pair's
+       25 ohm of degeneration a side went when slow_hot needed its gain (N9), and its offset
+       alone still leaves the loop quiet.
      - quiet bench, 10 seeds at every corner, with the lower-pair current imbalance printed
-       beside the Miller output. Miller output at most 1.31 mV peak to peak in all 30 samples, most of it the common mode still settling from the held start, and at most 0.17 mV differential (ci). Met.
+       beside the Miller output. Miller output at most 1.36 mV peak to peak in all 40 samples, most of it the common mode still settling from the held start, and at most 0.15 mV differential (ci). Met.
    * - R2
      - The kit's HBT mismatch is a 10 percent area spread on every instance whatever its Nx, and
        ``m`` copies share one draw.
      - margin
      - Matched pairs are separate instances in parallel (two fingers a side in the Miller lower
        pair and the input pair, eight in the bias core).
-     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.31 mV in all 30 samples (ci). Sensitivity: all 30 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
+     - quiet and sensitivity rows with seeds, on the extracted core. quiet: at most 1.36 mV in all 40 samples (ci). Sensitivity: all 40 samples divide by 16 at -4 dBm (ci). The bias core, its copy pair and the VBN diode are matched units too (see N3). Met.
    * - R3
      - A symmetric, noiseless deck starts the Miller loop only from round-off, so the locking
        edge depends on the record length.
@@ -56,12 +57,12 @@ First review
      - An HBT select pair driven by the VDDL-level test_en would see 2.37 V.
      - blocking
      - No HBT select pair. sg13_lv transmission gates switch each data pair's HV NMOS sink.
-     - vce bench in both modes, testmode at every corner. Peak Vce 1.359 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
+     - vce bench in both modes, testmode at every corner. Peak Vce 1.382 V at worst over both modes, and testmode passes at every corner with a count error of 0 (ci). Met.
    * - R6
      - The input pair's worst Vce is at the crossing and with no input, not at the peak.
      - margin
      - vcm_in = VCC - 0.45 V.
-     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm, 1.359 V with ss devices at 3.63 V and -40 C, and the worst in test mode is 1.25 V on the mux's follower (ci, with the testmode bench's tester drive). Met.
+     - vce bench at 2 dBm and in test mode with no RF input. The input pair is the worst device at 2 dBm with tt and ss devices, 1.366 V with ss devices at 3.63 V and -40 C, a first follower of the Miller loop with ff devices, 1.382 V at -40 C, and the worst in test mode is 1.25 V on the mux's follower (ci, with the testmode bench's tester drive). Met.
    * - R7
      - An off latch clock device sees Vbe + dV + re I when the pair above floats up.
      - margin
@@ -76,18 +77,18 @@ First review
      - PTAT tails reach 1.47 times typical at fast_hot, and devices above 2 mA a finger leave the
        model card's range and self-heat.
      - risk
-     - At most 2 mA a finger at typical, gm and fT tables at all three corners.
-     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.54 to 33.10 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
+     - At most 2 mA a finger at typical, gm and fT tables at all four corners.
+     - ``tables/npn13g2_*.csv`` from ``make tables``; div16 and range at fast_hot. Tables committed. div16 divides at fast_hot, with a range of 18.79 to 39.66 GHz there, and the hottest HBT runs 13.9 K above ambient (ci). Met.
    * - R10
      - The CPU budget of the plan did not close.
      - blocking
      - Bracketed bisection to 100 MHz, full sweeps as make targets, each fault on its cheapest
        row.
      - CI wall time and the sign-off's CPU time, recorded in the README. The fresh-clone run of
-       ``.ci/run`` of commit 8b6fa6b, with the quadrature benches and the duty corrector, took
-       24.6 minutes on 8 cores, and its sign-off used 182.9 CPU minutes, so 2 cores would need
-       about 92 minutes. The run of 719945b, before the corrector, took 23.2 minutes and 169.4
-       CPU minutes. Runs of
+       ``.ci/run`` of commit aef8bf5, with the slow_hot corner, took 30.7 minutes on 8 cores, and
+       its sign-off used 230.1 CPU minutes, so 2 cores would need about 115 minutes, over the
+       plan's 90. The run of 8b6fa6b, before slow_hot, took 24.6 minutes and 182.9 CPU minutes,
+       and the run of 719945b, before the duty corrector, 23.2 minutes and 169.4. Runs of
        the redrawn core before the matched-unit bias and the quadrature mode took 10.3 to 11.7
        minutes and 74.4 to 86.3 CPU minutes, and earlier designs 43.9, 38.3, 33.2 and 25.0
        minutes. The 2-core time was not measured. Fixed.
@@ -135,7 +136,7 @@ Second review
      - blocking
      - The range bench checks every required band point at most 0.5 GHz apart and reports the
        edges of the unbroken dividing range around 24.125 GHz.
-     - range bench at every corner. tt 16.79 to 30.19 GHz, slow_cold 15.10 to 26.60 GHz, fast_hot 18.54 to 33.10 GHz, and every band point divides (ci, extracted core). Fixed.
+     - range bench at every corner. tt 16.99 to 36.68 GHz, slow_cold 15.35 to 32.10 GHz, fast_hot 18.79 to 39.66 GHz, slow_hot 13.44 to 25.85 GHz, and every band point divides (ci, extracted core). Fixed.
    * - S4
      - The 1 us supply ramp can start the bias by capacitive injection even when the start-up
        branch is dead.
@@ -173,9 +174,10 @@ Review of the first cut
        slow_cold and 24.6 GHz, and 15 fF more on each feedback node (lagwindow_core bench,
        extracted, the core before it was redrawn for its current). On the redrawn core the
        12 fF capacitor stopped the slow_cold loop at 24.6 GHz and none divides at 26 GHz (core
-       bench with ``--at fin``, extracted), and the slow_cold upper range edge is 26.60 GHz (ci).
-       The lag window of the redrawn core has not been measured again. Open risk at slow_cold,
-       taken by the next work with N3.
+       bench with ``--at fin``, extracted). With the lower pair undegenerated (N9) the upper
+       range edge is 32.10 GHz at slow_cold and 25.85 GHz at slow_hot, where 15 fF more on each
+       output stops the loop (ci, and div16 bench at slow_hot, signoff sim). The lag window of the
+       redrawn core has not been measured again. Open risk at slow_hot.
    * - M2
      - Whole-chain decks ran with HBT self-heating off, while the inbuf followers run 22 K above
        ambient at tt and 31 K at fast_hot.
@@ -185,7 +187,7 @@ Review of the first cut
        power cost. The test-mode decks keep the kit's thermal node.
      - selfheat bench at fast_hot (schematic, no mismatch): the inbuf follower runs 15.58 K above
        ambient with the kit's thermal node and 15.57 K with dtemp, and the supply current differs
-       by 0.02 percent. The hottest device of the chain is 11.4 K above ambient at tt and 13.9 K
+       by 0.02 percent. The hottest device of the chain is 11.3 K above ambient at tt and 13.9 K
        at fast_hot (ci). Every row's bench runs with self-heating (ci). Fixed.
    * - M3
      - fast_hot sample 2 of the sensitivity and quiet rows stopped in ngspice's operating point.
@@ -195,7 +197,7 @@ Review of the first cut
        held on every node (.ic) until the transient starts, where a .nodeset had only guided
        ngspice's own operating point. The idle mux emitters are held by 100 kOhm to VCC
        instead of floating.
-     - quiet and sensitivity, all 30 samples of each run, and all sensitivity samples divide by
+     - quiet and sensitivity, all 40 samples of each run, and all sensitivity samples divide by
        16 (ci). With the .nodeset, samples had failed at every solver setting tried (N7 and the
        design notes). Fixed.
    * - M4
@@ -209,8 +211,9 @@ Review of the first cut
      - ``tests/test_range.py`` (edges far outside the band found, the probe limit reported, one
        and several workers give the same edges, the coarser step elsewhere, edges at, inside and
        beyond their expected edge found). Range bench (ci,
-       extracted): tt 16.79 to 30.19 GHz, slow_cold 15.10 to 26.60 GHz, fast_hot 18.54 to
-       33.10 GHz, with a failing point found on both sides at every corner. Fixed.
+       extracted): tt 16.99 to 36.68 GHz, slow_cold 15.35 to 32.10 GHz, fast_hot 18.79 to
+       39.66 GHz, slow_hot 13.44 to 25.85 GHz, with a failing point found on both sides at every
+       corner. Fixed.
    * - M5
      - A test_en change under a running tester clock stopped the fast_hot run, and the testmode
        bench avoided the case.
@@ -223,8 +226,8 @@ Review of the first cut
        the switch. Leaving test mode sagged VBN and stopped the slow_cold Miller loop, so the
        mux's switched sinks now take their own reference, VBM.
      - testmode (entry under a running tester clock) and mode_exit at every corner: count error
-       0, pass 1, and division by 16 after exit, with a differential Miller swing of 374 mV peak to
-       peak at slow_cold from 18 to 20 ns (ci). Fixed.
+       0, pass 1, and division by 16 after exit, with a differential Miller swing of 522 mV peak to
+       peak at slow_cold and 389 mV at slow_hot from 18 to 20 ns (ci). Fixed.
    * - M6
      - The binding rows were judged on the schematic core.
      - blocking
@@ -234,7 +237,7 @@ Review of the first cut
      - core configuration: DRC and LVS pass, core_div2 reads 2 at every corner on the extracted
        core, and the layout fault (a feedback capacitor on the wrong quad base) is caught by LVS
        (SIGNOFF PASS, ci). On the extracted core the chain divides by 16 at every corner at
-       2 dBm, with 111.9 mW at tt (ci). The core redrawn for its current keeps DRC, LVS and the
+       2 dBm, with 112.0 mW at tt (ci). The core redrawn for its current keeps DRC, LVS and the
        core row clean (ci), with the wiring rows of N1 and N2. Fixed.
 
 Review of the drawn core, the model and the datasheet
@@ -242,7 +245,7 @@ Review of the drawn core, the model and the datasheet
 
 One reviewer read the netlists, the layout script, the benches, the notes, the datasheet and the
 sign-off configuration, and ran a clean-clone CI and the chain from an unequal source into a
-counter of kit flip-flops. N1 to N5 are that review's findings, N6 to N8 come from the runs and
+counter of kit flip-flops. N1 to N5 are that review's findings, N6 to N9 come from the runs and
 documents. The wiring figures come from the ``wiring`` bench of the core configuration, which
 solves the drawn wiring as a resistor network at the kit's high-corner resistances (metals at
 the corner's temperature) with the currents of the extracted core dividing at that corner.
@@ -265,8 +268,8 @@ the corner's temperature) with the currents of the extracted core dividing at th
        TopMetal1 strap under the sinks, each pinned at both edges, with via arrays sized for
        each drop. The bias cell's VBN diode returns on its own line (gref) to a ground sense pin
        beside the Miller tail.
-     - wiring bench at every corner (ci): worst vcc drop 6.82 mV (limit 10), sinks' sources
-       within 1.69 mV of the sense pin (limit 2), worst wire 0.88 and worst via 0.78 of the kit's
+     - wiring bench at every corner (ci): worst vcc drop 6.84 mV (limit 10), sinks' sources
+       within 1.70 mV of the sense pin (limit 2), worst wire 0.88 and worst via 0.78 of the kit's
        DC limits, all at fast_hot. The planted single-cut riser is caught by the via row (ci).
        Fixed.
    * - N2
@@ -279,8 +282,8 @@ the corner's temperature) with the currents of the extracted core dividing at th
        input nets, which had the same single cuts in series with the 100 ohm termination, now
        land on arrays of 6 to 12 cuts.
      - wiring bench (ci): largest series resistance times extracted capacitance 0.49 ps at
-       fast_hot (a quad-base net, 14.6 ohm and 33.6 fF), 0.43 ps at tt and 0.39 ps at slow_cold
-       (limit 0.5). The redrawn core divides by 2 from 18 to 26 GHz at slow_cold and from 19 to
+       fast_hot and slow_hot (a quad-base net, 14.6 ohm and 33.6 fF), 0.43 ps at tt and 0.39 ps
+       at slow_cold (limit 0.5). The redrawn core divides by 2 from 18 to 26 GHz at slow_cold and from 19 to
        27 GHz at fast_hot (core bench with ``--at fin``, signoff sim), and every row of the chain
        stays met (ci). Wiring in series with the input termination 111 ohm before and 26.4 ohm
        after at tt (wiring bench, ci). Fixed.
@@ -294,10 +297,10 @@ the corner's temperature) with the currents of the extracted core dividing at th
        Miller output, and the range at 2 and 6 dBm.
      - bias_spread bench (signoff sim, 30 seeds, schematic): 5.1 percent with single devices,
        2.57 percent with the matched units in the design. div16 bench (ci): the tail at 35 of 40
-       fingers divides at 24.6 GHz, 2 dBm (156 mV) and at 24.125 GHz, -4 dBm (172 mV). Range
-       edge 26.60 GHz at 2 and 6 dBm (ci). 15 fF more does not divide at 24.6 GHz and 2 dBm
-       (ci, nine attempts recorded, best figure 12.5 fF), so that row stays in
-       ``signoff/pending``. Open.
+       fingers divides at 24.6 GHz, 2 dBm (241 mV) and at 24.125 GHz, -4 dBm (243 mV). Range
+       edge 32.10 GHz at 2 dBm and 32.29 GHz at 6 dBm (ci). 15 fF more, missed after nine
+       attempts, divides at 24.6 GHz and 2 dBm (221 mV) and at 24.125 GHz and -4 dBm (225 mV)
+       with the lower pair undegenerated (ci). Fixed at slow_cold; see M1 for slow_hot.
    * - N4
      - The edge counter rounded each period and never judged the mean, so a free-running output
        within 3 percent of fin/16 read 16.
@@ -313,19 +316,20 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - risk
      - The vce bench uses the testmode bench's tester drive. A seeded run of the worst case is
        recorded as a margin.
-     - vce bench with the testmode bench's drive: 1.359 V at worst, 1.25 V in test mode (ci).
-       The same bench at slow_cold process, 3.63 V and 125 C with 10 seeds (signoff sim, outside
-       CI): 1.331 to 1.346 V in all ten samples, and 1.225 to 1.264 V in test mode. Fixed, with
-       the seeded run recorded.
+     - vce bench with the testmode bench's drive: 1.382 V at worst, 1.25 V in test mode (ci).
+       The same bench with slow devices, 3.63 V and 125 C and 10 seeds (signoff sim, outside
+       CI), the chain dividing in each: 1.266 to 1.274 V in all ten samples, and 1.174 to
+       1.212 V in test mode. Fixed, with the seeded run recorded.
    * - N6
      - The model's sensitivity curve is extrapolated below -10 dBm.
      - scope
      - Block runs of the core at -25, -20, -15, -10, -4 and 6 dBm, down to levels where the core
        no longer divides at each corner, and chain points near both ends and at 24.125 GHz.
-     - ``make sensitivity`` (model and extracted core): every point of the curve lies between
-       two measured levels; the chain is within 3 dB of the model wherever bracketed, and one
-       slow_cold point at 15.5 GHz still divides at the bottom of its bracket. model_low and
-       model_high met, 158 and 4 MHz (ci). Fixed, with the miss recorded.
+     - ``make sensitivity`` (model and extracted core of aef8bf5): every point of the curve lies
+       between two measured levels; the chain is within 3 dB of the model wherever bracketed,
+       and two points near the lower ends, 15.7 GHz at slow_cold and 15.5 GHz at slow_hot, still
+       divide at the bottom of their brackets. model_low and
+       model_high met, 108 and 91 MHz (ci). Fixed, with the miss recorded.
    * - N7
      - Four fast_hot sensitivity samples stop in the operating point.
      - blocking
@@ -333,12 +337,17 @@ the corner's temperature) with the currents of the extracted core dividing at th
        point and releases it as the transient starts, the same start for every sample. Solver
        settings, a supply ramp, uic from the nominal solution and a transient power-up from
        zero had each stopped some other sample.
-     - div16 bench (ci): all 30 samples divide by 16 at -4 dBm, and all 30 quiet samples run.
+     - div16 bench (ci): all 40 samples divide by 16 at -4 dBm, and all 40 quiet samples run.
        Fixed.
    * - N8
      - The PTAT unit current runs 1.44 times typical at fast_hot.
      - margin
      - The Vbe share (as for N3) brings it to about 1.24 times typical, and a design budget of
        120 mW at tt is a row.
-     - Power 111.9 mW at tt, 157.9 mW and hottest HBT 13.9 K above ambient at fast_hot, against
+     - Power 112.0 mW at tt, 158.0 mW and hottest HBT 13.9 K above ambient at fast_hot, against
        184.9 mW and 17.1 K before (ci). Fixed.
+   * - N9
+     - No division anywhere in 23.6 to 24.6 GHz with slow devices at 125 C (slow_hot).
+     - blocking
+     - Lower pair undegenerated, 150 ohm input-buffer loads, one-finger mux pair; slow_hot in CI.
+     - range bench (ci): 13.44 to 25.85 GHz at slow_hot. Fixed.

@@ -64,124 +64,126 @@ AC current densities, the vias' temperature coefficient).
 
 ## Results
 
-The figures come from a run of `.ci/run` on a fresh clone of commit 8b6fa6b (`make signoff`; 24.6
+The figures come from a run of `.ci/run` on a fresh clone of commit aef8bf5 (`make signoff`; 30.7
 minutes for the whole `.ci/run` on 8 cores), except where a row names another run. The circuits
-and layout are those of that commit; later commits changed only documents and figures. Every bench behind a row simulates the extracted core
-inside the transistor chain, with each npn13G2 at a temperature set from its own dissipation in the
-run without mismatch (the test-mode decks use the kit's thermal node). The other blocks are
-schematics. The corners are tt (3.3 V, 27 C), slow_cold (ss, 2.97 V, -40 C) and fast_hot (ff, 3.63
-V, 125 C). The datasheet, `doc/datasheet.rst`, has the pins, operating conditions and electrical
+and layout are those of that commit; later commits changed only documents and figures. Every
+bench behind a row simulates the extracted core inside the transistor chain, with each npn13G2 at
+a temperature set from its own dissipation in the run without mismatch (the test-mode decks use
+the kit's thermal node). The other blocks are schematics. The corners are tt (3.3 V, 27 C),
+slow_cold (ss, 2.97 V, -40 C), fast_hot (ff, 3.63 V, 125 C) and slow_hot (ss, 2.97 V, 125 C), with
+the passives and HBTs at their worst case in both slow corners and at their best case in fast_hot.
+The datasheet, `doc/datasheet.rst`, has the pins, operating conditions and electrical
 characteristics.
 
 | Specification row | Limit | Result (extracted core) | Status |
 |---|---|---|---|
 | Division by 16 at 24.125 GHz, 2 dBm, tt | 15.95 to 16.05 | 16 | met |
-| Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner | met |
-| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.79 to 30.19 GHz | met |
-| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 15.10 to 26.60 GHz (slow_cold), 18.54 to 33.10 GHz (fast_hot) | met |
+| Division by 16 at 24.125 GHz, 2 dBm, every corner | 15.95 to 16.05 | 16 at every corner, with 224 mV of single-ended Miller swing at slow_hot | met |
+| Division by 16 at slow_hot with VCC 3.63 V and VDDL 1.26 V (the project's own row) | 15.95 to 16.05 | 16 (307 mV) | met |
+| Division range at tt, 2 dBm | 22.5 to 25.5 GHz | 16.99 to 36.68 GHz | met |
+| Division range at every corner, 2 dBm | 23.6 to 24.6 GHz | 15.35 to 32.10 GHz (slow_cold), 18.79 to 39.66 GHz (fast_hot), 13.44 to 25.85 GHz (slow_hot) | met |
 | Stretch range at tt | 21.5 to 26.5 GHz | as above | met (stretch) |
-| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in all 30 samples | met |
-| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.359 V at worst (inbuf input pair, slow_cold devices at 3.63 V and -40 C) | met |
+| Sensitivity at -4 dBm, 10 seeds a corner | 15.95 to 16.05 | 16 in all 40 samples, the least Miller swing 193 mV (slow_hot) | met |
+| Peak Vce of any HBT at 3.63 V, -40 and 125 C | at most 1.5 V | 1.382 V at worst (a first follower of the Miller loop, fast_hot devices at 3.63 V and -40 C) | met |
 | Test mode count | within 1 edge | 16 edges, error 0 at every corner | met |
 | Test mode pass flag | 1 | 1 at every corner | met |
-| Power at tt | at most 165 mW | 111.9 mW | met |
-| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 1.31 mV (fast_hot sample 8), mostly the common mode settling from the held start; at most 0.17 mV differential | met |
+| Power at tt | at most 165 mW | 112.0 mW | met |
+| Miller output with the input removed, 10 seeds a corner | at most 10 mV | at most 1.36 mV (fast_hot sample 8), mostly the common mode settling from the held start; at most 0.15 mV differential | met |
 | Bias current 5 us after a 1 us ramp, after a 10 ms ramp and after a static release | at least 50 uA | 109.9 uA at worst (slow_cold) | met |
 | Division after leaving test mode under running clocks (the project's own row) | 15.95 to 16.05 | 16 at every corner, judged 12 to 19.9 ns | met |
 | Core alone, Miller output at 24.125 GHz, 2 dBm (core configuration) | 1.95 to 2.05 | 2 at every corner; DRC and LVS clean | met |
-| Worst vcc drop in the core's wiring (the project's own row) | at most 10 mV | 6.82 mV (fast_hot), 4.63 mV (tt) | met |
-| Sinks' sources against the ground sense pin (the project's own row) | at most 2 mV | 1.69 mV (fast_hot) | met |
+| Worst vcc drop in the core's wiring (the project's own row) | at most 10 mV | 6.84 mV (fast_hot), 4.64 mV (tt) | met |
+| Sinks' sources against the ground sense pin (the project's own row) | at most 2 mV | 1.70 mV (fast_hot) | met |
 | Current density of any wire and any via against the kit's DC limits (the project's own rows) | at most 1 | 0.88 (wire) and 0.78 (via), fast_hot | met |
-| Loop nets' series resistance times extracted capacitance (the project's own row) | at most 0.5 ps | 0.49 ps (fast_hot), 0.43 ps (tt) | met |
-| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 158 MHz (lower, model 16.63 against 16.79 GHz), 4 MHz (upper, model 30.19 against 30.19 GHz); model from block runs of the extracted core, against the chain with the extracted core | met |
+| Loop nets' series resistance times extracted capacitance (the project's own row) | at most 0.5 ps | 0.49 ps (fast_hot and slow_hot), 0.43 ps (tt) | met |
+| Model against transistors at tt, both locking edges at 2 dBm | within 250 MHz | 108 MHz (lower, model 16.88 against 16.99 GHz), 91 MHz (upper, model 36.59 against 36.68 GHz); model from block runs of the extracted core, against the chain with the extracted core | met |
 | Self-test logic bench around the model | no failure | 0 failures (RTL and model in Icarus, no netlist) | met |
 | Reset test of the self-test logic | no unknown output | 0 (RTL in Icarus) | met |
 | Self-test logic through the OpenROAD flow, slow and fast corners, 5 % derate | slack at least 0, no violation | setup 2.68 ns, hold 0.119 ns, 0 violations (routed logic block, flow bench) | met |
-| slow_cold, Miller tail sink at 35 of 40 fingers (12.5 % low), 24.6 GHz at 2 dBm and 24.125 GHz at -4 dBm (the project's own rows) | 15.95 to 16.05 | 16 and 16, with 156 and 172 mV of single-ended Miller swing (div16 bench) | met |
-| slow_cold, 15 fF more on each Miller output, 24.6 GHz at 2 dBm (the project's own row) | 15.95 to 16.05 | no division (26 mV of swing left) | open |
-| slow_cold, 15 fF more on each Miller output, 24.125 GHz at -4 dBm (the project's own row) | 15.95 to 16.05 | 16 (138 mV) | met |
-| slow_cold upper range edge at 2 dBm and at 6 dBm (the project's own rows) | at least 26 and 25.5 GHz | 26.60 and 26.60 GHz (lower edge 14.85 GHz at 6 dBm) | met |
-| Power at tt, the design's own budget (the project's own row) | at most 120 mW | 111.9 mW | met |
-| Quadrature phase error, iq_en high, 24.125 GHz at 2 dBm, every corner (the project's own row) | at most 3 degrees | 0.30 (tt), 0.43 (slow_cold), 0.20 (fast_hot) | met |
-| Quadrature phase error with 10 seeds a corner (the project's own row) | at most 3 degrees | 1.55 (tt), 2.07 (slow_cold), 1.56 (fast_hot) at worst, with the first stage's clock duty 49.08 to 50.72 % over the 30 seeds | met |
-| I and Q amplitude imbalance with 10 seeds a corner (the project's own row) | at most 0.5 dB | 0.28 dB at worst (slow_cold) | met |
-| I and Q swing into 100 ohm and 50 fF a pin (the project's own row) | at least 300 mV peak differential | 64 mV (slow_cold), 81 mV (tt), 102 mV (fast_hot) | open |
+| slow_cold, Miller tail sink at 35 of 40 fingers (12.5 % low), 24.6 GHz at 2 dBm and 24.125 GHz at -4 dBm (the project's own rows) | 15.95 to 16.05 | 16 and 16, with 241 and 243 mV of single-ended Miller swing (div16 bench) | met |
+| slow_cold, 15 fF more on each Miller output, 24.6 GHz at 2 dBm and 24.125 GHz at -4 dBm (the project's own rows) | 15.95 to 16.05 | 16 and 16, with 221 and 225 mV | met |
+| slow_cold upper range edge at 2 dBm and at 6 dBm (the project's own rows) | at least 26 and 25.5 GHz | 32.10 and 32.29 GHz (lower edge 15.10 GHz at 6 dBm) | met |
+| Power at tt, the design's own budget (the project's own row) | at most 120 mW | 112.0 mW | met |
+| Quadrature phase error, iq_en high, 24.125 GHz at 2 dBm, every corner (the project's own row) | at most 3 degrees | 0.31 (tt), 0.43 (slow_cold), 0.19 (fast_hot), 0.33 (slow_hot) | met |
+| Quadrature phase error with 10 seeds a corner (the project's own row) | at most 3 degrees | 1.81 (tt), 2.15 (slow_cold) and 1.86 (fast_hot) at worst; 5.39 at slow_hot (sample 7), the other nine slow_hot seeds within 2.2 | open at slow_hot |
+| I and Q amplitude imbalance with 10 seeds a corner (the project's own row) | at most 0.5 dB | 0.19 dB at worst (slow_cold) | met |
+| I and Q swing into 100 ohm and 50 fF a pin (the project's own row) | at least 300 mV peak differential | 64 mV (slow_cold), 81 mV (tt), 103 mV (fast_hot), 85 mV (slow_hot) | open |
 | Division with iq_en high, and with iq_en switched under the running input (the project's own rows) | 15.95 to 16.05 | 16 and 16 at every corner | met |
 | Added power with iq_en high at tt, and current with it low (the project's own rows) | at most 20 mW and 10 uA | 12.4 mW and 2.7 uA, the buffers and the duty corrector | met |
 
 Every planted fault is caught: the straight slave-to-master feedback in a divide-by-2 (div16_typ),
 the self-test reset without test_en (logic bench), a feedback capacitor on the wrong quad base
-(LVS), the Miller tail sink drawn with half its fingers (core_div2) and a vcc riser landing on its
-strap through one cut (wiring via density).
+(LVS), the Miller tail sink drawn with half its fingers (core_div2, at slow_hot) and a vcc riser
+landing on its strap through one cut (wiring via density).
 
 ### Margins
 
 | Quantity | Value | Run |
 |---|---|---|
-| Range edges at 2 dBm | tt 16.79 to 30.19 GHz, slow_cold 15.10 to 26.60 GHz, fast_hot 18.54 to 33.10 GHz; a failing point was found on both sides at every corner | range bench, sign-off run, extracted core |
-| Core alone at 2 dBm | divides by 2 from 19 to 28 GHz at tt (not at 17 GHz), from 18 to 26 GHz at slow_cold and from 19 to 27 GHz at fast_hot | core bench with `--at fin`, signoff sim, extracted core of commit dbc5476 (before the input nets were widened) |
-| Model edges at 2 dBm against the chain | 158 and 4 MHz at tt | model bench, sign-off run, model and extracted core |
-| Wiring that extraction adds to the loop | 24 to 25 fF on each Miller output, 28 fF on each first-follower node, 39 fF on each second-follower node, 31 to 34 fF on each quad-base net, 12 fF on each lag node | `make extract`, Magic, commit 719945b (the same core as cfb79e4) |
-| Loop wiring's series resistance | 15.2 and 14.6 ohm on the quad-base nets, 11.6 ohm on the second-follower nodes, at most 23.4 ohm (lower-pair bases) at fast_hot | wiring bench, sign-off run, drawn geometry |
-| Supply wiring at fast_hot | 6.82 mV worst vcc drop (diode collector), 3.10 mV worst ground rise (Miller tail), 1.69 mV between the sinks' sources and the sense pin | wiring bench, sign-off run, drawn geometry |
-| Wiring in series with the 100 ohm input termination | 26.4 ohm at tt, 23.5 ohm at slow_cold, 30.6 ohm at fast_hot (pins to the two 51 ohm resistors and between them on vcm_in); 111 ohm at 27 C and 120 ohm at 125 C before the input nets were widened, when single cuts joined them | wiring bench, sign-off run, drawn geometry; the earlier figures from the bench's `termination` function on the wiring graph of commit 7b9a2ad |
+| Range edges at 2 dBm | tt 16.99 to 36.68 GHz, slow_cold 15.35 to 32.10 GHz, fast_hot 18.79 to 39.66 GHz, slow_hot 13.44 to 25.85 GHz; a failing point was found on both sides at every corner | range bench, sign-off run, extracted core |
+| Margins of the Miller loop at slow_hot | divides by 16 with the Miller tail sink at 35 of 40 fingers at 24.6 GHz and 2 dBm (126 mV single-ended swing) and at 24.125 GHz and -4 dBm (146 mV); with 15 fF more on each Miller output it divides at neither (42 and 41 mV left); the upper edge, 25.85 GHz, is below the 26 GHz that slow_cold is held to | div16 bench at slow_hot with the margin rows' settings, signoff sim, extracted core of aef8bf5 |
+| Model edges at 2 dBm against the chain | 108 and 91 MHz at tt | model bench, sign-off run, model and extracted core |
+| Wiring that extraction adds to the loop | 24 to 25 fF on each Miller output, 28 fF on each first-follower node, 39 fF on each second-follower node, 31 to 34 fF on each quad-base net, 12 fF on each lag node, 40 fF on the lower pair's tail | `make extract`, Magic, commit aef8bf5 (wiring bench's net capacitances) |
+| Loop wiring's series resistance | 15.2 and 14.6 ohm on the quad-base nets, 11.6 ohm on the second-follower nodes, 4.2 ohm on the lower pair's tail, at most 23.2 ohm (lower-pair bases) at fast_hot and slow_hot | wiring bench, sign-off run, drawn geometry |
+| Supply wiring at fast_hot | 6.84 mV worst vcc drop (diode collector), 3.10 mV worst ground rise (Miller tail), 1.70 mV between the sinks' sources and the sense pin | wiring bench, sign-off run, drawn geometry |
+| Wiring in series with the 100 ohm input termination | 26.4 ohm at tt, 23.5 ohm at slow_cold, 30.6 ohm at fast_hot and slow_hot (pins to the two 51 ohm resistors and between them on vcm_in); 111 ohm at 27 C and 120 ohm at 125 C before the input nets were widened, when single cuts joined them | wiring bench, sign-off run, drawn geometry; the earlier figures from the bench's `termination` function on the wiring graph of commit 7b9a2ad |
 | Supply wiring before the redraw | about 30 mA/um in one 0.4 um Metal3 vcc track and 0.1 to 0.3 V of drop, by hand; the first redraw read 14.8 mV of vcc drop, 2.74 mV on the sinks, 3.5 times the wire limit and 1.3 ps | design review, and the wiring bench at fast_hot on the first redraw |
-| Miller swing at slow_cold | 199 mV single-ended at 2 dBm, 190 to 217 mV at -4 dBm with the seeds | div16 bench, sign-off run, extracted core |
-| Sensitivity | all 30 samples divide by 16 at -4 dBm, each started from the nominal solution held on every node (.ic) | div16 bench, sign-off run, extracted core |
-| Sensitivity curve (model) | least dividing level from -30 to 10 dBm over block runs at -25, -20, -15, -10, -4 and 6 dBm; model edges at 2 dBm tt 16.53 to 30.09, slow_cold 14.71 to 26.51, fast_hot 18.28 to 33.08 GHz; chain points within 3 dB of the model wherever bracketed, one slow_cold point at 15.5 GHz not bracketed | `make sensitivity`, model and extracted core, commit b378d97's design, before the input nets were widened (datasheet, Sensitivity) |
+| Miller swing at the slow corners | 285 mV single-ended at slow_cold and 224 mV at slow_hot at 2 dBm; 270 to 289 mV and 193 to 229 mV at -4 dBm with the seeds | div16 bench, sign-off run, extracted core |
+| Sensitivity | all 40 samples divide by 16 at -4 dBm, each started from the nominal solution held on every node (.ic) | div16 bench, sign-off run, extracted core |
+| Sensitivity curve (model) | least dividing level of the chain at 24.1 GHz -22.5 dBm at tt, -21.9 dBm at slow_cold, -20.7 dBm at fast_hot and -11.5 dBm at slow_hot; model edges at 2 dBm within 34 to 140 MHz of the chain's at every corner; two points near the lower ends not bracketed (datasheet, Sensitivity) | `make sensitivity`, model and extracted core of aef8bf5 |
 | Unit current spread at slow_cold | 2.57 % (sigma over mean, 30 seeds) of a Miller-tail copy on VBN, with the bias core, copy pair and VBN diode built from matched units; 5.1 % with single devices; the aim of 3 % is met | bias_spread bench with `--samples 30`, signoff sim, schematic of commit 120b430 |
-| Miller tail low at slow_cold | divides at 24.6 GHz and 2 dBm with the tail sink at 35 of 40 fingers, 12.5 % low and more than three sigmas of 2.57 % (156 mV single-ended swing), and at 24.125 GHz and -4 dBm (172 mV); at 33 of 40 fingers it divided with 137 and 154 mV (sign-off run of cfb79e4); before the redraw 10.6 mV less VBN stopped the loop | div16 bench, sign-off run, extracted core |
-| Lag window of the core alone | Miller outputs: 12.5 fF more divides at slow_cold and 24.6 GHz, 15 fF does not; 15 fF at 23.6 GHz, 25 fF does not; 30 fF at fast_hot at 23.6 and 24.6 GHz. Second-follower (fd) nodes: at least 30 fF at both corners and both ends. The aim of 15 fF on the outputs is met except at slow_cold and 24.6 GHz | lagwindow_core bench, signoff sim, extracted core before the input nets were widened |
-| 15 fF more on each Miller output in the chain at slow_cold | does not divide at 24.6 GHz and 2 dBm (26 mV left); divides at 24.125 GHz and -4 dBm (138 mV); nine attempts (lag resistor, tail current and loads, a lower pair at half density) are in the design notes, and a lower pair drawn at half density, which divides in the netlist, was stopped by its longer wiring | div16 bench, sign-off run, extracted core; the attempts by signoff sim and netlist edits |
-| Peak Vce at 3.63 V | tt 1.351 V (-40 C) and 1.302 V (125 C), slow_cold 1.359 and 1.335 V, fast_hot 1.346 and 1.280 V, against 1.5 V, on the inbuf input pair; 1.25 V at worst in test mode | vce bench, sign-off run, extracted core |
-| Peak Vce with mismatch | 1.331 to 1.346 V in all 10 seeds, at slow_cold devices, 3.63 V and 125 C (1.225 to 1.264 V in test mode); with the single-unit bias and the .nodeset start, 1.294 to 1.386 V in 9 of 10 seeds, sample 6 failing ngspice's operating point (extracted core of commit dbc5476) | vce bench with `--samples 10`, signoff sim, extracted core of commit 120b430 |
-| Power | 111.9 mW at tt against 165 mW and the design's own 120 mW; 78.2 mW at slow_cold and 157.9 mW at fast_hot, all with iq_en low; with iq_en high 123.9, 86.7 and 175.3 mW | div16 and iq benches, sign-off run, extracted core |
-| Hottest HBT above ambient | 11.4 K at tt, 9.1 K at slow_cold and 13.9 K at fast_hot | div16 bench (printed as hot_rise_k), sign-off run, extracted core |
+| Unit current at the corners | 135.9 uA at tt, 109.9 uA at slow_cold, 168.3 uA at fast_hot, 122.9 uA at slow_hot | startup bench, sign-off run, schematic |
+| Peak Vce at 3.63 V | tt 1.362 V (-40 C) and 1.309 V (125 C), slow devices 1.366 and 1.335 V, on the inbuf input pair; fast_hot devices 1.382 and 1.297 V, on a first follower of the Miller loop; 1.25 V at worst in test mode | vce bench, sign-off run, extracted core |
+| Peak Vce with mismatch | 1.266 to 1.274 V in all 10 seeds at slow devices, 3.63 V and 125 C (1.174 to 1.212 V in test mode), each with the chain dividing (346 to 429 mV of differential Miller swing in the normal-mode run) | vce bench with `--samples 10`, signoff sim, extracted core of aef8bf5 |
+| Power | 112.0 mW at tt against 165 mW and the design's own 120 mW; 78.3 mW at slow_cold, 158.0 mW at fast_hot and 95.1 mW at slow_hot, all with iq_en low; with iq_en high 124.0, 86.7, 175.4 and 106.7 mW | div16 and iq benches, sign-off run, extracted core |
+| Hottest HBT above ambient | 11.3 K at tt, 9.1 K at slow_cold, 13.9 K at fast_hot and 10.1 K at slow_hot | div16 bench (printed as hot_rise_k), sign-off run, extracted core |
 
-The unit current of the bias has a Vbe share beside its PTAT share, which gives 0.80 of the
-typical current at slow_cold and 1.24 at fast_hot instead of 0.69 and 1.44. The core's wider
-wiring needed that gain at slow_cold, and it also brought the slow_cold upper edge from 24.85 to
-26.35 GHz and the fast_hot power from 184.9 to 158.0 mW. The bias core, its copy pair and the VBN
-diode are built from matched units, and every chain run holds its start (the same circuit's
-solution without mismatch) on every node until the transient starts, which let all the
-sensitivity samples run. The open item is the 15 fF margin on the Miller outputs at slow_cold
-and 24.6 GHz, which the core alone misses between 12.5 and 15 fF (`signoff/pending` lists the
-attempts). The quadrature mode (iq_en) brings I and Q out of the first static stage at fin/4.
-Its nominal phase is within 0.5 degrees of 90 at every corner. The first stage's clock duty
-moves the phase 1.8 degrees a percent and would spread 48 to 52 percent over the seeds, so a duty
-corrector (`cells/dcc.spice`), on with iq_en, holds the clock's mean near zero (within its own
-offset, 7.5 mV at worst) with a trim current on the mux loads, and every seed is within
-3 degrees. Its swing row cannot be met beside its
-20 mW power row (design notes, Quadrature output), and the buffers are sized for the power row.
+The Miller loop's gain is least at slow_hot, with slow HBTs at 125 C. The unit current of the
+bias has a Vbe share beside its PTAT share, so it is 0.90 of typical there, while Vt is a third
+larger than at 27 C. The loop meets its rows there because the lower pair has no emitter
+degeneration, which lets the input buffer's drive switch it fully, the input buffer's loads are
+150 ohm, and the mux takes the Miller outputs on a one-finger pair. None of these costs current,
+and every other corner gained more range than slow_hot did. At slow_hot the loop has the least
+margin (table above and design notes, No division with slow transistors at 125 C). The bias
+core, its copy pair and the VBN diode are built from matched units, and every chain run holds its
+start (the same circuit's solution without mismatch) on every node until the transient starts,
+which lets all the sensitivity samples run. The quadrature mode (iq_en) brings I and Q out of the
+first static stage at fin/4. Its nominal phase is within 0.5 degrees of 90 at every corner. The
+first stage's clock duty moves the phase 1.8 degrees a percent and would spread 48 to 52 percent
+over the seeds, so a duty corrector (`cells/dcc.spice`), on with iq_en, holds the clock's mean
+near zero with a trim current on the mux loads. Every seed is within 3 degrees at tt, slow_cold
+and fast_hot, while one slow_hot seed is 5.39 degrees off, which stays open. Its swing row cannot
+be met beside its 20 mW power row (design notes, Quadrature output), and the buffers are sized
+for the power row.
 
 The crossed corners that the locked corners leave out (ss at 3.63 V and -40 C, ff at 2.97 V and
 125 C, and the passives and HBTs at the opposite extreme to the MOS process) were run once with
 each block's shortest bench (`make crossed`, with `benches/crossed.toml`) on the design before the
 core was redrawn for its current and before the Vbe share. Every block worked there. They were
-not run again on this design.
+not run again on this design. Slow devices at 125 C are now a corner of their own (slow_hot), with
+a row of the project's own at VCC 3.63 V and VDDL 1.26 V.
 
 ### CI time
 
-The fresh-clone `.ci/run` of commit 8b6fa6b took 24.6 minutes on 8 cores: 25 s of tests and
-1452 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 182.9 CPU
+The fresh-clone `.ci/run` of commit aef8bf5 took 30.7 minutes on 8 cores: 24 s of tests and
+1821 s of sign-off, with the drawn core's sign-off beside the chain's. The sign-off used 230.1 CPU
 minutes (printed by `.ci/run`). It runs at most 16 chain runs at once (`CHAIN_JOBS`), besides the
 range searches' and the model bench's own workers; with a slot for every run, about 70 ngspice
-runs had shared the cores and each took about 1.7 times its CPU time alone. The quadrature
-benches take 40.0 of the CPU minutes. The run of 641fff7, before the corrector's wire
-estimates, took 23.3 minutes and 171.8 CPU minutes with the same verdicts.
+runs had shared the cores and each took about 1.7 times its CPU time alone. The slow_hot corner
+added about a quarter to the CPU time, and the quadrature benches take 56.2 of the CPU minutes.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| range | 11.5 (tt), 6.4 (slow_cold), 7.7 (fast_hot), 7.5 (slow_cold at 6 dBm) | 16, 10, 11 and 10 transients, two at a time, from the expected edges |
-| div16 | 0.75 to 0.93 a run, 30.7 in all | one a run, 37 runs with the sensitivity seeds and the margin rows |
-| iq | 1.00 to 1.17 a run, 36.2 in all | one a run, 33 runs with the seeds; iq_toggle 2.3 and iq_power 1.5 more |
-| model | 19.2 at tt | block runs at six levels, chain runs, and one chain run with iq_en high |
-| testmode | 9.0 (tt), 9.3 (slow_cold) and 8.0 (fast_hot) | one a corner, 912 ns with the self-test logic in d_cosim |
-| vce | 1.57 to 1.90 a run, six runs | normal mode and test mode in each |
-| mode_exit | 1.7 to 2.6 a corner | one a corner |
-| quiet | 0.26 to 0.42 a sample, 10.7 for 30 samples | one a sample |
-| wiring | 0.38 to 0.48 a corner | one simulation of the core a corner, then the resistor networks |
-| flow | 0.9 | the stock OpenROAD flow, one thread |
+| range | 8.7 (tt), 5.1 (slow_cold), 5.6 (fast_hot), 5.9 (slow_hot), 5.3 (slow_cold at 6 dBm) | 12 transients at tt and 8 at each other search, two at a time, from the expected edges |
+| div16 | 0.76 to 1.25 a run, 50.5 in all | one a run, 49 runs with the sensitivity seeds and the margin rows |
+| iq | 1.04 to 1.30 a run, 51.5 in all | one a run, 44 runs with the seeds; iq_toggle 3.2 and iq_power 1.5 more |
+| model | 17.8 at tt | block runs at six levels, chain runs, and one chain run with iq_en high |
+| testmode | 7.5 (tt), 8.2 (slow_cold), 7.5 (fast_hot) and 8.7 (slow_hot) | one a corner, 912 ns with the self-test logic in d_cosim |
+| vce | 1.42 to 2.05 a run, eight runs | normal mode and test mode in each |
+| mode_exit | 1.5 to 1.7 a corner | one a corner |
+| quiet | 0.22 to 0.40 a sample, 13.3 for 40 samples | one a sample |
+| wiring | 0.39 to 0.54 a corner | one simulation of the core a corner, then the resistor networks |
+| flow | 0.95 | the stock OpenROAD flow, one thread |
 
 Each command bench prints its own CPU time as cpu_minutes; the decks' figures are ngspice's
 transient analysis time. The range and model searches start at their expected edges, which
@@ -190,7 +192,7 @@ come from a probe search of this design, and walk a step at a time when an edge 
 ![div16 waveform](doc/figures/div16_tt.png)
 
 The figure is made by `doc/figures/plot_div16.py` from the div16 run at tt of the sign-off run of
-commit 8b6fa6b (extracted core).
+commit aef8bf5 (extracted core).
 
 ## Sign-off
 
