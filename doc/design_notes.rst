@@ -355,6 +355,15 @@ No division with slow transistors at 125 C
    gain. It takes the Miller tail at 35 of its 40 fingers but not 15 fF more on each Miller
    output (div16 bench, signoff sim).
 
+Tail wiring after the degeneration went
+   With the resistors gone, the lower pair's emitters first rose through ch2 to the tail's old
+   track in the top slot, and a riser took the tail back down to its sink. Drops as wide as that
+   1.6 um track ran into the pair's own base drops (four spacing faults of the layout script),
+   and at 0.6 um the tail net had 10.2 ohm from the emitters to the sink drain in
+   front of 51 fF, 0.52 ps against the 0.5 ps wiring row (wiring bench at fast_hot, drawn
+   geometry). The emitters now drop 1.0 um wide straight to the tail's track in ch1, beside
+   the sink, and the tail net reads 4.2 ohm, 40 fF and 0.17 ps (fresh-clone run of aef8bf5).
+
 Edge counter passed a dying wave
    At slow_cold and 24.125 GHz with 30 fF more on the feedback nodes, the core bench printed
    ratio 2 for a Miller output that was decaying from 20 to 14 mV with a duty of 0.79, which is

@@ -298,9 +298,8 @@ the corner's temperature) with the currents of the extracted core dividing at th
      - bias_spread bench (signoff sim, 30 seeds, schematic): 5.1 percent with single devices,
        2.57 percent with the matched units in the design. div16 bench (ci): the tail at 35 of 40
        fingers divides at 24.6 GHz, 2 dBm (241 mV) and at 24.125 GHz, -4 dBm (243 mV). Range
-       edge 32.10 GHz at 2 dBm and 32.29 GHz at 6 dBm (ci). 15 fF more, missed after nine
-       attempts, divides at 24.6 GHz and 2 dBm (221 mV) and at 24.125 GHz and -4 dBm (225 mV)
-       with the lower pair undegenerated (ci). Fixed at slow_cold; see M1 for slow_hot.
+       edge 32.10 GHz at 2 dBm and 32.29 GHz at 6 dBm (ci). 15 fF more divides at 24.6 GHz and
+       2 dBm (221 mV) and at 24.125 GHz and -4 dBm (225 mV) (ci). Fixed at slow_cold; see M1 for slow_hot.
    * - N4
      - The edge counter rounded each period and never judged the mean, so a free-running output
        within 3 percent of fin/16 read 16.

@@ -112,8 +112,7 @@ LANDING = 1.2
 LANDED = dict.fromkeys(("out_p", "out_n", "fb_p", "fb_n", "dl_p", "dl_n", "lb_p", "lb_n", "em_p", "em_n",
                         "rf_p", "rf_n", "vcm_in"),
                        (LANDING, LANDING)) | dict.fromkeys(("lo_p", "lo_n"), (1.2, 1.6)) | \
-    dict.fromkeys(("fd_p", "fd_n"), (1.2, 2.0)) | \
-    {"m_tail": (0.9, 0.9)}
+    dict.fromkeys(("fd_p", "fd_n"), (1.2, 2.0))
 
 top = gdstk.Cell("core")
 shapes = []  # (layer, owner, x0, y0, x1, y1) of every drawn wire, for the spacing check
@@ -863,8 +862,7 @@ def drop(net_name, x, y, to_y, width, track, padded=True):
     so that no two arrays of a net overlap with their cuts out of step.
     """
     vrun(net_name, METAL2, x, [y, to_y], width)
-    # the loop's signal nets land on a 1.2 um pad, three by three cuts, whatever their drop and track;
-    # the tail's pads fit between the lower pair's emitter drops
+    # the loop's signal nets land on a 1.2 um pad, three by three cuts, whatever their drop and track
     pad = LANDED.get(net_name, (0.0, 0.0)) if padded else (0.0, 0.0)
     landing = (max(width, pad[0]), max(track, min(pad[1], track + 0.2)))
     for other_x, other_width, other_y in landings.setdefault((net_name, round(to_y, 3)), []):
